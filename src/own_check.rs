@@ -11,6 +11,8 @@ use crate::error::{Error, Result};
 
 pub const DECK: &str = "deck.sp";
 pub const LOG: &str = "ngspice.log";
+/// ngspice's stderr during a run, appended to the log once the run ends.
+pub const ERRORS: &str = "ngspice.err";
 pub const SIMULATOR: &str = "ngspice";
 
 // Paths
@@ -105,9 +107,10 @@ pub fn run_deck<T>(
     fs::create_dir_all(folder).map_err(|err| Error::in_file(folder, format!("cannot make the run folder: {err}")))?;
     let deck_path = folder.join(DECK);
     let log_path = folder.join(LOG);
+    let errors_path = folder.join(ERRORS);
 
     // Remove the last run's files, so a run that writes nothing cannot reuse them
-    for path in [&deck_path, &log_path] {
+    for path in [&deck_path, &log_path, &errors_path] {
         match fs::remove_file(path) {
             Err(err) if err.kind() != ErrorKind::NotFound => {
                 return Err(Error::in_file(path, format!("cannot remove the last run's file: {err}")))
@@ -117,10 +120,12 @@ pub fn run_deck<T>(
     }
     fs::write(&deck_path, deck).map_err(|err| Error::in_file(&deck_path, format!("cannot write the deck: {err}")))?;
 
-    // Run ngspice with its output in the log
+    // Run ngspice with stdout in the log and stderr apart: ngspice writes its notes to stderr at once
+    // and its results to a buffered stdout, so one shared file can split a printed value
     let log =
         File::create(&log_path).map_err(|err| Error::in_file(&log_path, format!("cannot make the log: {err}")))?;
-    let errors = log.try_clone().map_err(|err| Error::in_file(&log_path, format!("cannot share the log: {err}")))?;
+    let errors = File::create(&errors_path)
+        .map_err(|err| Error::in_file(&errors_path, format!("cannot make the stderr file: {err}")))?;
     let status = Command::new(simulator)
         .args(["-b", DECK])
         .current_dir(folder)
@@ -133,9 +138,19 @@ pub fn run_deck<T>(
             Error::in_file(&log_path, format!("{simulator} cannot be started ({err}); it must be on PATH"))
         })?;
 
-    // Read the log
-    let text = fs::read_to_string(&log_path)
+    // Append stderr to the log, so that its errors are read and the log's line numbers hold
+    let mut text = fs::read_to_string(&log_path)
         .map_err(|err| Error::in_file(&log_path, format!("cannot read the ngspice log: {err}")))?;
+    let errors = fs::read_to_string(&errors_path)
+        .map_err(|err| Error::in_file(&errors_path, format!("cannot read ngspice's stderr: {err}")))?;
+    if !errors.is_empty() {
+        if !text.is_empty() && !text.ends_with('\n') {
+            text.push('\n');
+        }
+        text.push_str(&errors);
+        fs::write(&log_path, &text)
+            .map_err(|err| Error::in_file(&log_path, format!("cannot append ngspice's stderr to the log: {err}")))?;
+    }
     let parsed = read(&log_path, &text);
     if !status.success() {
         let exit = match status.code() {
@@ -153,8 +168,8 @@ pub fn run_deck<T>(
 
 // ngspice output
 
-/// A line of the log that reports a failure. ngspice writes its errors to stderr and
-/// its results to a buffered stdout, so an error can begin in the middle of a line.
+/// A line of the log that reports a failure. The log holds ngspice's stdout and then its
+/// stderr; a log written otherwise can hold an error that begins in the middle of a line.
 /// The sweep runner reads its logs with a filter of its own, `log_errors`, which
 /// matches other lines, so the two are kept apart.
 pub fn reports_failure(line: &str) -> bool {
@@ -287,6 +302,19 @@ pub fn settle_report(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::testing::{case, scratch_file};
+
+    #[test]
+    fn stderr_never_splits_a_printed_value() {
+        println!("run: a note on stderr while a value is half printed leaves the value's line whole, with the note after it");
+        let simulator = case("ngspice_split_note.sh");
+        let folder = scratch_file("own-check", "split");
+        let text = run_deck(simulator.to_str().unwrap(), "* empty deck\n", &folder, |_, text| Ok(text.to_string())).unwrap();
+        println!("  log: {text:?}");
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines, ["v(out) = 9.9989701168e-01", "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]);
+        assert_eq!(fs::read_to_string(folder.join(LOG)).unwrap(), text);
+    }
 
     #[test]
     fn parallel_keeps_the_order_and_the_worker_count() {

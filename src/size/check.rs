@@ -6,7 +6,8 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use super::predict::{CornerPrediction, DeviceSize, Predictions, Reference};
+use super::design::CURRENT_TOLERANCE;
+use super::predict::{Asked, CornerPrediction, DeviceSize, Predictions, Reference};
 use crate::error::{Error, Result};
 use crate::cli::parse_arguments;
 use crate::own_check::{
@@ -23,9 +24,10 @@ const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 const PORTS: [&str; 7] = ["inp", "inn", "out", "bias_p", "bias_n", "vdd", "vss"];
 const INSTANCE: &str = "Xamp";
 
+/// A simulated figure against the sizer's prediction.
 const LIMIT: f64 = 0.25;
 
-// Widen the limit by the rounding of binary fractions, so that 125 against a
+// Widen a limit by the rounding of binary fractions, so that 125 against a
 // prediction of 100 counts as exactly 25 % and passes.
 const ROUNDING: f64 = 1e-12;
 
@@ -48,7 +50,8 @@ const FLATNESS: f64 = 0.01;
 const LOOP_HENRY: f64 = 1e12;
 const LOOP_FARAD: f64 = 1e12;
 
-/// One figure of one corner. A value is None where it could not be had.
+/// One figure of one corner. A value is None where it could not be had. `predicted` holds the sizer's
+/// prediction, or for a line of the spec file, whose figure starts with its key, the value the file asks.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Line {
     pub corner: String,
@@ -56,6 +59,8 @@ pub struct Line {
     pub unit: String,
     pub predicted: Option<f64>,
     pub simulated: Option<f64>,
+    /// Largest error magnitude that passes, as a fraction.
+    pub limit: f64,
 }
 
 impl Line {
@@ -70,13 +75,18 @@ impl Line {
 
     pub fn pass(&self) -> bool {
         match (self.predicted, self.simulated) {
-            (Some(predicted), Some(simulated)) => within(predicted, simulated),
+            (Some(predicted), Some(simulated)) => within(predicted, simulated, self.limit),
             _ => false,
         }
     }
 
     fn name(&self) -> String {
         format!("{} {}", self.corner, self.figure)
+    }
+
+    /// Error as a share of the limit, by which the worst line is chosen.
+    fn share(&self) -> Option<f64> {
+        self.error().map(|error| error / self.limit)
     }
 }
 
@@ -130,17 +140,17 @@ struct Options {
 
 // Comparison
 
-/// True where the simulated value lies within 25 % of the prediction, the limit included.
-pub fn within(predicted: f64, simulated: f64) -> bool {
+/// True where the simulated value lies within `limit` of the expected one, relative to it, the limit included.
+pub fn within(predicted: f64, simulated: f64, limit: f64) -> bool {
     predicted.is_finite()
         && simulated.is_finite()
         && predicted != 0.0
-        && (simulated - predicted).abs() <= LIMIT * predicted.abs() * (1.0 + ROUNDING)
+        && (simulated - predicted).abs() <= limit * predicted.abs() * (1.0 + ROUNDING)
 }
 
-/// Index of the measured line with the largest error magnitude; the first one on a tie.
+/// Index of the measured line whose error takes the largest share of its limit; the first one on a tie.
 pub fn worst(lines: &[Line]) -> Option<usize> {
-    own_check::worst(lines, Line::error)
+    own_check::worst(lines, Line::share)
 }
 
 /// Judge the lines; `causes` holds what could not be measured or read.
@@ -151,12 +161,13 @@ pub fn judge(lines: Vec<Line>, mut causes: Vec<String>) -> Judgement {
         }
         match (line.predicted, line.simulated, line.error()) {
             (Some(predicted), Some(simulated), Some(error)) => causes.push(format!(
-                "{}: predicted {} against simulated {}, {:+.2} % is outside ±{} %",
+                "{}: {} {} against simulated {}, {:+.2} % is outside ±{} %",
                 line.name(),
+                if line.limit == LIMIT { "predicted" } else { "asked" },
                 scientific(predicted, DECIMALS),
                 scientific(simulated, DECIMALS),
                 100.0 * error,
-                100.0 * LIMIT
+                100.0 * line.limit
             )),
             (Some(0.0), _, _) => {
                 causes.push(format!("{}: the prediction is zero, which gives no relative error", line.name()))
@@ -190,6 +201,22 @@ pub fn compare(corner: &CornerPrediction, simulated: Option<&Simulated>) -> Vec<
             unit: figure.unit.clone(),
             predicted: Some(figure.value),
             simulated: simulated.and_then(|simulated| simulated.figures.get(&figure.name).copied()),
+            limit: LIMIT,
+        })
+        .collect()
+}
+
+/// The lines of the spec file's currents; `simulated` gives a corner's figures by corner name.
+pub fn compare_asked(asked: &[Asked], simulated: &dyn Fn(&str) -> Option<Simulated>) -> Vec<Line> {
+    asked
+        .iter()
+        .map(|item| Line {
+            corner: item.corner.clone(),
+            figure: format!("{} at {}", item.key, item.figure),
+            unit: item.unit.clone(),
+            predicted: Some(item.value),
+            simulated: simulated(&item.corner).and_then(|simulated| simulated.figures.get(&item.figure).copied()),
+            limit: CURRENT_TOLERANCE,
         })
         .collect()
 }
@@ -337,6 +364,31 @@ pub fn check_predictions(predictions: &Predictions) -> Vec<String> {
             expected.iter().map(|(wanted, _)| wanted.as_str()).filter(|wanted| !seen.contains(wanted)).collect();
         if !missing.is_empty() {
             problems.push(format!("corner {name}: no prediction of {}", missing.join(", ")));
+        }
+    }
+
+    // The spec file's currents
+    if predictions.asked.is_empty() {
+        problems.push("no current of the spec file is listed under asked".into());
+    }
+    let mut asked = BTreeSet::new();
+    for item in &predictions.asked {
+        let name = format!("asked {} at {}", item.key, item.figure);
+        if !asked.insert((item.key.as_str(), item.figure.as_str())) {
+            problems.push(format!("{name} is listed twice"));
+        }
+        if !item.key.starts_with("bias.") {
+            problems.push(format!("{name}: the key is not a current of the spec file's [bias] table"));
+        }
+        if !corners.contains(item.corner.as_str()) {
+            problems.push(format!("{name}: corner '{}' is not listed", item.corner));
+        }
+        match expected.iter().find(|(wanted, _)| *wanted == item.figure) {
+            Some((_, "A")) if item.unit == "A" => {}
+            _ => problems.push(format!("{name}: '{}' in '{}' is not a current the check measures", item.figure, item.unit)),
+        }
+        if !positive(item.value) {
+            problems.push(format!("{name}: value is {}, and must be a positive number", item.value));
         }
     }
     problems
@@ -839,7 +891,7 @@ fn run_corners(
 // Output
 
 /// The cells of a line in the printed table and the report.
-fn cells(line: &Line) -> [String; 7] {
+fn cells(line: &Line) -> [String; 8] {
     [
         line.corner.clone(),
         line.figure.clone(),
@@ -847,6 +899,7 @@ fn cells(line: &Line) -> [String; 7] {
         cell(line.predicted, DECIMALS),
         cell(line.simulated, DECIMALS),
         percent_cell(line.error(), PERCENT_DECIMALS),
+        format!("±{}", 100.0 * line.limit),
         verdict(line.pass()).to_string(),
     ]
 }
@@ -856,11 +909,11 @@ fn worst_sentence(judgement: &Judgement) -> String {
         Some(index) => {
             let line = &judgement.lines[index];
             format!(
-                "worst error {:+.2} % ({}, {}), limit ±{} %",
+                "worst line against its limit: {:+.2} % ({}, {}), limit ±{} %",
                 100.0 * line.error().unwrap_or(f64::NAN),
                 line.corner,
                 line.figure,
-                100.0 * LIMIT
+                100.0 * line.limit
             )
         }
         None => "no figure was measured, so there is no worst error".into(),
@@ -873,14 +926,14 @@ fn text_table(judgement: &Judgement) -> String {
     let mut out = String::new();
     let _ = writeln!(
         out,
-        "{:<corner$}  {:<width$}  {:<4}  {:>11}  {:>11}  {:>9}  verdict",
-        "corner", "figure", "unit", "predicted", "simulated", "error (%)"
+        "{:<corner$}  {:<width$}  {:<4}  {:>11}  {:>11}  {:>9}  {:>9}  verdict",
+        "corner", "figure", "unit", "expected", "simulated", "error (%)", "limit (%)"
     );
     for line in &judgement.lines {
-        let [name, figure, unit, predicted, simulated, error, verdict] = cells(line);
+        let [name, figure, unit, predicted, simulated, error, limit, verdict] = cells(line);
         let _ = writeln!(
             out,
-            "{name:<corner$}  {figure:<width$}  {unit:<4}  {predicted:>11}  {simulated:>11}  {error:>9}  {verdict}"
+            "{name:<corner$}  {figure:<width$}  {unit:<4}  {predicted:>11}  {simulated:>11}  {error:>9}  {limit:>9}  {verdict}"
         );
     }
     out
@@ -950,10 +1003,13 @@ fn markdown_report(run: &Run, judgement: &Judgement, information: &[[String; 6]]
          loop closed through {} H and {} F so that the output sits at the predicted level. The bias lines are \
          the reference diodes of the predictions, fed by ideal current sources. The simulated value of every \
          figure must lie within {} % of the predicted value, with the error taken relative to the prediction. \
+         A line whose figure starts with a bias key compares the simulated current with the value that the \
+         spec file asks for, within the sizer's tolerance of {} %; its Expected column holds the asked value. \
          The gbw is the DC gain times the -3 dB frequency.\n",
         number(LOOP_HENRY),
         number(LOOP_FARAD),
-        100.0 * LIMIT
+        100.0 * LIMIT,
+        100.0 * CURRENT_TOLERANCE
     );
 
     out.push_str("| Item | Value |\n| --- | --- |\n");
@@ -988,8 +1044,8 @@ fn markdown_report(run: &Run, judgement: &Judgement, information: &[[String; 6]]
     }
     out.push('\n');
 
-    out.push_str("| Corner | Figure | Unit | Predicted | Simulated | Error (%) | Verdict |\n");
-    out.push_str("| --- | --- | --- | ---: | ---: | ---: | --- |\n");
+    out.push_str("| Corner | Figure | Unit | Expected | Simulated | Error (%) | Limit (%) | Verdict |\n");
+    out.push_str("| --- | --- | --- | ---: | ---: | ---: | ---: | --- |\n");
     for line in &judgement.lines {
         let _ = writeln!(out, "| {} |", cells(line).join(" | "));
     }
@@ -999,10 +1055,11 @@ fn markdown_report(run: &Run, judgement: &Judgement, information: &[[String; 6]]
         let line = &judgement.lines[index];
         let _ = writeln!(
             out,
-            "The worst error is {:+.2} % ({} in corner {}), so the check {}.\n",
-            100.0 * line.error().unwrap_or(f64::NAN),
+            "The line with the largest error against its limit is {} in corner {}, at {:+.2} % of ±{} %, so the check {}.\n",
             line.figure,
             line.corner,
+            100.0 * line.error().unwrap_or(f64::NAN),
+            100.0 * line.limit,
             if judgement.pass { "passes" } else { "fails" }
         );
     }
@@ -1093,6 +1150,10 @@ pub fn main(args: &[String]) -> Result<()> {
         lines.extend(compare(corner, result.as_ref()));
         simulated.push(result);
     }
+    let by_name = |name: &str| {
+        predictions.corner.iter().position(|corner| corner.name == name).and_then(|index| simulated[index].clone())
+    };
+    lines.extend(compare_asked(&predictions.asked, &by_name));
     let judgement = judge(lines, causes);
     let names: Vec<String> = predictions.corner.iter().map(|corner| corner.name.clone()).collect();
     let information = information_rows(&names, &simulated);
@@ -1165,6 +1226,7 @@ mod tests {
             unit: "V/V".into(),
             predicted: Some(predicted),
             simulated: Some(simulated),
+            limit: LIMIT,
         }
     }
 
@@ -1565,6 +1627,98 @@ mod tests {
         let mut polarity = standin();
         polarity.reference_n.polarity = "p".into();
         assert!(joined(&polarity).contains("reference_n.polarity is 'p'"));
+    }
+
+    /// A line of the spec file's tail current, asked at `asked` and simulated at `simulated`.
+    fn asked_line(asked: f64, simulated: f64) -> Line {
+        let item = Asked {
+            key: "bias.tail".into(),
+            corner: "tt".into(),
+            figure: "current.M5".into(),
+            value: asked,
+            unit: "A".into(),
+        };
+        let mut figures = BTreeMap::new();
+        figures.insert("current.M5".to_string(), simulated);
+        let corner = Simulated { figures, ..Simulated::default() };
+        compare_asked(&[item], &|name: &str| (name == "tt").then(|| corner.clone())).remove(0)
+    }
+
+    #[test]
+    fn asked_current_edges() {
+        println!("asked: a tail current 4.999 % off the spec file's passes and 5.001 % off fails, in both senses");
+        let asked = 2.0e-6;
+        assert!(asked_line(asked, asked * 1.04999).pass());
+        assert!(!asked_line(asked, asked * 1.05001).pass());
+        assert!(asked_line(asked, asked * 0.95001).pass());
+        assert!(!asked_line(asked, asked * 0.94999).pass());
+        assert!(asked_line(1e-6, 1.05e-6).pass());
+
+        // The first case of the sizer repair: 1.022 uA for 2 uA, and a factor of 2 either way
+        assert!(!asked_line(2e-6, 1.022e-6).pass());
+        assert!(!asked_line(1e-6, 2e-6).pass());
+        assert!(!asked_line(2e-6, 1e-6).pass());
+        let line = asked_line(2e-6, 1.022e-6);
+        assert_eq!(line.figure, "bias.tail at current.M5");
+        let judgement = judge(vec![line], Vec::new());
+        assert!(judgement.causes[0].contains("asked 2.0000e-6 against simulated 1.0220e-6, -48.90 % is outside ±5 %"), "{:?}", judgement.causes);
+    }
+
+    #[test]
+    fn asked_current_without_a_run_fails() {
+        println!("asked: a current whose corner gave no simulation, or no such figure, fails");
+        let item = Asked { key: "bias.tail".into(), corner: "tt".into(), figure: "current.M5".into(), value: 1e-6, unit: "A".into() };
+        let lines = compare_asked(std::slice::from_ref(&item), &|_: &str| None);
+        assert!(lines[0].simulated.is_none() && !lines[0].pass());
+        let lines = compare_asked(&[item], &|_: &str| Some(Simulated::default()));
+        assert!(!judge(lines, Vec::new()).pass);
+    }
+
+    #[test]
+    fn worst_line_by_its_share_of_the_limit() {
+        println!("worst: an asked current 4 % off (0.8 of its limit) outranks a gain 10 % off (0.4 of its limit), in either order");
+        let lines = vec![gain_line(1.0, 1.10), asked_line(1e-6, 0.96e-6)];
+        assert_eq!(worst(&lines), Some(1));
+        let lines = vec![asked_line(1e-6, 0.96e-6), gain_line(1.0, 1.10)];
+        assert_eq!(worst(&lines), Some(0));
+        let lines = vec![asked_line(1e-6, 1.01e-6), gain_line(1.0, 1.20)];
+        assert_eq!(worst(&lines), Some(1));
+        assert!(worst_sentence(&judge(lines, Vec::new())).contains("+20.00 % (tt, gain), limit ±25 %"));
+    }
+
+    #[test]
+    fn faulty_asked_currents_are_refused() {
+        println!("predictions: no asked current, a repeated one, another key, a corner or figure not listed and a zero value fail");
+        let joined = |predictions: &Predictions| check_predictions(predictions).join("; ");
+        assert!(check_predictions(&standin()).is_empty(), "{}", joined(&standin()));
+
+        let mut empty = standin();
+        empty.asked.clear();
+        assert!(joined(&empty).contains("no current of the spec file is listed under asked"));
+
+        let mut twice = standin();
+        twice.asked.push(twice.asked[0].clone());
+        assert!(joined(&twice).contains("asked bias.tail at current.M5 is listed twice"), "{}", joined(&twice));
+
+        let mut key = standin();
+        key.asked[0].key = "loop.gain_min".into();
+        assert!(joined(&key).contains("not a current of the spec file's [bias] table"));
+
+        let mut corner = standin();
+        corner.asked[0].corner = "nokit".into();
+        assert!(joined(&corner).contains("corner 'nokit' is not listed"));
+
+        let mut figure = standin();
+        figure.asked[0].figure = "gm.M5".into();
+        assert!(joined(&figure).contains("'gm.M5' in 'A' is not a current the check measures"), "{}", joined(&figure));
+
+        let mut unit = standin();
+        unit.asked[1].unit = "uA".into();
+        assert!(joined(&unit).contains("'current.M7' in 'uA' is not a current"));
+
+        let mut zero = standin();
+        zero.asked[1].value = 0.0;
+        assert!(joined(&zero).contains("value is 0, and must be a positive number"));
     }
 
     #[test]

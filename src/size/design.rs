@@ -153,98 +153,271 @@ pub fn diode_gm_id(tables: &Tables, device: &Device, point: &Point) -> Result<f6
     diode(table, device.model, device.l_um, point.temp, device.current / device.w_um()).map(|op| op.gm_id)
 }
 
+/// Every current the sizing delivers at the nominal corner lies within this fraction of the spec file's value.
+pub const CURRENT_TOLERANCE: f64 = 0.05;
+
+// Widen the tolerance by the rounding of binary fractions, so that exactly 5 % passes
+const ROUNDING: f64 = 1e-12;
+
+/// True where `reached` lies within the current tolerance of `asked`, the limit included.
+pub fn within_tolerance(asked: f64, reached: f64) -> bool {
+    asked > 0.0 && reached.is_finite() && (reached - asked).abs() <= CURRENT_TOLERANCE * asked * (1.0 + ROUNDING)
+}
+
+/// A current of the spec file and the current that the sizing delivers for it at the nominal corner.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Reached {
+    pub key: &'static str,
+    pub device: &'static str,
+    pub how: &'static str,
+    pub asked: f64,
+    pub reached: f64,
+}
+
+impl Reached {
+    /// Difference relative to the value asked for.
+    pub fn error(&self) -> f64 {
+        (self.reached - self.asked) / self.asked
+    }
+
+    pub fn within(&self) -> bool {
+        within_tolerance(self.asked, self.reached)
+    }
+}
+
+/// The current furthest from its asked value; the first of equals.
+pub fn furthest(currents: &[Reached]) -> Option<&Reached> {
+    worst(currents, |item| item.error().abs(), true).map(|index| &currents[index])
+}
+
+/// Why a candidate is not sized.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Refusal {
+    /// The candidate leaves the tables, the kit's limits or the spec's areas.
+    Other(String),
+    /// No whole finger counts within the gate area bring a current inside the tolerance; the closest one found.
+    Current(Reached),
+    /// The candidate needs more gate area than the spec allows: the least it needs, in um2.
+    Area(f64),
+}
+
+impl From<String> for Refusal {
+    fn from(reason: String) -> Refusal {
+        Refusal::Other(reason)
+    }
+}
+
+/// Counts from `step` to `limit` in steps of `step`, nearest to `start` by ratio first, the smaller on a tie.
+pub fn nearest_counts(start: usize, limit: usize, step: usize) -> Vec<usize> {
+    let start = start.max(step) as f64;
+    let mut counts: Vec<usize> = (step..=limit).step_by(step).collect();
+    counts.sort_by(|a, b| {
+        let distance = |count: usize| (count as f64 / start).ln().abs();
+        distance(*a).total_cmp(&distance(*b)).then(a.cmp(b))
+    });
+    counts
+}
+
+/// Whole fingers whose current comes nearest a target, from the current one finger delivers; at least one.
+pub fn fingers_for(target: f64, per_finger: f64) -> usize {
+    (target / per_finger).round().max(1.0) as usize
+}
+
+/// Keep the miss nearer its asked value; the earlier of equals.
+pub fn keep_closer(closest: &mut Option<Reached>, miss: Reached) {
+    if closest.as_ref().is_none_or(|top| miss.error().abs() < top.error().abs()) {
+        *closest = Some(miss);
+    }
+}
+
+/// Finger counts of a group that shares one reference: the reference count, then one count for each copy.
+struct Counts {
+    reference: usize,
+    copies: Vec<usize>,
+}
+
+/// Search the reference's finger count, nearest `start` first, for copies that deliver their currents within
+/// the tolerance. `copies` gives, for a reference count, each copy's asked current and the current one of its
+/// fingers delivers; `area` gives the group's gate area of a set of counts.
+fn share_reference(
+    start: usize,
+    limit: usize,
+    step: usize,
+    copies: impl Fn(usize) -> Result<Vec<Reached>, String>,
+    area: impl Fn(&Counts) -> f64,
+    area_max: f64,
+) -> Result<Counts, Refusal> {
+    let mut closest: Option<Reached> = None;
+    let mut reasons = Vec::new();
+    let mut needed = f64::INFINITY;
+    for reference in nearest_counts(start, limit, step) {
+        let units = match copies(reference) {
+            Ok(units) => units,
+            Err(reason) => {
+                reasons.push(reason);
+                continue;
+            }
+        };
+
+        // Round each copy to whole fingers of the unit it delivers
+        let counts = Counts { reference, copies: units.iter().map(|unit| fingers_for(unit.asked, unit.reached)).collect() };
+        if area(&counts) > area_max {
+            needed = needed.min(area(&counts));
+            continue;
+        }
+        let currents: Vec<Reached> = units
+            .iter()
+            .zip(&counts.copies)
+            .map(|(unit, count)| Reached { reached: unit.reached * *count as f64, ..unit.clone() })
+            .collect();
+        if currents.iter().all(Reached::within) {
+            return Ok(counts);
+        }
+        if let Some(miss) = furthest(&currents) {
+            keep_closer(&mut closest, miss.clone());
+        }
+    }
+    match (closest, reasons.into_iter().next()) {
+        (Some(miss), _) => Err(Refusal::Current(miss)),
+        (None, Some(reason)) if needed.is_infinite() => Err(Refusal::Other(reason)),
+        (None, _) => Err(Refusal::Area(needed)),
+    }
+}
+
 /// Size every device at the nominal point for one candidate.
-pub fn size(spec: &OpampSpec, tables: &Tables, nominal: &Point, choice: Choice) -> Result<Sizing, String> {
+pub fn size(spec: &OpampSpec, tables: &Tables, nominal: &Point, choice: Choice) -> Result<Sizing, Refusal> {
     let temp = nominal.temp;
     let process = nominal.process.as_str();
     let table = tables.get(process).map_err(|err| err.message)?;
+    let width = table.width_um;
     let branch = spec.tail / 2.0;
+    let lookup = |model: &str, length: f64, vds: f64, gm_id: f64| {
+        tables.lookup(model, length, process, temp, vds, gm_id).map_err(|err| err.message)
+    };
+    let terminal = |model: &str, length: f64, vds: f64, vgs: f64| -> Result<f64, String> {
+        let op = table.at_vgs(model, length, temp, vds, vgs).map_err(|err| err.message)?;
+        op.terminal_id_w.map(|id_w| id_w * width).ok_or_else(|| "the table has no drain-terminal current".to_string())
+    };
 
-    // Load mirror and second stage at the same current density, so that VGS6 equals VGS3
+    // Mirror load at the candidate's gm/ID, where VDS = VGS
     let (load_gm_id, load_l) = choice.load;
     let mut vds3 = 1.0;
-    let mut load = tables.lookup(NFET, load_l, process, temp, vds3, load_gm_id).map_err(|err| err.message)?;
+    let mut load = lookup(NFET, load_l, vds3, load_gm_id)?;
     for _ in 0..8 {
         vds3 = load.vgs;
-        load = tables.lookup(NFET, load_l, process, temp, vds3, load_gm_id).map_err(|err| err.message)?;
+        load = lookup(NFET, load_l, vds3, load_gm_id)?;
     }
     let vx = load.vgs;
-    let (load_finger, load_count) = fingers(branch / load.id_w, table.width_um, true)?;
-    let ratio_six = spec.second_stage / branch;
-    let ratio_ref_n = spec.reference_n / branch;
+    let (_, load_start) = fingers(branch / load.id_w, width, true)?;
+
+    // M6 and the bias_n diode at the gate voltage of M3, counted against the mirror load
+    let nfet_limit = (spec.gate_area_max / (width * load_l)) as usize;
+    let nfet = share_reference(
+        load_start,
+        nfet_limit,
+        2,
+        |count| {
+            let density = branch / (count as f64 * width);
+            let vgs = diode(table, NFET, load_l, temp, density)?.vgs;
+            Ok(vec![
+                Reached { key: "bias.second_stage", device: "M6", how: "", asked: spec.second_stage, reached: terminal(NFET, load_l, nominal.out, vgs)? },
+                Reached { key: "bias.reference_n", device: "RN", how: "", asked: spec.reference_n, reached: density * width },
+            ])
+        },
+        |counts| (2 * counts.reference + counts.copies.iter().sum::<usize>()) as f64 * width * load_l,
+        spec.gate_area_max,
+    )?;
 
     // Input pair, biased between the tail and the mirror
     let (pair_gm_id, pair_l) = choice.pair;
     let mut vsd1 = 0.5;
-    let mut pair = tables.lookup(PFET, pair_l, process, temp, vsd1, pair_gm_id).map_err(|err| err.message)?;
+    let mut pair = lookup(PFET, pair_l, vsd1, pair_gm_id)?;
     for _ in 0..8 {
         vsd1 = (nominal.cm + pair.vgs - vx).max(0.1);
-        pair = tables.lookup(PFET, pair_l, process, temp, vsd1, pair_gm_id).map_err(|err| err.message)?;
+        pair = lookup(PFET, pair_l, vsd1, pair_gm_id)?;
     }
-    let (pair_finger, pair_count) = fingers(branch / pair.id_w, table.width_um, true)?;
+    let (_, pair_count) = fingers(branch / pair.id_w, width, true)?;
 
-    // Current sources mirrored from the bias line's pfet diode
+    // Tail and second-stage load counted against the bias_p diode, each at its own drain voltage
     let (source_gm_id, source_l) = choice.source;
     let mut vsd = 1.0;
-    let mut source = tables.lookup(PFET, source_l, process, temp, vsd, source_gm_id).map_err(|err| err.message)?;
+    let mut source = lookup(PFET, source_l, vsd, source_gm_id)?;
     for _ in 0..8 {
         vsd = source.vgs;
-        source = tables.lookup(PFET, source_l, process, temp, vsd, source_gm_id).map_err(|err| err.message)?;
+        source = lookup(PFET, source_l, vsd, source_gm_id)?;
     }
-    let (source_finger, source_count) = fingers(spec.tail / source.id_w, table.width_um, false)?;
-    let count_of = |current: f64| ((current / spec.tail) * source_count as f64).round() as usize;
+    let source_start = fingers_for(spec.reference_p, source.id_w * width);
+    let (vsd_tail, vsd_load) = (nominal.vdd - nominal.cm - pair.vgs, nominal.vdd - nominal.out);
+    let pfet_limit = (spec.gate_area_max / (width * source_l)) as usize;
+    let pfet = share_reference(
+        source_start,
+        pfet_limit,
+        1,
+        |count| {
+            let vgs = diode(table, PFET, source_l, temp, spec.reference_p / (count as f64 * width))?.vgs;
+            Ok(vec![
+                Reached { key: "bias.tail", device: "M5", how: "", asked: spec.tail, reached: terminal(PFET, source_l, vsd_tail, vgs)? },
+                Reached { key: "bias.second_stage", device: "M7", how: "", asked: spec.second_stage, reached: terminal(PFET, source_l, vsd_load, vgs)? },
+            ])
+        },
+        |counts| (counts.reference + counts.copies.iter().sum::<usize>()) as f64 * width * source_l,
+        spec.gate_area_max,
+    )?;
 
-    let device = |name, model, role, l, finger, count, gm_id, current| Device {
+    let device = |name, model, role, l, count, gm_id, current| Device {
         name,
         model,
         role,
         l_um: l,
-        finger_um: finger,
+        finger_um: width,
         fingers: count,
         gm_id,
         current,
     };
     let devices = vec![
-        device("M1", PFET, "input pair, diode side (inn)", pair_l, pair_finger, pair_count, pair_gm_id, branch),
-        device("M2", PFET, "input pair, output side (inp)", pair_l, pair_finger, pair_count, pair_gm_id, branch),
-        device("M3", NFET, "mirror load, diode", load_l, load_finger, load_count, load_gm_id, branch),
-        device("M4", NFET, "mirror load, output", load_l, load_finger, load_count, load_gm_id, branch),
-        device("M5", PFET, "tail source", source_l, source_finger, source_count, source_gm_id, spec.tail),
-        device(
-            "M6",
-            NFET,
-            "second stage",
-            load_l,
-            load_finger,
-            (load_count as f64 * ratio_six).round() as usize,
-            load_gm_id,
-            spec.second_stage,
-        ),
-        device("M7", PFET, "second-stage load", source_l, source_finger, count_of(spec.second_stage), source_gm_id, spec.second_stage),
+        device("M1", PFET, "input pair, diode side (inn)", pair_l, pair_count, pair_gm_id, branch),
+        device("M2", PFET, "input pair, output side (inp)", pair_l, pair_count, pair_gm_id, branch),
+        device("M3", NFET, "mirror load, diode", load_l, nfet.reference, load_gm_id, branch),
+        device("M4", NFET, "mirror load, output", load_l, nfet.reference, load_gm_id, branch),
+        device("M5", PFET, "tail source", source_l, pfet.copies[0], source_gm_id, spec.tail),
+        device("M6", NFET, "second stage", load_l, nfet.copies[0], load_gm_id, spec.second_stage),
+        device("M7", PFET, "second-stage load", source_l, pfet.copies[1], source_gm_id, spec.second_stage),
     ];
-    let reference_p = device("RP", PFET, "bias line diode on bias_p", source_l, source_finger, count_of(spec.reference_p), source_gm_id, spec.reference_p);
-    let reference_n = device(
-        "RN",
-        NFET,
-        "bias line diode on bias_n",
-        load_l,
-        load_finger,
-        (load_count as f64 * ratio_ref_n).round() as usize,
-        load_gm_id,
-        spec.reference_n,
-    );
-    for item in devices.iter().chain([&reference_p, &reference_n]) {
-        if item.fingers == 0 {
-            return Err(format!("{} gets no finger", item.name));
-        }
-    }
+    let reference_p = device("RP", PFET, "bias line diode on bias_p", source_l, pfet.reference, source_gm_id, spec.reference_p);
+    let reference_n = device("RN", NFET, "bias line diode on bias_n", load_l, nfet.copies[1], load_gm_id, spec.reference_n);
     for name in ["M1", "M3"] {
         let item = devices.iter().find(|item| item.name == name).unwrap();
         if item.area() < spec.matched_area_min {
-            return Err(format!("{name} has {:.2} um2 of gate, under the matched area of {} um2", item.area(), spec.matched_area_min));
+            return Err(Refusal::Other(format!("{name} has {:.2} um2 of gate, under the matched area of {} um2", item.area(), spec.matched_area_min)));
         }
     }
-    Ok(Sizing { choice, devices, reference_p, reference_n })
+    let sizing = Sizing { choice, devices, reference_p, reference_n };
+    if sizing.area() > spec.gate_area_max {
+        return Err(Refusal::Area(sizing.area()));
+    }
+    Ok(sizing)
+}
+
+/// Every spec current beside the current the sizing delivers for it at the nominal point, where
+/// `nominal` is the sizing evaluated there. M6 and the bias_n diode are taken at the gate voltage of
+/// M3 carrying half the asked tail, which is where the first stage balances.
+pub fn reached(spec: &OpampSpec, tables: &Tables, sizing: &Sizing, nominal: &Evaluation) -> Result<Vec<Reached>, String> {
+    let point = &nominal.point;
+    let table = tables.get(&point.process).map_err(|err| err.message)?;
+    let branch = spec.tail / 2.0;
+    let load = sizing.device("M3");
+    let vgs3 = diode(table, load.model, load.l_um, point.temp, branch / load.w_um())?.vgs;
+    let six = sizing.device("M6");
+    let op6 = table.at_vgs(six.model, six.l_um, point.temp, point.out, vgs3).map_err(|err| err.message)?;
+    let six_current = op6.terminal_id_w.map(|id_w| id_w * six.w_um()).unwrap_or(f64::NAN);
+    let reference_n = sizing.reference_n.fingers as f64 / load.fingers as f64 * branch;
+    Ok(vec![
+        Reached { key: "bias.tail", device: "M5", how: "drain current, gate on bias_p", asked: spec.tail, reached: nominal.bias("M5").terminal() },
+        Reached { key: "bias.second_stage", device: "M7", how: "drain current, gate on bias_p", asked: spec.second_stage, reached: nominal.bias("M7").terminal() },
+        Reached { key: "bias.second_stage", device: "M6", how: "drain current at the gate voltage of M3", asked: spec.second_stage, reached: six_current },
+        Reached { key: "bias.reference_p", device: "RP", how: "the bias_p diode, fed with the asked current", asked: spec.reference_p, reached: spec.reference_p },
+        Reached { key: "bias.reference_n", device: "RN", how: "diode current at the gate voltage of M3", asked: spec.reference_n, reached: reference_n },
+    ])
 }
 
 /// Evaluate a sizing at one point; an error names the device that leaves the table or saturation.

@@ -12,8 +12,8 @@ mod tests;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-use design::{evaluate, size, worst, Choice, Evaluation, Point, Sizing};
-use predict::{CornerPrediction, DeviceSize, Figure, Predictions, Reference};
+use design::{evaluate, furthest, keep_closer, reached, size, worst, Choice, Evaluation, Point, Reached, Refusal, Sizing, CURRENT_TOLERANCE};
+use predict::{Asked, CornerPrediction, DeviceSize, Figure, Predictions, Reference};
 use spec::OpampSpec;
 
 use crate::error::{Error, Result};
@@ -36,6 +36,8 @@ pub struct Outcome {
     pub corners: Vec<Evaluation>,
     /// gm/ID of the bias_p and bias_n diodes at the nominal corner.
     pub reference_gm_id: (f64, f64),
+    /// Every spec current beside the current delivered at the nominal corner.
+    pub currents: Vec<Reached>,
 }
 
 fn db(gain: f64) -> f64 {
@@ -63,8 +65,14 @@ fn middle_out(spec: &OpampSpec) -> f64 {
     ((spec.out_min + spec.out_max) / 2.0 * 100.0).round() / 100.0
 }
 
+/// The ends of the beta range, once where they are equal.
+pub fn betas(spec: &OpampSpec) -> Vec<f64> {
+    if spec.beta_min == spec.beta_max { vec![spec.beta_min] } else { vec![spec.beta_min, spec.beta_max] }
+}
+
 /// Find the smallest design that meets the gain at every grid point, then size Cc and Rz for the margin.
-pub fn run(spec: &OpampSpec, tables: &Tables, read: &dyn Fn(&str) -> Error) -> Result<Outcome> {
+/// `refuse` makes the error for a key of the spec file.
+pub fn run(spec: &OpampSpec, tables: &Tables, refuse: &dyn Fn(&str, &str) -> Error) -> Result<Outcome> {
     let first = &spec.corners[0];
     let nominal = Point { process: first.process.clone(), temp: first.temp, vdd: first.vdd, cm: first.cm, out: middle_out(spec) };
     let points = grid(spec);
@@ -72,6 +80,8 @@ pub fn run(spec: &OpampSpec, tables: &Tables, read: &dyn Fn(&str) -> Error) -> R
     // Search the candidates
     let mut best: Option<(Sizing, f64)> = None;
     let mut reasons: Vec<String> = Vec::new();
+    let mut closest: Option<Reached> = None;
+    let mut least_area = f64::INFINITY;
     let mut best_gain = f64::NEG_INFINITY;
     let mut tried: Vec<Vec<(usize, u64)>> = Vec::new();
     for pair_gm_id in PAIR_GM_ID {
@@ -83,14 +93,27 @@ pub fn run(spec: &OpampSpec, tables: &Tables, read: &dyn Fn(&str) -> Error) -> R
                             let choice = Choice { pair: (pair_gm_id, pair_l), load: (load_gm_id, load_l), source: (source_gm_id, source_l) };
                             let sizing = match size(spec, tables, &nominal, choice) {
                                 Ok(sizing) => sizing,
-                                Err(reason) => {
+                                Err(Refusal::Other(reason)) => {
                                     reasons.push(reason);
+                                    continue;
+                                }
+                                Err(Refusal::Current(miss)) => {
+                                    keep_closer(&mut closest, miss);
+                                    continue;
+                                }
+                                Err(Refusal::Area(needed)) => {
+                                    least_area = least_area.min(needed);
                                     continue;
                                 }
                             };
 
                             // Skip a candidate whose whole fingers repeat one already tried
-                            let shape: Vec<(usize, u64)> = sizing.devices.iter().map(|device| (device.fingers, device.l_um.to_bits())).collect();
+                            let shape: Vec<(usize, u64)> = sizing
+                                .devices
+                                .iter()
+                                .chain([&sizing.reference_p, &sizing.reference_n])
+                                .map(|device| (device.fingers, device.l_um.to_bits()))
+                                .collect();
                             if tried.contains(&shape) {
                                 continue;
                             }
@@ -98,6 +121,20 @@ pub fn run(spec: &OpampSpec, tables: &Tables, read: &dyn Fn(&str) -> Error) -> R
                             if best.as_ref().is_some_and(|(top, _)| sizing.area() >= top.area()) {
                                 continue;
                             }
+
+                            // Currents delivered at the nominal point, against the spec's
+                            let currents = match evaluate(spec, tables, &sizing, &nominal, 1e-12, 0.0).and_then(|at| reached(spec, tables, &sizing, &at)) {
+                                Ok(currents) => currents,
+                                Err(reason) => {
+                                    reasons.push(reason);
+                                    continue;
+                                }
+                            };
+                            if let Some(miss) = furthest(&currents).filter(|miss| !miss.within()) {
+                                keep_closer(&mut closest, miss.clone());
+                                continue;
+                            }
+
                             let mut worst_gain = f64::INFINITY;
                             let mut failed = None;
                             for point in &points {
@@ -127,6 +164,17 @@ pub fn run(spec: &OpampSpec, tables: &Tables, read: &dyn Fn(&str) -> Error) -> R
         }
     }
     let Some((sizing, _)) = best else {
+        if !best_gain.is_finite() {
+            if let Some(miss) = closest {
+                return Err(refuse(miss.key, &current_miss(spec, &miss)));
+            }
+            if least_area.is_finite() {
+                return Err(refuse(
+                    "sizing.gate_area_max",
+                    &format!("no candidate fits {} um2 of gate area; the smallest candidate tried needs {least_area:.1} um2", spec.gate_area_max),
+                ));
+            }
+        }
         let detail = if best_gain.is_finite() {
             format!("the best candidate reaches {best_gain:.1} dB at its worst grid point")
         } else {
@@ -136,7 +184,7 @@ pub fn run(spec: &OpampSpec, tables: &Tables, read: &dyn Fn(&str) -> Error) -> R
                 reasons.first().cloned().unwrap_or_default()
             )
         };
-        return Err(read(&format!("no sizing meets {} dB of DC gain over the grid, {detail}", spec.gain_min_db)));
+        return Err(refuse("loop", &format!("no sizing meets {} dB of DC gain over the grid, {detail}", spec.gain_min_db)));
     };
 
     // Rz at 1/gm6 of the nominal point, then the least Cc that holds the margin everywhere
@@ -148,7 +196,7 @@ pub fn run(spec: &OpampSpec, tables: &Tables, read: &dyn Fn(&str) -> Error) -> R
     let margin_of = |evaluations: &[Evaluation]| -> Vec<(usize, f64, f64, f64)> {
         let mut margins = Vec::new();
         for (index, evaluation) in evaluations.iter().enumerate() {
-            for beta in [spec.beta_min, spec.beta_max] {
+            for beta in betas(spec) {
                 let (crossing, margin) = model::phase_margin(&evaluation.stage, beta).unwrap_or((f64::NAN, f64::NEG_INFINITY));
                 margins.push((index, beta, crossing, margin));
             }
@@ -161,7 +209,7 @@ pub fn run(spec: &OpampSpec, tables: &Tables, read: &dyn Fn(&str) -> Error) -> R
     };
     let (mut low, mut high) = (10e-15, 100e-12);
     if worst_margin(high)? < spec.phase_margin {
-        return Err(read(&format!("no Miller capacitor up to 100 pF gives {} deg of phase margin at every grid point", spec.phase_margin)));
+        return Err(refuse("loop.phase_margin", &format!("no Miller capacitor up to 100 pF gives {} deg of phase margin at every grid point", spec.phase_margin)));
     }
     for _ in 0..60 {
         let middle = (low * high).sqrt();
@@ -181,7 +229,22 @@ pub fn run(spec: &OpampSpec, tables: &Tables, read: &dyn Fn(&str) -> Error) -> R
         design::diode_gm_id(tables, &sizing.reference_p, &nominal).map_err(Error::new)?,
         design::diode_gm_id(tables, &sizing.reference_n, &nominal).map_err(Error::new)?,
     );
-    Ok(Outcome { sizing, cc, rz, grid: grid_evaluations, margins, corners, reference_gm_id })
+    let at_nominal = evaluate(spec, tables, &sizing, &nominal, cc, rz).map_err(Error::new)?;
+    let currents = reached(spec, tables, &sizing, &at_nominal).map_err(Error::new)?;
+    Ok(Outcome { sizing, cc, rz, grid: grid_evaluations, margins, corners, reference_gm_id, currents })
+}
+
+/// Why no sizing delivers a current within the tolerance, with the closest current found.
+pub fn current_miss(spec: &OpampSpec, miss: &Reached) -> String {
+    format!(
+        "asks {}, and the closest whole finger counts within the gate area of {} um2 give {} through {} ({:+.1} %), outside the tolerance of ±{} %",
+        engineering(miss.asked, "A"),
+        spec.gate_area_max,
+        engineering(miss.reached, "A"),
+        miss.device,
+        100.0 * miss.error(),
+        100.0 * CURRENT_TOLERANCE
+    )
 }
 
 /// Resistor length and capacitor side for the kit's devices.
@@ -310,6 +373,20 @@ pub fn predictions(spec: &OpampSpec, result: &Outcome, netlist_path: &Path) -> P
                 figure: figures(evaluation),
             })
             .collect(),
+        // M5 and M7 carry their currents in the check's open-loop run; M6 carries M7's there, and the
+        // bias line's diodes are fed by the testbench, so those rows are not compared
+        asked: result
+            .currents
+            .iter()
+            .filter(|item| ["M5", "M7"].contains(&item.device))
+            .map(|item| Asked {
+                key: item.key.to_string(),
+                corner: spec.corners[0].name.clone(),
+                figure: format!("current.{}", item.device),
+                value: item.asked,
+                unit: "A".into(),
+            })
+            .collect(),
     }
 }
 
@@ -330,8 +407,13 @@ pub fn report(spec: &OpampSpec, result: &Outcome, parts: &Passives) -> String {
     let _ = writeln!(text, "Generated by nil-drift size from {}, on the gm/ID tables in {}.\n", spec.path.display(), spec.tables.display());
     let _ = writeln!(
         text,
-        "The sizer chose the smallest gate area that meets {} dB of DC gain at all {} points of the worst-case grid, then set Rz = 1/gm6 at the nominal corner and the least Miller capacitor that holds {} deg of phase margin at every grid point for beta = {} and {}.\n",
-        spec.gain_min_db, result.grid.len(), spec.phase_margin, spec.beta_min, spec.beta_max
+        "The sizer chose the smallest gate area, within the spec's {} um2, whose source currents lie within ±{} % of the spec file's at the nominal corner and that meets {} dB of DC gain at all {} points of the worst-case grid, then set Rz = 1/gm6 at the nominal corner and the least Miller capacitor that holds {} deg of phase margin at every grid point for beta = {}.\n",
+        spec.gate_area_max,
+        100.0 * CURRENT_TOLERANCE,
+        spec.gain_min_db,
+        result.grid.len(),
+        spec.phase_margin,
+        betas(spec).iter().map(|beta| beta.to_string()).collect::<Vec<_>>().join(" and ")
     );
 
     let _ = writeln!(text, "## Devices at the nominal corner ({})\n", result.corners[0].point.label());
@@ -381,9 +463,35 @@ pub fn report(spec: &OpampSpec, result: &Outcome, parts: &Passives) -> String {
         parts.rz_l_um
     );
 
+    let _ = writeln!(text, "## Currents against the spec file\n");
+    let _ = writeln!(
+        text,
+        "Each current the sizing delivers at the nominal corner, from the gm/ID tables, beside the value the spec file asks for; the tolerance is ±{} %. Gate area: {:.1} um2 of the spec's {} um2.\n",
+        100.0 * CURRENT_TOLERANCE,
+        sizing.area(),
+        spec.gate_area_max
+    );
+    let _ = writeln!(text, "| Key | Device | How | Asked | Reached | Difference |");
+    let _ = writeln!(text, "|---|---|---|---:|---:|---:|");
+    for item in &result.currents {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {:+.2} % |",
+            item.key,
+            item.device,
+            item.how,
+            engineering(item.asked, "A"),
+            engineering(item.reached, "A"),
+            100.0 * item.error()
+        );
+    }
+    let _ = writeln!(text);
+
+    let betas = betas(spec);
     let _ = writeln!(text, "## Predictions at the check corners\n");
-    let _ = writeln!(text, "| Corner | Point | DC gain (dB) | GBW | gm1/(2 pi Cc) | p2 | p3 | Mirror pole | Zero | PM at beta {} | PM at beta {} | PM open loop (beta 1) | Tail (M5 drain) | Second stage (M7 drain) | Branches M1 to M4 |", spec.beta_min, spec.beta_max);
-    let _ = writeln!(text, "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|");
+    let margin_heads: String = betas.iter().map(|beta| format!(" PM at beta {beta} |")).collect();
+    let _ = writeln!(text, "| Corner | Point | DC gain (dB) | GBW | gm1/(2 pi Cc) | p2 | p3 | Mirror pole | Zero |{margin_heads} PM open loop (beta 1) | Tail (M5 drain) | Second stage (M7 drain) | Branches M1 to M4 |");
+    let _ = writeln!(text, "|---|---|---:|---:|---:|---:|---:|---:|---:|{}---:|---:|---:|---:|", "---:|".repeat(betas.len()));
     for (corner, evaluation) in spec.corners.iter().zip(&result.corners) {
         let stage = &evaluation.stage;
         let [_, p2, p3] = stage.poles();
@@ -391,7 +499,7 @@ pub fn report(spec: &OpampSpec, result: &Outcome, parts: &Passives) -> String {
         let branches: Vec<String> = ["M1", "M2", "M3", "M4"].iter().map(|name| engineering(evaluation.bias(name).current, "A")).collect();
         let _ = writeln!(
             text,
-            "| {} | {} | {:.1} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            "| {} | {} | {:.1} | {} | {} | {} | {} | {} | {} |{} {} | {} | {} | {} |",
             corner.name,
             evaluation.point.label(),
             db(stage.gain()),
@@ -401,8 +509,7 @@ pub fn report(spec: &OpampSpec, result: &Outcome, parts: &Passives) -> String {
             engineering(p3, "Hz"),
             engineering(stage.mirror(), "Hz"),
             engineering(stage.zero(), "Hz"),
-            margin(spec.beta_min),
-            margin(spec.beta_max),
+            betas.iter().map(|beta| format!(" {} |", margin(*beta))).collect::<String>(),
             margin(1.0),
             engineering(evaluation.bias("M5").terminal(), "A"),
             engineering(evaluation.bias("M7").terminal(), "A"),
@@ -415,12 +522,19 @@ pub fn report(spec: &OpampSpec, result: &Outcome, parts: &Passives) -> String {
     let low_margin = worst(&result.margins, |item| item.3, false).unwrap();
     let (index, beta, crossing, margin) = result.margins[low_margin];
     let _ = writeln!(text, "\n## Worst case over the grid\n");
-    let _ = writeln!(text, "| Figure | Value | Where |");
-    let _ = writeln!(text, "|---|---:|---|");
-    let _ = writeln!(text, "| DC gain | {:.1} dB | {} |", gains[low_gain], result.grid[low_gain].point.label());
+    let _ = writeln!(text, "| Figure | Asked | Reached | Where |");
+    let _ = writeln!(text, "|---|---:|---:|---|");
     let _ = writeln!(
         text,
-        "| Phase margin | {margin:.1} deg, crossing at {} | {}, beta {beta} |",
+        "| DC gain | at least {} dB | {:.1} dB | {} |",
+        spec.gain_min_db,
+        gains[low_gain],
+        result.grid[low_gain].point.label()
+    );
+    let _ = writeln!(
+        text,
+        "| Phase margin | at least {} deg | {margin:.1} deg, crossing at {} | {}, beta {beta} |",
+        spec.phase_margin,
         engineering(crossing, "Hz"),
         result.grid[index].point.label()
     );
@@ -511,8 +625,8 @@ pub fn main(args: &[String]) -> Result<()> {
     let spec = OpampSpec::parse(&spec_path, &text)?;
     let tech = Tech::for_kit(Path::new("."), "sky130")?;
     let tables = load_tables(&spec, &text)?;
-    let read = |message: &str| Error::at_key(&spec.path, &text, "loop", message.to_string());
-    let result = run(&spec, &tables, &read)?;
+    let refuse = |key: &str, message: &str| Error::at_key(&spec.path, &text, key, message.to_string());
+    let result = run(&spec, &tables, &refuse)?;
     let parts = passives(&tech, result.cc, result.rz)?;
 
     let netlist_path = out.join(format!("{}.spice", spec.cell));
@@ -532,15 +646,32 @@ pub fn main(args: &[String]) -> Result<()> {
     let first = &result.corners[0];
     let margins = &result.margins;
     let low = worst(margins, |item| item.3, false).unwrap();
+    let gains: Vec<f64> = result.grid.iter().map(|evaluation| db(evaluation.stage.gain())).collect();
+    let low_gain = worst(&gains, |value| *value, false).unwrap();
     println!(
-        "size: {} at {}: {:.1} dB, GBW {}, Cc {}, Rz {}; worst phase margin {:.1} deg",
+        "size: {} at {}: {:.1} dB, GBW {}, Cc {}, Rz {}",
         spec.cell,
         spec.corners[0].name,
         db(first.stage.gain()),
         engineering(first.stage.gbw(), "Hz"),
         engineering(result.cc, "F"),
-        engineering(result.rz, "Ohm"),
-        margins[low].3
+        engineering(result.rz, "Ohm")
     );
+    println!(
+        "size: worst DC gain {:.1} dB, asked at least {} dB; worst phase margin {:.1} deg, asked at least {} deg",
+        gains[low_gain], spec.gain_min_db, margins[low].3, spec.phase_margin
+    );
+    println!("size: gate area {:.1} um2, asked at most {} um2", result.sizing.area(), spec.gate_area_max);
+    for item in &result.currents {
+        println!(
+            "size: {} ({}): asked {}, reached {} ({:+.2} %, tolerance ±{} %)",
+            item.key,
+            item.device,
+            engineering(item.asked, "A"),
+            engineering(item.reached, "A"),
+            100.0 * item.error(),
+            100.0 * CURRENT_TOLERANCE
+        );
+    }
     Ok(())
 }

@@ -22,6 +22,21 @@ pub struct Predictions {
     pub reference_n: Reference,
     pub device: Vec<DeviceSize>,
     pub corner: Vec<CornerPrediction>,
+    /// Currents of the spec file that the check compares with the simulation at one corner.
+    pub asked: Vec<Asked>,
+}
+
+/// A spec file's current, which a device's simulated figure must meet within the sizer's tolerance.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Asked {
+    /// The spec file's key, such as bias.tail.
+    pub key: String,
+    pub corner: String,
+    /// The figure it is compared with, such as current.M5.
+    pub figure: String,
+    pub value: f64,
+    pub unit: String,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

@@ -35,6 +35,7 @@ pub struct OpampSpec {
     pub reference_p: f64,
     pub reference_n: f64,
     pub matched_area_min: f64,
+    pub gate_area_max: f64,
     pub processes: Vec<String>,
     pub temperatures: Vec<f64>,
     pub corners: Vec<Corner>,
@@ -88,20 +89,50 @@ pub fn quantity(text: &str, kind: Kind) -> std::result::Result<f64, String> {
     Ok(value * scale)
 }
 
+/// Every key an op-amp spec may hold, and every key of a [[corner]].
+const KEYS: [&str; 24] = [
+    "cell",
+    "topology",
+    "tables",
+    "supply.min",
+    "supply.max",
+    "input.pair",
+    "input.cm_min",
+    "input.cm_max",
+    "output.min",
+    "output.max",
+    "output.load",
+    "loop.beta_min",
+    "loop.beta_max",
+    "loop.phase_margin",
+    "loop.gain_min",
+    "bias.tail",
+    "bias.second_stage",
+    "bias.reference_p",
+    "bias.reference_n",
+    "sizing.processes",
+    "sizing.temperatures",
+    "sizing.matched_area_min",
+    "sizing.gate_area_max",
+    "corner",
+];
+const CORNER_KEYS: [&str; 5] = ["name", "process", "supply", "temperature", "input_cm"];
+
 struct Reader<'a> {
     path: &'a Path,
     text: &'a str,
     root: toml::Table,
-    used: Vec<String>,
+    /// Names a key of an inner table takes in messages, such as "corner".
+    prefix: &'a str,
 }
 
 impl Reader<'_> {
     fn error(&self, key: &str, message: impl Into<String>) -> Error {
-        Error::at_key(self.path, self.text, key, message)
+        let full = if self.prefix.is_empty() { key.to_string() } else { format!("{}.{key}", self.prefix) };
+        Error::at_key(self.path, self.text, &full, message)
     }
 
-    fn value(&mut self, key: &str) -> Result<toml::Value> {
-        self.used.push(key.to_string());
+    fn value(&self, key: &str) -> Result<toml::Value> {
         let mut node = toml::Value::Table(self.root.clone());
         for part in key.split('.') {
             node = node
@@ -113,14 +144,14 @@ impl Reader<'_> {
         Ok(node)
     }
 
-    fn string(&mut self, key: &str) -> Result<String> {
+    fn string(&self, key: &str) -> Result<String> {
         match self.value(key)? {
             toml::Value::String(text) => Ok(text),
             other => Err(self.error(key, format!("expected text, found {other}"))),
         }
     }
 
-    fn number(&mut self, key: &str) -> Result<f64> {
+    fn number(&self, key: &str) -> Result<f64> {
         match self.value(key)? {
             toml::Value::Float(value) => Ok(value),
             toml::Value::Integer(value) => Ok(value as f64),
@@ -128,7 +159,7 @@ impl Reader<'_> {
         }
     }
 
-    fn quantity(&mut self, key: &str, kind: Kind) -> Result<f64> {
+    fn quantity(&self, key: &str, kind: Kind) -> Result<f64> {
         let value = self.value(key)?;
         let text = match &value {
             toml::Value::String(text) => text.clone(),
@@ -141,7 +172,7 @@ impl Reader<'_> {
         quantity(&text, kind).map_err(|message| self.error(key, message))
     }
 
-    fn strings(&mut self, key: &str) -> Result<Vec<String>> {
+    fn strings(&self, key: &str) -> Result<Vec<String>> {
         match self.value(key)? {
             toml::Value::Array(items) => items
                 .iter()
@@ -151,33 +182,32 @@ impl Reader<'_> {
         }
     }
 
-    /// Every key of the file must have been read, so that a misspelt one is not ignored.
-    fn check_unused(&self) -> Result<()> {
-        fn walk(prefix: &str, table: &toml::Table, out: &mut Vec<String>) {
+    /// Refuse any key outside `known` before a value is read, so that a misspelt key is named as
+    /// unknown rather than reported as the key it was meant to be.
+    fn check_known(&self, known: &[&str]) -> Result<()> {
+        fn walk(prefix: &str, table: &toml::Table, known: &[&str], out: &mut Vec<String>) {
             for (name, value) in table {
                 let key = if prefix.is_empty() { name.clone() } else { format!("{prefix}.{name}") };
                 match value {
-                    toml::Value::Table(inner) => walk(&key, inner, out),
-                    toml::Value::Array(items) if items.iter().all(toml::Value::is_table) && !items.is_empty() => {}
+                    toml::Value::Table(inner) if !known.contains(&key.as_str()) => walk(&key, inner, known, out),
                     _ => out.push(key),
                 }
             }
         }
         let mut keys = Vec::new();
-        walk("", &self.root, &mut keys);
-        for key in keys {
-            if !self.used.contains(&key) {
-                return Err(self.error(&key, "this key is not known"));
-            }
+        walk("", &self.root, known, &mut keys);
+        match keys.iter().find(|key| !known.contains(&key.as_str())) {
+            Some(key) => Err(self.error(key, "this key is not known")),
+            None => Ok(()),
         }
-        Ok(())
     }
 }
 
 impl OpampSpec {
     pub fn parse(path: &Path, text: &str) -> Result<OpampSpec> {
         let root: toml::Table = text.parse().map_err(|err: toml::de::Error| crate::tech::toml_error(path, text, &err))?;
-        let mut read = Reader { path, text, root, used: Vec::new() };
+        let read = Reader { path, text, root, prefix: "" };
+        read.check_known(&KEYS)?;
 
         let topology = read.string("topology")?;
         if topology != "miller" {
@@ -208,6 +238,7 @@ impl OpampSpec {
             reference_p: read.quantity("bias.reference_p", Kind::Current)?,
             reference_n: read.quantity("bias.reference_n", Kind::Current)?,
             matched_area_min: read.quantity("sizing.matched_area_min", Kind::Area)?,
+            gate_area_max: read.quantity("sizing.gate_area_max", Kind::Area)?,
             processes: read.strings("sizing.processes")?,
             temperatures: {
                 let texts = read.strings("sizing.temperatures")?;
@@ -230,7 +261,8 @@ impl OpampSpec {
                 Some(toml::Value::Table(table)) => table,
                 _ => return Err(read.error("corner", "each corner must be a [[corner]] table")),
             };
-            let mut inner = Reader { path, text, root: entry, used: Vec::new() };
+            let inner = Reader { path, text, root: entry, prefix: "corner" };
+            inner.check_known(&CORNER_KEYS)?;
             let corner = Corner {
                 name: inner.string("name")?,
                 process: inner.string("process")?,
@@ -238,10 +270,8 @@ impl OpampSpec {
                 temp: inner.quantity("temperature", Kind::Temperature)?,
                 cm: inner.quantity("input_cm", Kind::Voltage)?,
             };
-            inner.check_unused()?;
             spec.corners.push(corner);
         }
-        read.check_unused()?;
         spec.validate(&read)?;
         Ok(spec)
     }
@@ -253,6 +283,8 @@ impl OpampSpec {
             ("bias.second_stage", self.second_stage),
             ("bias.reference_p", self.reference_p),
             ("bias.reference_n", self.reference_n),
+            ("sizing.matched_area_min", self.matched_area_min),
+            ("sizing.gate_area_max", self.gate_area_max),
         ];
         for (key, value) in positive {
             if value <= 0.0 {

@@ -37,6 +37,7 @@ reference_n = "0.5 uA"
 processes = ["tt", "nokit"]
 temperatures = ["-40 degC", "27 degC", "125 degC"]
 matched_area_min = "10 um2"
+gate_area_max = "600 um2"
 
 # Corners of the predictions and of the ngspice check
 [[corner]]

@@ -179,6 +179,19 @@ def predictions():
         for figure, value, unit in figures:
             out += ["[[corner.figure]]", f'name = "{figure}"', f"value = {value:.4e}", f'unit = "{unit}"']
         out.append("")
+
+    # The currents a spec file would ask of the tail and the second-stage load, at the first corner
+    ratios = {name: ratio for name, _, _, _, _, _, _, _, ratio, _ in DEVICES}
+    for key, name in (("bias.tail", "M5"), ("bias.second_stage", "M7")):
+        out += [
+            "[[asked]]",
+            f'key = "{key}"',
+            f'corner = "{CORNERS[0][0]}"',
+            f'figure = "current.{name}"',
+            f"value = {ratios[name] * reference_a:.4e}",
+            'unit = "A"',
+            "",
+        ]
     return "\n".join(out)
 
 

@@ -33,7 +33,7 @@ The tail and the second-stage load take their gate from bias_p, the bias line's 
 
 ## Spec file
 
-Values carry their units, as a designer writes them. A value without a unit, a unit of the wrong kind, a missing or unknown key, or a target that no sizing meets stops the sizer with the file, line and key, and nothing is written.
+Values carry their units, as a designer writes them. A value without a unit, a unit of the wrong kind, a missing key, an unknown key (named as unknown, with its line, before any value is read, so that `phase_margn` is not reported as a missing `phase_margin`), or a target that no sizing meets stops the sizer with the file, line and key, and nothing is written.
 
 | Key | Example | Meaning |
 |---|---|---|
@@ -49,15 +49,35 @@ Values carry their units, as a designer writes them. A value without a unit, a u
 | `bias.reference_p`, `bias.reference_n` | 0.5 uA | currents of the bias line's diodes |
 | `sizing.processes`, `sizing.temperatures` | tt ss ff sf fs, -40 27 125 degC | worst-case grid |
 | `sizing.matched_area_min` | 10 um2 | least gate area of each input and mirror device |
+| `sizing.gate_area_max` | 600 um2 | most gate area of the op-amp with its two bias-line diodes |
 | `[[corner]]` | tt, 3.3 V, 27 degC, 0.65 V | corners of the predictions and of the ngspice check |
 
 ## Method
 
-The first corner is the nominal one. There the sizer picks gm/ID and length for the input pair, for the nfet group (M3, M4, M6) and for the pfet sources (M5, M7 and the bias line's diode) from candidate values, and computes widths from ID/W of the tables. M6 runs at the current density of M3, so VGS6 equals VGS3, and the sources run at the density of the bias line's diode, so their currents are set by their finger counts. Every finger is 5 um wide, the width the tables were swept at, so the gm/ID asked for lands at the nearest whole finger count and the report gives the gm/ID reached. A narrower finger has more gds per width than the tables say (fingers of 0.49 to 0.86 um gave a DC gain 27 to 37 % under the prediction in the ngspice check). The input pair and the mirror have an even number of fingers, so that they can be placed in two mirrored rows.
+The first corner is the nominal one. There the sizer picks gm/ID and length for the input pair, for the nfet group (M3, M4, M6 and the bias line's nfet diode) and for the pfet group (M5, M7 and the bias line's pfet diode) from candidate values, and computes widths from ID/W of the tables. Every finger is 5 um wide, the width the tables were swept at, so the gm/ID asked for lands at the nearest whole finger count and the report gives the gm/ID reached. A narrower finger has more gds per width than the tables say (fingers of 0.49 to 0.86 um gave a DC gain 27 to 37 % under the prediction in the ngspice check). The input pair and the mirror have an even number of fingers, so that they can be placed in two mirrored rows.
 
-Each candidate is then evaluated with its widths fixed at every point of the grid: each process and temperature, both supply ends, both ends of the input common-mode range and both ends of the output range (120 points for the spec above). At each point the tables give every device's operating point from its current density and its VDS, and the mirror currents from the bias line's VGS. Output conductances and the currents that the sources deliver are those of the drain terminal, which include the substrate current. The sizer keeps the candidate with the least gate area whose DC gain meets the target at every point.
+### Source currents
 
-Rz is set to 1/gm6 at the nominal corner, which moves the zero of the Miller branch to infinity there. Cc is then the least value that gives the phase-margin target at every grid point for both ends of the beta range. The phase margin comes from the full transfer function of the Miller stage with Rz (three poles and the zero) and the mirror's pole-zero pair, with the load on the output and Cgg of M6 on the first-stage output. Junction capacitances are not in the tables and not in the model.
+**Current tolerance: every current the sizing delivers at the nominal corner lies within ±5 % of the spec file's value.** This is the one place the tolerance is stated; the code holds it as `CURRENT_TOLERANCE`, and the sizing report, the sizer's summary and the ngspice check print it beside each current.
+
+Each group shares one reference: the bias_p diode for the pfet group, M3 for the nfet group. The sizer searches the reference's finger count, nearest to the count that the candidate's gm/ID gives first (even counts only for M3), up to the gate area of `sizing.gate_area_max`. For each reference count it takes the gate voltage that the reference sets with its own current (`bias.reference_p` through the pfet diode, half of `bias.tail` through M3), reads from the tables the drain-terminal current that one finger of each copy carries at that gate voltage and at its own drain voltage, and rounds each copy to the whole fingers nearest its asked current:
+
+| Copy | Reference | Drain voltage of one finger at the nominal corner |
+|---|---|---|
+| M5, `bias.tail` | bias_p diode | VSD = VDD - CM - VSG1 |
+| M7, `bias.second_stage` | bias_p diode | VSD = VDD - out, out at the middle of the output range |
+| M6, `bias.second_stage` | M3 | VDS = out, so that M6 carries the second-stage current at VGS3 and the first stage balances |
+| nfet diode, `bias.reference_n` | M3 | VDS = VGS3 |
+
+The first reference count whose copies all land within the tolerance, with the group inside the gate area, is kept. No ratio of finger counts is taken from the tail, so a tail of twice the diode's current gets twice its fingers less the drain-voltage difference. The candidate is then evaluated at the nominal point, and a candidate whose M5 or M7 terminal current there misses the tolerance is dropped. Where no candidate reaches the tolerance, the sizer stops with the file, line and key of the current that came closest, the current it would reach, the device and the difference, and writes nothing; where no candidate fits the gate area, it stops on `sizing.gate_area_max` with the least area a candidate needed.
+
+The sizing report has a table of every spec current: its key, the device, how the current is taken, the value asked for, the value reached and the difference. M5 and M7 are the drain currents of the nominal evaluation. M6 is the table's drain current at VGS3 with M3 carrying half the asked tail, and the nfet diode is its finger ratio to M3 times that half; neither is re-simulated by the ngspice check, where M6 carries M7's current and the testbench feeds the diodes, but the table lookup both use (the drain-terminal current at a given VGS and VDS) is the one that `make check-point` compares with ngspice at one point. The bias_p diode's row is the asked current, which the bias line feeds it.
+
+### Gain and phase margin
+
+Each candidate is then evaluated with its widths fixed at every point of the grid: each process and temperature, both supply ends, both ends of the input common-mode range and both ends of the output range (120 points for the spec above). At each point the tables give every device's operating point from its current density and its VDS, and the mirror currents from the bias line's VGS. Output conductances and the currents that the sources deliver are those of the drain terminal, which include the substrate current. The sizer keeps the candidate with the least gate area whose currents meet the tolerance and whose DC gain meets the target at every point.
+
+Rz is set to 1/gm6 at the nominal corner, which moves the zero of the Miller branch to infinity there. Cc is then the least value that gives the phase-margin target at every grid point for both ends of the beta range (one value where `loop.beta_min` equals `loop.beta_max`, and then one phase-margin column in the report). The phase margin comes from the full transfer function of the Miller stage with Rz (three poles and the zero) and the mirror's pole-zero pair, with the load on the output and Cgg of M6 on the first-stage output. Junction capacitances are not in the tables and not in the model.
 
 The predicted GBW is the DC gain times the -3 dB frequency, A0 / (2π a), where a is the first-order coefficient of the denominator. The report also gives the hand formula gm1 / (2π Cc) beside it.
 
@@ -67,11 +87,11 @@ The predicted GBW is the DC gain times the -3 dB frequency, A0 / (2π a), where 
 |---|---|
 | `build/size/opamp_miller.spice` | the subcircuit, committed as `cells/opamp_miller.spice` by `make cells` |
 | `build/size/opamp_miller.predictions.toml` | sizes and predicted figures at each `[[corner]]`, read by the ngspice check |
-| `build/size/opamp_miller.md` | the sizing report: each device's W, fingers, L, gm/ID, ID, gm and gds, and at each corner the DC gain, GBW, poles, zero, phase margin and branch currents, then the worst case over the grid |
+| `build/size/opamp_miller.md` | the sizing report: each device's W, fingers, L, gm/ID, ID, gm and gds; every spec current asked and reached; at each corner the DC gain, GBW, poles, zero, phase margin and branch currents; then the worst case over the grid beside the gain and margin asked for |
 | `build/size/arrays/*.toml` | array specs of the input pair, the nfet group and the pfet sources |
 
 The sign-off's rebuilt check holds `cells/opamp_miller.spice` equal to a fresh run. The array compiler draws no MOS units yet, so the array specs are written for the array issue that follows.
 
 ## Checking the predictions
 
-`make check-sizer` runs ngspice .op and .ac of the generated netlist in an open-loop testbench with the spec's load at each `[[corner]]`, and compares each device's gm, the DC gain, the GBW and every branch current with the predictions. Each must agree within 25 %. The check also prints, for information, the phase margin of the open-loop response at unity gain. The report's column "PM open loop (beta 1)" is the model's value of the same figure, so the two can be set side by side. For the committed netlist, `make size` at 5f4ee3b gives 50.9, 54.3 and 48.5 deg at tt, ss_cold and ff_hot, and the sizer check at 87ae23a (the same netlist) printed 47.6, 50.7 and 45.3 deg, so the model's phase margins are about 3.5 deg too high. The first-stage output holds only Cgg of M6 in the model, because the tables carry no drain capacitances.
+`make check-sizer` runs ngspice .op and .ac of the generated netlist in an open-loop testbench with the spec's load at each `[[corner]]`, and compares each device's gm, the DC gain, the GBW and every branch current with the predictions. Each must agree within 25 %. It also compares the simulated drain currents of M5 and M7 at the first corner with `bias.tail` and `bias.second_stage` of the spec file, within the current tolerance, so that a netlist whose sources miss the spec fails even where it matches its own predictions. The check also prints, for information, the phase margin of the open-loop response at unity gain. The report's column "PM open loop (beta 1)" is the model's value of the same figure, so the two can be set side by side. For the committed netlist, `make size` at 5f4ee3b gives 50.9, 54.3 and 48.5 deg at tt, ss_cold and ff_hot, and the sizer check at 87ae23a (the same netlist) printed 47.6, 50.7 and 45.3 deg, so the model's phase margins are about 3.5 deg too high. The first-stage output holds only Cgg of M6 in the model, because the tables carry no drain capacitances.
