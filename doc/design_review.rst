@@ -36,7 +36,7 @@ This table holds the ten findings of "Design review of the sensor core plan" and
      - high
      - The sizer sizes Cc and its nulling resistor for 60° at the worst corner and temperature, which puts Cc near 0.3 to 0.5 pF. The design is not weakened to catch the fault, and a fault that still passes stays a listed miss.
      - The loop bench at tt and ff_hot with Cc and with Cc/10, on the schematic and then on the extracted layout.
-     - Partly. The sizer sizes Cc and Rz for 60 deg at the worst of 120 grid points and both ends of beta, and gives Cc = 0.39 pF (the sizing report of ``make size`` at 9dc91b8). The loop bench with Cc and Cc/10 does not exist yet and is held by ``release1:core_schematic`` and ``release1:fault_miller_cap_tenth``.
+     - Partly. The sizer sizes Cc and Rz for 60 deg at the worst of 120 grid points and both ends of beta, and gives Cc = 0.47 pF (the sizing report of ``make size`` at 96c9dcf). The loop bench with Cc and Cc/10 does not exist yet and is held by ``release1:core_schematic`` and ``release1:fault_miller_cap_tenth``.
    * - 5
      - At ss_cold the loop regulates before the end of the 1 ms ramp, so a settle time counted from the end of the ramp is negative. Clamped at zero, it also passes a core stuck near zero current, because no level is checked after the slow ramp.
      - high
