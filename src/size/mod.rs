@@ -255,14 +255,17 @@ pub struct Passives {
     pub cc_side_um: f64,
 }
 
+/// Rz is drawn on res_high_po. The kit's res_xhigh_po body resistance turns negative at some
+/// tens of volts; on the Miller node, which only Cc and Rz hold, one bad time step can put it
+/// there, and the node then runs away to megavolts within the transient.
 pub fn passives(tech: &Tech, cc: f64, rz: f64) -> Result<Passives> {
-    let ohm_per_um = tech.value("res_xhigh_po_0p35.ohm_per_um")?;
+    let ohm_per_um = tech.value("res_high_po_0p35.ohm_per_um")?;
     let ff_per_um2 = tech.value("cap_mim_m3_1.ff_per_um2")?;
     let edge = tech.value("cap_mim_m3_1.edge_um")?;
     let rz_l_um = (rz / ohm_per_um * 100.0).round() / 100.0;
     let cc_side_um = (((cc * 1e15 / ff_per_um2).sqrt() - edge) * 100.0).round() / 100.0;
     Ok(Passives {
-        rz_model: "sky130_fd_pr__res_xhigh_po_0p35",
+        rz_model: "sky130_fd_pr__res_high_po_0p35",
         rz_l_um,
         cc_model: "sky130_fd_pr__cap_mim_m3_1",
         cc_side_um,

@@ -17,7 +17,7 @@ nil-drift size designs/sensor_core/opamp_miller.toml
 | M5 | tail source | tail | bias_p | vdd | vdd |
 | M6 | second stage | out | x | vss | vss |
 | M7 | second-stage load | out | bias_p | vdd | vdd |
-| Rz | nulling resistor, res_xhigh_po_0p35 | out to mid | | | |
+| Rz | nulling resistor, res_high_po_0p35 | out to mid | | | |
 | Cc | Miller capacitor, cap_mim_m3_1 | top plate on x, bottom plate on mid | | | |
 
 The tail and the second-stage load take their gate from bias_p, the bias line's PMOS diode, and no gate sits on out. bias_n is a port of the subcircuit but is not used by this topology, so that the folded-cascode variant keeps the same ports. The input pair sits in its own n-well on the tail node, so it works at VSB = 0 like the tables. Every finger is its own instance, and no instance carries m=.
@@ -77,7 +77,7 @@ The sizing report has a table of every spec current: its key, the device, how th
 
 Each candidate is then evaluated with its widths fixed at every point of the grid: each process and temperature, both supply ends, both ends of the input common-mode range and both ends of the output range (120 points for the spec above). At each point the tables give every device's operating point from its current density and its VDS, and the mirror currents from the bias line's VGS. Output conductances and the currents that the sources deliver are those of the drain terminal, which include the substrate current. The sizer keeps the candidate with the least gate area whose currents meet the tolerance and whose DC gain meets the target at every point.
 
-Rz is set to 1/gm6 at the nominal corner, which moves the zero of the Miller branch to infinity there. Cc is then the least value that gives the phase-margin target at every grid point for both ends of the beta range (one value where `loop.beta_min` equals `loop.beta_max`, and then one phase-margin column in the report). The phase margin comes from the full transfer function of the Miller stage with Rz (three poles and the zero) and the mirror's pole-zero pair, with the load on the output and Cgg of M6 on the first-stage output. Junction capacitances are not in the tables and not in the model.
+Rz is set to 1/gm6 at the nominal corner, which moves the zero of the Miller branch to infinity there. Rz is drawn on res_high_po. The kit's res_xhigh_po turns its body resistance negative at some tens of volts, and on the Miller node, which only Cc and Rz hold, one bad transient step put it there at ss_cold on the 1 ms supply ramp of the core's start-up bench, after which the node ran away to megavolts. Cc is then the least value that gives the phase-margin target at every grid point for both ends of the beta range (one value where `loop.beta_min` equals `loop.beta_max`, and then one phase-margin column in the report). The phase margin comes from the full transfer function of the Miller stage with Rz (three poles and the zero) and the mirror's pole-zero pair, with the load on the output and Cgg of M6 on the first-stage output. Junction capacitances are not in the tables and not in the model.
 
 The predicted GBW is the DC gain times the -3 dB frequency, A0 / (2π a), where a is the first-order coefficient of the denominator. The report also gives the hand formula gm1 / (2π Cc) beside it.
 
