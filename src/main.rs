@@ -2,10 +2,12 @@
 
 mod array;
 mod cli;
+mod core;
 mod dvbe;
 mod error;
 mod gmid;
 mod own_check;
+mod res_views;
 mod size;
 mod staged;
 mod tech;
@@ -23,10 +25,16 @@ const USAGE: &str = "usage:
   nil-drift check-point SWEEP [--tables DIR] [--runs DIR] [--report FILE] [--commit HASH]
                                           compare one table point of each corner with a direct .op
   nil-drift size SPEC [--out DIR]         size an op-amp from its spec on the gm/ID tables
+  nil-drift core SPEC [--out DIR] [--runs DIR]
+                                          size R1, R2, the PTAT mirror, the bias line and C_T of the sensor core
+  nil-drift check-core-branches SPEC [--predictions FILE] [--runs DIR] [--report FILE] [--commit HASH]
+                                          compare the core's residual in ngspice with the calculator's prediction
   nil-drift check-sizer PREDICTIONS [--runs DIR] [--report FILE] [--commit HASH]
                                           compare the sizer's predictions with ngspice .op and .ac
   nil-drift check-dvbe RESULTS [--report FILE] [--commit HASH]
-                                          judge delta-VBE of the PNP array against (kT/q) ln 8";
+                                          judge delta-VBE of the PNP array against (kT/q) ln 8
+  nil-drift check-res-views [DECK] [--model FILE] [--runs DIR] [--report FILE] [--commit HASH]
+                                          compare res_xhigh_po of the kit and the project's model over temperature";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -37,7 +45,10 @@ fn main() -> ExitCode {
         Some("charts") => gmid::chart::main(&args[1..]),
         Some("check-point") => gmid::point::main(&args[1..]),
         Some("size") => size::main(&args[1..]),
+        Some("core") => core::main(&args[1..]),
+        Some("check-core-branches") => core::check::main(&args[1..]),
         Some("check-sizer") => size::check::main(&args[1..]),
+        Some("check-res-views") => res_views::main(&args[1..]),
         Some("-h") | Some("--help") | Some("help") => {
             println!("{USAGE}");
             Ok(())
