@@ -8,13 +8,13 @@ CARGO ?= cargo
 NIL_DRIFT := target/release/nil-drift
 STAGE := scripts/stage.sh
 CONFIG := signoff/sensor_core.toml
-ARRAYS := pnp_1x8
+ARRAYS := pnp_1x8 pnp_ref
 ARRAY_VIEWS := $(foreach cell,$(ARRAYS),build/arrays/$(cell).gds)
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all arrays size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts
+.PHONY: all arrays size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long
 
-all: arrays size
+all: arrays size core
 
 $(NIL_DRIFT): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -32,8 +32,9 @@ test:
 	$(STAGE) arrays $(MAKE) --no-print-directory arrays
 	$(STAGE) tables $(MAKE) --no-print-directory tables
 	$(STAGE) size $(MAKE) --no-print-directory size
+	$(STAGE) core $(MAKE) --no-print-directory core build/models/res_xhigh_po_tc.spice
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-tests
-	$(STAGE) own-checks $(MAKE) --no-print-directory check-dvbe check-point check-sizer
+	$(STAGE) own-checks $(MAKE) --no-print-directory check-dvbe check-point check-sizer check-res-views check-core-branches
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
@@ -46,8 +47,11 @@ check-dvbe: $(NIL_DRIFT) build/extracted/pnp_1x8.spice
 check-point: $(NIL_DRIFT) build/gmid/tt.csv
 	$(NIL_DRIFT) check-point designs/gmid/sweep.toml --report build/runs/gmid_point/report.md --commit $$(git rev-parse --short HEAD 2> /dev/null || echo none)
 
-signoff: arrays size
+signoff: arrays size core build/models/res_xhigh_po_tc.spice
 	scripts/signoff.sh $(CONFIG)
+
+offset-long: arrays size core
+	signoff sim $(CONFIG) offset --schematic --samples 300
 
 pending:
 	@echo "== signoff/pending: open rows"
@@ -80,9 +84,34 @@ size: build/size/opamp_miller.spice
 build/size/opamp_miller.spice: designs/sensor_core/opamp_miller.toml tech/sky130.toml build/gmid/tt.csv $(NIL_DRIFT)
 	$(NIL_DRIFT) size designs/sensor_core/opamp_miller.toml
 
-cells: size
+cells: size core
 	mkdir -p cells
 	cp build/size/opamp_miller.spice cells/opamp_miller.spice
+	cp build/core/sensor_core_parts.spice cells/sensor_core_parts.spice
+
+.PHONY: core check-core-branches
+
+core: build/core/sensor_core_parts.spice
+
+build/core/sensor_core_parts.spice: designs/sensor_core/core.toml designs/sensor_core/opamp_miller.toml build/size/opamp_miller.spice build/gmid/tt.csv models/res_xhigh_po_tc.spice $(wildcard benches/core/*.sp) tech/sky130.toml $(NIL_DRIFT)
+	$(NIL_DRIFT) core designs/sensor_core/core.toml
+
+check-core-branches: core
+	$(NIL_DRIFT) check-core-branches designs/sensor_core/core.toml --report build/runs/core_branches/report.md --commit $$(git rev-parse --short HEAD 2> /dev/null || echo none)
 
 check-sizer: size
 	$(NIL_DRIFT) check-sizer build/size/opamp_miller.predictions.toml --report build/runs/sizer_check/report.md --commit $$(git rev-parse --short HEAD 2> /dev/null || echo none)
+
+.PHONY: models check-res-views
+
+KIT_COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
+RES_XHIGH_PO_KIT := $(KIT_COMBINED)/continuous/models_resistors.spice $(KIT_COMBINED)/rescap/sky130_fd_pr__model__res.model.spice
+
+build/models/res_xhigh_po_tc.spice: models/make_res_xhigh_po_tc.py $(RES_XHIGH_PO_KIT)
+	python3 models/make_res_xhigh_po_tc.py --out $@
+
+models: build/models/res_xhigh_po_tc.spice
+	cp build/models/res_xhigh_po_tc.spice models/res_xhigh_po_tc.spice
+
+check-res-views: $(NIL_DRIFT) models/res_xhigh_po_tc.spice
+	$(NIL_DRIFT) check-res-views benches/res_views/res_views.sp --model models/res_xhigh_po_tc.spice --runs build/runs/res_views --report build/runs/res_views/report.md --commit $$(git rev-parse --short HEAD 2> /dev/null || echo none)
