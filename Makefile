@@ -36,6 +36,7 @@ test:
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-tests
 	$(STAGE) own-checks $(MAKE) --no-print-directory check-dvbe check-point check-sizer check-res-views check-core-branches
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
+	$(STAGE) loop-reading $(MAKE) --no-print-directory check-loop-reading
 	$(MAKE) --no-print-directory pending
 
 unit-tests:
@@ -115,3 +116,8 @@ models: build/models/res_xhigh_po_tc.spice
 
 check-res-views: $(NIL_DRIFT) models/res_xhigh_po_tc.spice
 	$(NIL_DRIFT) check-res-views benches/res_views/res_views.sp --model models/res_xhigh_po_tc.spice --runs build/runs/res_views --report build/runs/res_views/report.md --commit $$(git rev-parse --short HEAD 2> /dev/null || echo none)
+
+.PHONY: check-loop-reading
+
+check-loop-reading: $(NIL_DRIFT)
+	$(NIL_DRIFT) check-loop-reading --sizer build/runs/sizer_check/report.md --predictions build/core/sensor_core.predictions.toml --values build/signoff/sensor_core/spec/values.csv --report build/runs/loop_reading/report.md --commit $$(git rev-parse --short HEAD 2> /dev/null || echo none)

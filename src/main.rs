@@ -6,6 +6,7 @@ mod core;
 mod dvbe;
 mod error;
 mod gmid;
+mod loop_reading;
 mod own_check;
 mod res_views;
 mod size;
@@ -34,7 +35,9 @@ const USAGE: &str = "usage:
   nil-drift check-dvbe RESULTS [--report FILE] [--commit HASH]
                                           judge delta-VBE of the PNP array against (kT/q) ln 8
   nil-drift check-res-views [DECK] [--model FILE] [--runs DIR] [--report FILE] [--commit HASH]
-                                          compare res_xhigh_po of the kit and the project's model over temperature";
+                                          compare res_xhigh_po of the kit and the project's model over temperature
+  nil-drift check-loop-reading [--sizer FILE] [--predictions FILE] [--values FILE] [--report FILE] [--commit HASH]
+                                          compare the sign-off loop gain at tt, 27 °C with the op-amp's gain times beta";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -49,6 +52,7 @@ fn main() -> ExitCode {
         Some("check-core-branches") => core::check::main(&args[1..]),
         Some("check-sizer") => size::check::main(&args[1..]),
         Some("check-res-views") => res_views::main(&args[1..]),
+        Some("check-loop-reading") => loop_reading::main(&args[1..]),
         Some("-h") | Some("--help") | Some("help") => {
             println!("{USAGE}");
             Ok(())

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use super::linearity::{Candidate, Chain, Counts};
-use super::mirror::{NFET, PFET};
+use super::mirror::{Point, Reading, NFET, PFET};
 use super::spec::CoreSpec;
 use super::sweep::View;
 use super::Design;
@@ -442,6 +442,37 @@ pub struct BranchPredictions {
     pub temperatures_c: Vec<f64>,
     pub fit_c: Vec<f64>,
     pub prediction: Vec<Predicted>,
+    /// The loop beta table; a file written before it was added reads as an empty table.
+    #[serde(default)]
+    pub beta: Vec<BetaEntry>,
+}
+
+/// One point of the loop beta table, in the flat view.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct BetaEntry {
+    pub corner: String,
+    pub temperature_c: f64,
+    pub current_a: f64,
+    pub delta_vbe_v: f64,
+    pub gm_id_per_v: f64,
+    pub beta: f64,
+}
+
+/// The beta table's points beside the mirror's readings there.
+pub fn beta_entries(points: &[Point], readings: &[Reading]) -> Vec<BetaEntry> {
+    points
+        .iter()
+        .zip(readings)
+        .map(|(point, reading)| BetaEntry {
+            corner: point.corner.clone(),
+            temperature_c: point.temp,
+            current_a: point.current,
+            delta_vbe_v: point.delta_vbe,
+            gm_id_per_v: reading.gm_id,
+            beta: reading.beta,
+        })
+        .collect()
 }
 
 impl BranchPredictions {
@@ -562,6 +593,7 @@ pub fn files(spec: &CoreSpec, design: &Design, out: &Path) -> Result<Vec<(PathBu
                 vref_v: vrefs.clone(),
             })
             .collect(),
+        beta: beta_entries(&design.points, &design.mirror.readings),
     };
     let mut files = vec![
         (parts_path, netlist(spec, design)),

@@ -5,7 +5,7 @@ use std::path::Path;
 use super::check::Comparison;
 use super::linearity::{chain, largest, residuals, Candidate, Counts, Kind};
 use super::mirror::{self, Point, Reading, Refusal, Unit};
-use super::parts::interleave;
+use super::parts::{beta_entries, interleave, BranchPredictions, Predicted};
 use super::spec::CoreSpec;
 use super::sweep::{self, read_blocks};
 use crate::size::spec::OpampSpec;
@@ -391,4 +391,42 @@ fn check_tolerance_breaks_on_a_factor_of_two_or_a_swapped_sign() {
     assert!(!comparison(&predicted, &past).pass());
     assert_eq!(comparison(&predicted, &past).furthest(), 5);
     assert!(!comparison(&predicted, &predicted[..5]).pass(), "a short list fails");
+}
+
+// Predictions file
+
+#[test]
+fn predictions_file_carries_the_beta_table() {
+    println!("predictions: each beta point goes out as a [[beta]] entry beside the branch predictions, and reads back");
+    let points: Vec<Point> = points().into_iter().take(3).collect();
+    let readings: Vec<Reading> = [11.15, 8.92, 7.01]
+        .iter()
+        .zip(&points)
+        .map(|(gm_id, point)| Reading { vds: 2.6, table_vds: 2.5, gm_id: *gm_id, beta: gm_id * point.delta_vbe })
+        .collect();
+    let entries = beta_entries(&points, &readings);
+    assert_eq!(entries.len(), 3);
+    assert_eq!((entries[1].corner.as_str(), entries[1].temperature_c), ("tt", 27.0));
+    assert_eq!((entries[1].gm_id_per_v, entries[1].beta), (8.92, 8.92 * 0.05));
+
+    let predictions = BranchPredictions {
+        generator: "nil-drift core".into(),
+        spec: "designs/sensor_core/core.toml".into(),
+        parts: "build/core/sensor_core_parts.spice".into(),
+        temperatures_c: vec![0.0, 25.0],
+        fit_c: vec![25.0, 65.0],
+        prediction: vec![Predicted { view: "flat".into(), corner: "tt".into(), residual_c: vec![0.01, 0.0], current_a: vec![4.6e-7, 5e-7], vref_v: vec![1.07, 1.06] }],
+        beta: entries,
+    };
+    let text = toml::to_string(&predictions).unwrap();
+    println!("{text}");
+    assert_eq!(text.matches("[[prediction]]").count(), 1);
+    assert_eq!(text.matches("[[beta]]").count(), 3);
+    assert_eq!(toml::from_str::<BranchPredictions>(&text).unwrap(), predictions);
+
+    // Read a file written before the beta table as an empty table
+    let older = text.split("[[beta]]").next().unwrap();
+    let read: BranchPredictions = toml::from_str(older).unwrap();
+    assert!(read.beta.is_empty());
+    assert_eq!(read.prediction, predictions.prediction);
 }
