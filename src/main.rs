@@ -10,6 +10,7 @@ mod loop_reading;
 mod own_check;
 mod res_views;
 mod size;
+mod spec_file;
 mod staged;
 mod tech;
 #[cfg(test)]

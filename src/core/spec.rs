@@ -3,6 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
+use crate::spec_file::Reader;
 
 /// A corner of the branch sweeps, the beta table and the own check.
 #[derive(Debug, Clone, PartialEq)]
@@ -110,37 +111,9 @@ pub const RESISTOR_CORNERS: [&str; 3] = ["nominal", "high", "low"];
 /// Widths of the kit's fixed-width poly resistors, in um.
 pub const SEGMENT_WIDTHS: [f64; 5] = [0.35, 0.69, 1.41, 2.85, 5.73];
 
-struct Reader<'a> {
-    path: &'a Path,
-    text: &'a str,
-    root: toml::Table,
-    prefix: &'a str,
-}
-
 impl Reader<'_> {
-    fn error(&self, key: &str, message: impl Into<String>) -> Error {
-        let full = if self.prefix.is_empty() { key.to_string() } else { format!("{}.{key}", self.prefix) };
-        Error::at_key(self.path, self.text, &full, message)
-    }
 
-    fn value(&self, key: &str) -> Result<toml::Value> {
-        let mut node = toml::Value::Table(self.root.clone());
-        for part in key.split('.') {
-            node = node
-                .as_table()
-                .and_then(|table| table.get(part))
-                .cloned()
-                .ok_or_else(|| self.error(key, "this key is missing"))?;
-        }
-        Ok(node)
-    }
 
-    fn string(&self, key: &str) -> Result<String> {
-        match self.value(key)? {
-            toml::Value::String(text) => Ok(text),
-            other => Err(self.error(key, format!("expected text, found {other}"))),
-        }
-    }
 
     fn path(&self, key: &str) -> Result<PathBuf> {
         let text = self.string(key)?;
@@ -154,7 +127,7 @@ impl Reader<'_> {
         }
     }
 
-    fn quantity(&self, key: &str, units: &[(&str, f64)]) -> Result<f64> {
+    fn quantity_in(&self, key: &str, units: &[(&str, f64)]) -> Result<f64> {
         match self.value(key)? {
             toml::Value::String(text) => quantity(&text, units).map_err(|message| self.error(key, message)),
             value @ (toml::Value::Float(_) | toml::Value::Integer(_)) => Err(self.error(
@@ -165,7 +138,7 @@ impl Reader<'_> {
         }
     }
 
-    fn quantities(&self, key: &str, units: &[(&str, f64)]) -> Result<Vec<f64>> {
+    fn quantities_in(&self, key: &str, units: &[(&str, f64)]) -> Result<Vec<f64>> {
         match self.value(key)? {
             toml::Value::Array(items) => items
                 .iter()
@@ -178,24 +151,6 @@ impl Reader<'_> {
         }
     }
 
-    /// Refuse any key outside `known` before a value is read, so that a misspelt key is named as unknown.
-    fn check_known(&self, known: &[&str]) -> Result<()> {
-        fn walk(prefix: &str, table: &toml::Table, out: &mut Vec<String>) {
-            for (name, value) in table {
-                let key = if prefix.is_empty() { name.clone() } else { format!("{prefix}.{name}") };
-                match value {
-                    toml::Value::Table(inner) => walk(&key, inner, out),
-                    _ => out.push(key),
-                }
-            }
-        }
-        let mut keys = Vec::new();
-        walk("", &self.root, &mut keys);
-        match keys.iter().find(|key| !known.contains(&key.as_str())) {
-            Some(key) => Err(self.error(key, "this key is not known")),
-            None => Ok(()),
-        }
-    }
 }
 
 impl CoreSpec {
@@ -210,7 +165,7 @@ impl CoreSpec {
         let read = Reader { path, text, root, prefix: "" };
         read.check_known(&KEYS)?;
 
-        let fit = read.quantities("linearity.fit", TEMPERATURE)?;
+        let fit = read.quantities_in("linearity.fit", TEMPERATURE)?;
         if fit.len() != 2 {
             return Err(read.error("linearity.fit", format!("give the two fit temperatures, found {}", fit.len())));
         }
@@ -224,21 +179,21 @@ impl CoreSpec {
             tables: read.path("tables")?,
             opamp_spec: read.path("opamp.spec")?,
             opamp_predictions: read.path("opamp.predictions")?,
-            current: read.quantity("ptat.current", CURRENT)?,
+            current: read.quantity_in("ptat.current", CURRENT)?,
             pnp_ratio: read.count("ptat.pnp_ratio")?,
-            vdd_min: read.quantity("supply.min", VOLTAGE)?,
-            vdd_max: read.quantity("supply.max", VOLTAGE)?,
-            temp_min: read.quantity("temperature.min", TEMPERATURE)?,
-            temp_max: read.quantity("temperature.max", TEMPERATURE)?,
-            frequency: read.quantity("oscillator.frequency", FREQUENCY)?,
-            vref: read.quantity("reference.voltage", VOLTAGE)?,
-            gm_id_min: read.quantity("mirror.gm_id_min", GM_ID)?,
-            gm_id_max: read.quantity("mirror.gm_id_max", GM_ID)?,
-            residual_temps: read.quantities("linearity.temperatures", TEMPERATURE)?,
+            vdd_min: read.quantity_in("supply.min", VOLTAGE)?,
+            vdd_max: read.quantity_in("supply.max", VOLTAGE)?,
+            temp_min: read.quantity_in("temperature.min", TEMPERATURE)?,
+            temp_max: read.quantity_in("temperature.max", TEMPERATURE)?,
+            frequency: read.quantity_in("oscillator.frequency", FREQUENCY)?,
+            vref: read.quantity_in("reference.voltage", VOLTAGE)?,
+            gm_id_min: read.quantity_in("mirror.gm_id_min", GM_ID)?,
+            gm_id_max: read.quantity_in("mirror.gm_id_max", GM_ID)?,
+            residual_temps: read.quantities_in("linearity.temperatures", TEMPERATURE)?,
             fit: (fit[0], fit[1]),
-            budget: read.quantity("linearity.budget", TEMPERATURE)?,
-            segment_width: read.quantity("resistors.segment_width", LENGTH)?,
-            segment_max: read.quantity("resistors.segment_max", LENGTH)?,
+            budget: read.quantity_in("linearity.budget", TEMPERATURE)?,
+            segment_width: read.quantity_in("resistors.segment_width", LENGTH)?,
+            segment_max: read.quantity_in("resistors.segment_max", LENGTH)?,
             card_model: read.path("resistors.card_model")?,
             corners: Vec::new(),
         };
@@ -259,8 +214,8 @@ impl CoreSpec {
                 name: inner.string("name")?,
                 process: inner.string("process")?,
                 resistors: inner.string("resistors")?,
-                vdd: inner.quantity("supply", VOLTAGE)?,
-                temp: inner.quantity("temperature", TEMPERATURE)?,
+                vdd: inner.quantity_in("supply", VOLTAGE)?,
+                temp: inner.quantity_in("temperature", TEMPERATURE)?,
             };
             if !RESISTOR_CORNERS.contains(&corner.resistors.as_str()) {
                 return Err(inner.error("resistors", format!("'{}' is not a resistor corner; use one of {}", corner.resistors, RESISTOR_CORNERS.join(", "))));

@@ -2,7 +2,8 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::error::{Error, Result};
+use crate::error::Result;
+use crate::spec_file::Reader;
 
 /// A corner the sizer predicts at and the ngspice check simulates.
 #[derive(Debug, Clone, PartialEq)]
@@ -118,38 +119,9 @@ const KEYS: [&str; 24] = [
 ];
 const CORNER_KEYS: [&str; 5] = ["name", "process", "supply", "temperature", "input_cm"];
 
-struct Reader<'a> {
-    path: &'a Path,
-    text: &'a str,
-    root: toml::Table,
-    /// Names a key of an inner table takes in messages, such as "corner".
-    prefix: &'a str,
-}
-
 impl Reader<'_> {
-    fn error(&self, key: &str, message: impl Into<String>) -> Error {
-        let full = if self.prefix.is_empty() { key.to_string() } else { format!("{}.{key}", self.prefix) };
-        Error::at_key(self.path, self.text, &full, message)
-    }
 
-    fn value(&self, key: &str) -> Result<toml::Value> {
-        let mut node = toml::Value::Table(self.root.clone());
-        for part in key.split('.') {
-            node = node
-                .as_table()
-                .and_then(|table| table.get(part))
-                .cloned()
-                .ok_or_else(|| self.error(key, "this key is missing"))?;
-        }
-        Ok(node)
-    }
 
-    fn string(&self, key: &str) -> Result<String> {
-        match self.value(key)? {
-            toml::Value::String(text) => Ok(text),
-            other => Err(self.error(key, format!("expected text, found {other}"))),
-        }
-    }
 
     fn number(&self, key: &str) -> Result<f64> {
         match self.value(key)? {
@@ -182,25 +154,6 @@ impl Reader<'_> {
         }
     }
 
-    /// Refuse any key outside `known` before a value is read, so that a misspelt key is named as
-    /// unknown rather than reported as the key it was meant to be.
-    fn check_known(&self, known: &[&str]) -> Result<()> {
-        fn walk(prefix: &str, table: &toml::Table, known: &[&str], out: &mut Vec<String>) {
-            for (name, value) in table {
-                let key = if prefix.is_empty() { name.clone() } else { format!("{prefix}.{name}") };
-                match value {
-                    toml::Value::Table(inner) if !known.contains(&key.as_str()) => walk(&key, inner, known, out),
-                    _ => out.push(key),
-                }
-            }
-        }
-        let mut keys = Vec::new();
-        walk("", &self.root, known, &mut keys);
-        match keys.iter().find(|key| !known.contains(&key.as_str())) {
-            Some(key) => Err(self.error(key, "this key is not known")),
-            None => Ok(()),
-        }
-    }
 }
 
 impl OpampSpec {
