@@ -18,31 +18,31 @@ This table holds the ten findings of "Design review of the sensor core plan" and
      - high
      - The residual is met in both views. Sign-off simulates the kit unchanged, and the project's own residual run includes a copy of the kit's subcircuit with the card's coefficients applied through ``temper``. The sizer chooses the res_xhigh_po share of R1 and the slope of V_REF together for the worst of four views (the plan, section Sensor core > Linearity).
      - A three-temperature resistor deck that shows the flat resistor as simulated and the card's TC in the project's model, and the residual in both views at every corner.
-     - No. Held by ``release1:residual_model_card_tc``, and the as-simulated residual row by ``sensor_core:spec:*``.
+     - Partly. ``make check-res-views`` shows res_xhigh_po flat as the kit is simulated (+0.043 % from -40 to 125 °C) and the card's coefficients in the project's model within -0.023 % (run report "Resistor views"). The core calculator sweeps both views at every corner and chooses no res_xhigh_po in R1 and R2, so the two views give the same predicted residual (run report "Sensor core parts"). The residual bench needs the oscillator and is held by ``release1:residual_model_card_tc`` and ``sensor_core:spec:residual``.
    * - 2
      - At ss_cold with high resistors, a fixed R2/R1 lets V_REF fall by about 160 ppm/K. That alone leaves about 0.9 °C of residual at 100 °C, on top of up to 0.73 °C from the resistors.
      - high
      - V_REF is a design variable. The sizer computes R2 together with the resistor mix from .op sweeps of the PTAT and reference branches at the six residual temperatures and the three resistor corners.
      - An own check that compares the fitted residual of .op sweeps of the schematic's PTAT and reference branches with the sizer's prediction, then the residual row at ss_cold.
-     - No. Held by ``release1:core_calculator`` and ``sensor_core:spec:*``.
+     - Partly. ``nil-drift core`` computes R1, R2 and the mix from the branch sweeps, with a worst predicted residual of 0.029 °C at ss_cold, and ``make check-core-branches`` finds the generated R1 and R2 in the real reference branch within 1e-4 °C of the prediction in every view and corner (run reports "Sensor core parts" and "R1 and R2 in the PTAT and reference branches"). The residual row at ss_cold needs the oscillator and is held by ``sensor_core:spec:residual``.
    * - 3
      - The sizer re-derives what the named faults change. A 1:1 PNP ratio gives R1 = 0 or a refused spec, and a sizer that holds the crossover cuts gm1 together with Cc, so the phase margin stays.
      - high
      - Both faults are planted below the sizer. miller_cap_tenth patches the generated op-amp netlist and its MIM array spec, and pnp_ratio_one patches the PNP array spec to one Q8 unit with R1 unchanged. Each fault's build reruns only the array compiler, the layout assembly and the extraction.
      - In each fault's copy, an own check shows that the extracted netlist holds Cc/10, or one Q8 unit with the old R1, before sign-off simulates the row.
-     - No. Held by ``release1:fault_miller_cap_tenth`` and ``release1:fault_pnp_ratio_one``.
+     - Partly. The faults miller_cap_tenth and pnp_ratio_one_startup of the sign-off configuration patch the generated op-amp netlist and the PNP array spec, below the sizer and the core calculator, and both are caught on the schematic. The compiler refuses one Q8 unit beside one Q1 unit, so the 1:1 array is 24 units against 24. The own check in each fault's copy needs the extracted layout and is not built. pnp_ratio_one_residual is held by ``release1:fault_pnp_ratio_one``.
    * - 4
      - With a 2 pF Miller capacitor the loop has 86 to 88° of phase margin, and Cc/10 brings it only to 51 to 74°, which still passes the 50° limit.
      - high
      - The sizer sizes Cc and its nulling resistor for 60° at the worst corner and temperature, which puts Cc near 0.3 to 0.5 pF. The design is not weakened to catch the fault, and a fault that still passes stays a listed miss.
      - The loop bench at tt and ff_hot with Cc and with Cc/10, on the schematic and then on the extracted layout.
-     - Partly. The sizer sizes Cc and Rz for 60 deg at the worst of 120 grid points and both ends of beta, and gives Cc = 0.47 pF (the sizing report of ``make size`` at 96c9dcf). The loop bench with Cc and Cc/10 does not exist yet and is held by ``release1:core_schematic`` and ``release1:fault_miller_cap_tenth``.
+     - Partly. The sizer gives Cc = 0.47 pF for 60 deg at the worst grid point (the sizing report of ``make size`` at 08ccbbb). On the schematic the loop bench reads 102 to 108 deg at every corner and temperature, and with Cc/10 (fault miller_cap_tenth) 35 to 43 deg, which fails the 50 deg limit (``make signoff`` at f4ead6d). The extracted layout is held by ``sensor_core:spec:phase_margin``.
    * - 5
      - At ss_cold the loop regulates before the end of the 1 ms ramp, so a settle time counted from the end of the ramp is negative. Clamped at zero, it also passes a core stuck near zero current, because no level is checked after the slow ramp.
      - high
      - startup.slow_settle_us is max(0, settle time - end of the ramp). The binding row startup_slow_level requires the final voltage across R1 after the slow ramp to be at least 0.5 (kT/q) ln 8.
      - The slow-ramp bench on the clean core (figure 0 or more, passes), and a deliberate-test-bug patch that disconnects the start-up pull-down, which must fail startup_slow_level.
-     - No. Held by ``release1:core_schematic`` and ``release1:fault_startup_pulldown_open``.
+     - Partly. The start-up bench prints the level after the 1 ms ramp, 1.012 to 1.014 at the three corners (``make signoff`` at f4ead6d). The settle times need the oscillator. The fault startup_pulldown_open is planted and not caught, because on a ramp from 0 V the gate net lags the supply and the loop starts without the pull-down. It stays listed in ``sensor_core:faults:startup_pulldown_open`` and ``release1:fault_startup_pulldown_open``.
    * - 6
      - A starved stage's current source with its gate on the mirror-gate net kicks that net through its Cgd at every oscillator edge and moves a copy current by 0.6 to 3.7 %. A ±1 % settling window then reads the last edge of the run on a healthy core.
      - high
@@ -54,7 +54,7 @@ This table holds the ten findings of "Design review of the sensor core plan" and
      - medium
      - The op-amp takes its tail and load bias from the bias line, never from the gate net, and every device whose gate is the op-amp output stays on the amp_out side of the probe. The second probe at the op-amp's positive input is replaced by the cross-check of R2-1.
      - The probe between amp_out and gate and its cross-check of R2-1 at the three corners and at -40 and 125 °C, printed side by side, agreeing within 3 dB.
-     - Partly. The generated netlist takes the tail and load gates from bias_p and puts no gate on out, which a cargo test of the sizer holds. The probes are not built yet and are held by ``release1:core_schematic`` and ``release1:loop_input_probe``.
+     - Yes, on the schematic. The generated netlist takes the tail and load gates from bias_p, which a cargo test of the sizer holds. The loop bench prints the Tian probe between amp_out and gate and Middlebrook's separate injection in the same wire at tt, ss_cold and ff_hot, each at -40, 27 and 125 °C, and they agree within 1e-4 deg (``make signoff`` at f4ead6d). The extracted layout is held by ``sensor_core:spec:loop_gain``.
    * - 8
      - From the operating point the reset switch is off, C_T charges to about 3.0 V with the comparator output high, and an edge-triggered one-shot never fires. Every start-up row watches V(R1) only, so a dead FOUT passes.
      - medium
@@ -78,4 +78,4 @@ This table holds the ten findings of "Design review of the sensor core plan" and
      - high
      - The probe at the positive input is dropped. The cross-check is an independent method in the same amp_out-to-gate wire, which carries the whole loop, namely Middlebrook's separate voltage and current injection. The 3 dB limit stays, and every device whose gate is the op-amp output stays on the amp_out side of the probe.
      - The loop probe study at tt, 27 °C and 3.3 V, with a behavioural op-amp and an ideal R1 (run report "Loop probe study"). For A = 60, 80 and 100 dB it read 9.77 to 9.81 dB at -180° at the positive input, and the Middlebrook cross-check equal to the Tian probe between amp_out and gate. On the core, the loop bench prints the Tian probe and the cross-check side by side.
-     - Partly. The study exists. The core's loop bench does not exist yet and is held by ``release1:core_schematic`` and ``release1:loop_input_probe``.
+     - Yes, on the schematic. The study exists, and the core's loop bench prints both readings side by side at nine points, with a loop gain of 76.8 to 84.6 dB and differences under 1e-4 dB and 1e-4 deg (``make signoff`` at f4ead6d). The bench prints no loop figure where they differ by more than 3 dB or 3 deg.

@@ -57,6 +57,24 @@ nil-drift size designs/sensor_core/opamp_miller.toml
 
 sizes the two-stage Miller op-amp of the PTAT loop on the gm/ID tables and writes its netlist, predictions, sizing report and array specs under `build/size/`. `make cells` copies the netlist to `cells/opamp_miller.spice`, which the sign-off holds equal to a fresh run. `make check-sizer` compares the predictions with ngspice. The spec file, the method and the outputs are described in [the sizer page](doc/sizer.md).
 
+## Sensor core
+
+```
+nil-drift core designs/sensor_core/core.toml
+```
+
+computes the core's parts from its spec file: R1 and R2 with their resistor mix from ngspice .op sweeps of the PTAT and reference branches in both views of res_xhigh_po, the mirror unit for the op-amp's beta range, the bias line, and C_T for the oscillator. It writes `build/core/sensor_core_parts.spice`, which `make cells` copies to `cells/`, a report and the passives file. At f4ead6d it gives R1 = 108.9 kOhm and R2 = 798.4 kOhm, both of res_high_po, a worst predicted residual of 0.029 °C, V_REF = 1.061 V and C_T = 11.79 pF.
+
+The schematic `cells/sensor_core.spice` holds the PTAT loop, its bias line, the reference branch and the start-up. The sign-off runs the loop, start-up, PSRR and offset benches of `benches/` on it at tt, ss_cold and ff_hot. Loop gain (76.8 dB or more), phase margin (102 deg or more) and both start-up levels are met on the schematic in the run of `make signoff` at f4ead6d. The relaxation oscillator and the core's layout are not built yet. The calculator, the schematic, the benches and their figures are described in [the core page](doc/core.md).
+
+| Command | What it does |
+|---|---|
+| `make core` | runs the calculator |
+| `make check-core-branches` | compares .op sweeps of the generated R1 and R2 with the calculator's predicted residual |
+| `make check-res-views` | shows res_xhigh_po flat as the kit is simulated and with the card's coefficients in the project's model |
+| `make check-loop-reading` | compares the loop bench's gain at tt and 27 °C with the op-amp's DC gain times beta |
+| `make offset-long` | runs the offset bench with 300 mismatch samples |
+
 ## The array compiler
 
 ```
@@ -83,6 +101,15 @@ The compiler draws the unit itself from the layer and rule table `tech/sky130.to
 | VSS | bases, collectors, dummies and the guard ring |
 
 The units sit on a 6.39 um pitch in a 5 x 5 grid. Each unit is a 3.4 um square p+ emitter (11.56 um2, which selects the W3p40L3p40 model) in its own n-well base with an n+ base ring. A p+ substrate mesh between the units carries the collectors and ends in a 1.5 um guard ring. The 16 dummy units of the outer ring have their emitters tied to VSS. The cell measures 34.19 um by 34.19 um (1,169 um2), as the sign-off's lef and lvs checks report in the run that `make test` makes.
+
+### pnp_ref
+
+| Port | Description |
+|---|---|
+| E3 | emitter of Q3, the reference branch's unit at the centre |
+| VSS | base, collector, dummies and the guard ring |
+
+Q3 sits in a 3 x 3 grid with a ring of eight dummy units and the same guard ring. The cell measures 21.41 um by 21.41 um (458.39 um2 in the sign-off's lvs figure of `make signoff` at f4ead6d).
 
 ## Own checks
 

@@ -94,6 +94,6 @@ The sign-off's rebuilt check holds `cells/opamp_miller.spice` equal to a fresh r
 
 ## Checking the predictions
 
-`make check-sizer` runs ngspice .op and .ac of the generated netlist in an open-loop testbench with the spec's load at each `[[corner]]`, and compares each device's gm, the DC gain, the GBW and every branch current with the predictions. Each must agree within 25 %. It also compares the simulated drain currents of M5 and M7 at the first corner with `bias.tail` and `bias.second_stage` of the spec file, within the current tolerance, so that a netlist whose sources miss the spec fails even where it matches its own predictions. The check also prints, for information, the phase margin of the open-loop response at unity gain. The report's column "PM open loop (beta 1)" is the model's value of the same figure, so the two can be set side by side. For the committed netlist, `make size` at 96c9dcf gives 50.0, 53.0 and 47.9 deg at tt, ss_cold and ff_hot, and the sizer check at 96c9dcf (the same netlist) printed 45.7, 48.5 and 44.0 deg, so the model's phase margins are about 4 deg too high.
+`make check-sizer` runs ngspice .op and .ac of the generated netlist in an open-loop testbench with the spec's load at each `[[corner]]`, and compares each device's gm, the DC gain, the GBW and every branch current with the predictions. Each must agree within 25 %. It also compares the simulated drain currents of M5 and M7 at the first corner with `bias.tail` and `bias.second_stage` of the spec file, within the current tolerance, so that a netlist whose sources miss the spec fails even where it matches its own predictions. The check also prints, for information, the phase margin of the open-loop response at unity gain. The report's column "PM open loop (beta 1)" is the model's value of the same figure, so the two can be set side by side. For the committed netlist, `make size` at 08ccbbb gives 50.0, 53.0 and 47.9 deg at tt, ss_cold and ff_hot, and the sizer check at 08ccbbb (the same netlist, with Rz on res_high_po) printed 45.8, 47.8 and 44.9 deg, so the model's phase margins are 3 to 5 deg too high.
 
-At 96c9dcf the core's op-amp delivers 254.7 nA for a `bias.tail` of 250 nA (+1.87 %) and 501.6 nA for a `bias.second_stage` of 500 nA (+0.32 %) in the sizing report of `make size`, and the sizer check's ngspice run at tt gives 254.6 nA (+1.85 %) and 501.6 nA (+0.33 %). Its gate area is 315 um2 of 600 um2: M3 and M4 have 4 fingers and M6 has 15, where the fingers counted from the tail had given 2 and 8, because M6 at the output's drain voltage carries more per finger than M3 at its diode voltage. The first-stage output holds only Cgg of M6 in the model, because the tables carry no drain capacitances.
+At 08ccbbb the core's op-amp delivers 254.7 nA for a `bias.tail` of 250 nA (+1.87 %) and 501.6 nA for a `bias.second_stage` of 500 nA (+0.32 %) in the sizing report of `make size`, and the sizer check's ngspice run at tt gives 254.6 nA (+1.85 %) and 501.6 nA (+0.33 %). Its gate area is 315 um2 of 600 um2: M3 and M4 have 4 fingers and M6 has 15, where the fingers counted from the tail had given 2 and 8, because M6 at the output's drain voltage carries more per finger than M3 at its diode voltage. The first-stage output holds only Cgg of M6 in the model, because the tables carry no drain capacitances.

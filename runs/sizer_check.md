@@ -12,7 +12,7 @@ For every corner, ngspice ran an `.op` and an `.ac` of the generated netlist in 
 | Simulator | ngspice-45, one process and one thread a corner |
 | AC sweep | 20 points a decade, 0.001 Hz to 1e9 Hz |
 | Load | 1 pF |
-| Commit | `96c9dcf` |
+| Commit | `08ccbbb` |
 
 | Corner | Process | Temperature (°C) | VDD (V) | Input common mode (V) | Output (V) |
 | --- | --- | ---: | ---: | ---: | ---: |
@@ -37,7 +37,7 @@ For every corner, ngspice ran an `.op` and an `.ac` of the generated netlist in 
 | tt | current.M6 | A | 5.0159e-7 | 5.0159e-7 | -0.00 | ±25 | pass |
 | tt | current.M7 | A | 5.0159e-7 | 5.0163e-7 | +0.01 | ±25 | pass |
 | tt | gain | V/V | 2.4755e4 | 2.5498e4 | +3.00 | ±25 | pass |
-| tt | gbw | Hz | 8.4865e5 | 8.0624e5 | -5.00 | ±25 | pass |
+| tt | gbw | Hz | 8.4865e5 | 8.0622e5 | -5.00 | ±25 | pass |
 | ss_cold | gm.M1 | S | 3.0894e-6 | 3.0884e-6 | -0.03 | ±25 | pass |
 | ss_cold | gm.M2 | S | 3.0894e-6 | 3.0884e-6 | -0.03 | ±25 | pass |
 | ss_cold | gm.M3 | S | 2.8118e-6 | 2.8110e-6 | -0.03 | ±25 | pass |
@@ -53,7 +53,7 @@ For every corner, ngspice ran an `.op` and an `.ac` of the generated netlist in 
 | ss_cold | current.M6 | A | 4.9436e-7 | 4.9425e-7 | -0.02 | ±25 | pass |
 | ss_cold | current.M7 | A | 4.9436e-7 | 4.9429e-7 | -0.01 | ±25 | pass |
 | ss_cold | gain | V/V | 3.7358e4 | 3.9020e4 | +4.45 | ±25 | pass |
-| ss_cold | gbw | Hz | 1.0454e6 | 9.9556e5 | -4.76 | ±25 | pass |
+| ss_cold | gbw | Hz | 1.0454e6 | 9.9555e5 | -4.77 | ±25 | pass |
 | ff_hot | gm.M1 | S | 1.9625e-6 | 1.9622e-6 | -0.02 | ±25 | pass |
 | ff_hot | gm.M2 | S | 1.9625e-6 | 1.9615e-6 | -0.05 | ±25 | pass |
 | ff_hot | gm.M3 | S | 1.7233e-6 | 1.7229e-6 | -0.02 | ±25 | pass |
@@ -69,7 +69,7 @@ For every corner, ngspice ran an `.op` and an `.ac` of the generated netlist in 
 | ff_hot | current.M6 | A | 5.0844e-7 | 5.0834e-7 | -0.02 | ±25 | pass |
 | ff_hot | current.M7 | A | 5.0844e-7 | 5.0838e-7 | -0.01 | ±25 | pass |
 | ff_hot | gain | V/V | 1.1689e4 | 1.3019e4 | +11.38 | ±25 | pass |
-| ff_hot | gbw | Hz | 6.5645e5 | 6.1983e5 | -5.58 | ±25 | pass |
+| ff_hot | gbw | Hz | 6.5645e5 | 6.1981e5 | -5.58 | ±25 | pass |
 | tt | bias.tail at current.M5 | A | 2.5000e-7 | 2.5463e-7 | +1.85 | ±5 | pass |
 | tt | bias.second_stage at current.M7 | A | 5.0000e-7 | 5.0163e-7 | +0.33 | ±5 | pass |
 
@@ -79,6 +79,6 @@ The following figures of the same runs are shown for information and are not com
 
 | corner | v(out) (V) | f3dB (Hz) | gbw (Hz) | unity gain (Hz) | phase margin (°) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| tt | 2.1000 | 3.1620e1 | 8.0624e5 | 6.7091e5 | 45.7 |
-| ss_cold | 2.1000 | 2.5514e1 | 9.9556e5 | 8.3658e5 | 48.5 |
-| ff_hot | 2.0999 | 4.7609e1 | 6.1983e5 | 5.1704e5 | 44.0 |
+| tt | 2.1000 | 3.1619e1 | 8.0622e5 | 6.7067e5 | 45.8 |
+| ss_cold | 2.1000 | 2.5514e1 | 9.9555e5 | 8.3479e5 | 47.8 |
+| ff_hot | 2.0999 | 4.7608e1 | 6.1981e5 | 5.1711e5 | 44.9 |

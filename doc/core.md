@@ -1,0 +1,165 @@
+# Sensor core
+
+The sensor core makes a current proportional to absolute temperature (I_PTAT) from the delta-VBE of a 1:8 PNP pair and holds it with the sized two-stage Miller op-amp. The PTAT loop, its bias line, the reference branch and the start-up are drawn as a schematic in `cells/sensor_core.spice`. The relaxation oscillator comes next and has its place marked in the cell `sensor_core`, so FOUT is a port that nothing drives yet.
+
+## Circuit
+
+| Block | Devices | Subcircuit |
+|---|---|---|
+| PNP pair | Q1 and eight Q8 units of pnp_05v5_W3p40L3p40, 16 dummies, guard ring | `pnp_1x8` (array compiler) |
+| Reference PNP | Q3, one unit with 8 dummies and a guard ring | `pnp_ref` (array compiler) |
+| R1, R2 | series segments of res_high_po_0p35 | `ptat_resistors` (core calculator) |
+| Mirror | five equal pfet_g5v0d10v5 copies on the gate net, into Q1, into R1 and Q8, into R2 and Q3, into the bias line and into the start-up sense | `ptat_mirror` (core calculator) |
+| Bias line | RN, an nfet diode on bias_n fed by the mirror, an nfet copy into RP, a pfet diode on bias_p | `bias_line` (core calculator, sizes from the op-amp's predictions) |
+| Op-amp | two-stage Miller, positive input on the top of R1 (ptat_b), negative input on Q1's emitter (ptat_a), tail and second-stage load on bias_p | `opamp_miller` (sizer) |
+| Start-up | sense diode, comparator device, weak pull-up, pull-down of the gate net | `startup` (drawn by hand) |
+
+`ptat_loop` holds all of these with the op-amp output (amp_out) and the mirror gates (gate) on two ports, so that the loop bench can open the wire between them. `sensor_core` joins the two ports into the net gate. The probe nets are `xloop.ptat_a`, `xloop.ptat_b`, `xloop.ptat_c`, `gate`, `vref`, `bias_n` and `bias_p`.
+
+Every device is a kit device. The benches feed the core from an ideal supply, and the offset bench feeds the bias line from an ideal current source, but no ideal element sits inside a subcircuit of the core.
+
+The op-amp's tail and second-stage load take their gate from bias_p, so no device of the core has its gate on the op-amp output except through the gate net, and the loop probe between amp_out and gate reads the whole loop.
+
+### Start-up
+
+The sense copy of the mirror flows into a long nfet diode. A second nfet of twice the diode's size pulls the node kick down against eight long pfets in series, whose gates sit on VSS and which are always on. While the sense current is below the threshold, kick is high and the pull-down nfet drags the gate net towards VSS, which turns the mirror on. Above it, kick falls and the pull-down is off. The start-up's own threshold bench gives 93 nA at tt, 81 nA at ss_cold and 99 nA at ff_hot (each at the corner's own temperature), against sense currents of 500 nA, 363 nA and 710 nA in the running core, so the start-up lets go at 14 to 22 % of the nominal copy. With the gate net at 1 V the pull-down sinks 16 to 18 uA.
+
+## Core calculator
+
+```
+nil-drift core designs/sensor_core/core.toml
+```
+
+reads the core spec file and the op-amp's spec and predictions, and writes under `build/core/`:
+
+| File | Contents |
+|---|---|
+| `sensor_core_parts.spice` | the subcircuits ptat_mirror, ptat_resistors and bias_line; `make cells` copies it to `cells/`, and the sign-off holds the copy equal to a fresh run |
+| `sensor_core.md` | the report, every figure beside the one asked for |
+| `sensor_core.passives.toml` | C_T, R1, R2, the res_xhigh_po share, k = R2/R1, V_REF and I_PTAT, for the oscillator |
+| `sensor_core.predictions.toml` | the predicted branch currents, V_REF and residuals of every view and corner |
+| `arrays/*.toml` | array specs of the mirror and the resistors |
+
+### Spec file
+
+| Key | Meaning |
+|---|---|
+| `opamp.spec`, `opamp.predictions` | the op-amp's spec (for `loop.beta_min` and `loop.beta_max`) and the sizer's predictions (for the bias line's diodes) |
+| `ptat.current`, `ptat.pnp_ratio` | I_PTAT at the nominal corner and the PNP ratio |
+| `supply.min`, `supply.max`, `temperature.min`, `temperature.max` | the operating range |
+| `oscillator.frequency` | the target f_OUT |
+| `reference.voltage` | the target V_REF, printed beside the one reached |
+| `mirror.gm_id_min`, `mirror.gm_id_max` | the mirror's gm/ID range at the nominal corner |
+| `linearity.temperatures`, `linearity.fit`, `linearity.budget` | the residual temperatures, the two fit points and the budget for R1 and V_REF |
+| `resistors.segment_width`, `resistors.segment_max`, `resistors.card_model` | segment width, longest segment, the project's model of res_xhigh_po |
+| `[[corner]]` | name, process, resistor corner, supply and temperature |
+
+An unknown key stops the calculator with the file, line and key.
+
+### Method
+
+R1 is delta-VBE / I_PTAT at the nominal corner. The calculator runs ngspice .op sweeps of the PTAT branch with an ideal loop at 0, 25, 45, 65, 85 and 100 °C, at the three resistor corners, once with res_xhigh_po as the kit is simulated and once with the project's model of it, for every share of res_xhigh_po in R1 from 0 to 0.5 in steps of 0.05. R2 has R1's mix, so V_REF = VBE(Q3) + k V(R1), and for each share the calculator searches k in whole segments for the least worst residual of I_PTAT / V_REF over the six views and corners. The mirror unit is the least gate area whose gm/ID at the nominal corner lies in the spec's range and whose beta = (gm/ID) delta-VBE lies inside the op-amp's range at tt, ss_cold and ff_hot, each at -40, 27 and 125 °C. A sizing that leaves the range is refused with the beta it reached and where. C_T = I_PTAT / (2 f_OUT V_REF).
+
+### Figures
+
+The calculator's report of `make core` at f4ead6d is kept in the run report "Sensor core parts".
+
+| Figure | Asked | Reached |
+|---|---:|---:|
+| I_PTAT, tt 27 °C | 500 nA | 500.05 nA |
+| R1 | delta-VBE / I_PTAT | 108.876 kOhm, 6 segments of res_high_po_0p35, 17.27 um each |
+| res_xhigh_po share | the least worst residual | 0 |
+| R2 | k R1 | 798.42 kOhm, 44 segments, k = 7.333 |
+| V_REF, tt 27 °C | 1.2 V | 1.061 V |
+| Worst residual of I_PTAT / V_REF | at most 0.7 °C | 0.029 °C (ss_cold) |
+| Mirror unit | gm/ID 5 to 11 /V | 1 finger of W 5 um, L 8 um, gm/ID 8.92 /V |
+| beta, 9 points | 0.27 to 0.6 | 0.451 to 0.524 |
+| C_T | for 20 kHz | 11.787 pF, cap_mim_m3_1 76.62 um square, f_OUT 19.998 kHz |
+
+Each 0.05 of res_xhigh_po share costs about 0.1 °C of residual (0.092 °C at 0.05, 0.397 °C at 0.2, 1.232 °C at 0.5), so the calculator puts no res_xhigh_po in R1 or R2. Both views then give the same residual. V_REF falls short of 1.2 V because k is chosen for linearity alone. A k that gives 1.2 V would leave about 1.6 °C of residual, so C_T is sized for the V_REF that is reached.
+
+The mirror is one finger for each copy. At 0.5 uA every two-finger unit at L of 8 um or less has gm/ID of 11.7 /V, above the range, so the mirror copies cannot form a two-row common centroid and their array spec places them in one row.
+
+## Resistor views
+
+ngspice 45 evaluates the body of `sky130_fd_pr__res_xhigh_po` as a behavioural element that ignores its temperature card, so as the kit is simulated res_xhigh_po is flat over temperature. The project's own runs include `models/res_xhigh_po_tc.spice` ahead of the kit library. It is generated from the kit by `models/make_res_xhigh_po_tc.py`: it copies the kit's subcircuit as `res_xhigh_po_tc`, puts the card's tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K2 (about 25 °C) on the body, and redefines the kit's width wrappers to call it. ngspice keeps the first definition of a wrapper. The kit's subcircuit itself cannot be redefined, because ngspice 45 stops on a second definition of a subcircuit that holds .param lines. The sign-off always simulates the kit as it is.
+
+`make check-res-views` puts 1 V across res_xhigh_po_0p69 and res_high_po_0p69 (l = 20 um) in both views (run report "Resistor views"):
+
+| Temperature (°C) | res_xhigh_po, kit (uA) | res_xhigh_po, project (uA) | Project resistance (kOhm) | From the card (kOhm) | res_high_po, both views (uA) |
+| ---: | ---: | ---: | ---: | ---: | ---: |
+| -40 | 15.85552 | 13.53474 | 73.884 | 73.901 | 103.37731 |
+| 27 | 15.85431 | 15.93262 | 62.764 | 62.779 | 100.55087 |
+| 125 | 15.86229 | 20.32241 | 49.207 | 49.218 | 94.95467 |
+
+The kit's current moves by +0.043 % from -40 to 125 °C. The project's model follows the card within -0.023 %, which is the body's voltage coefficient at 1 V.
+
+The kit's res_xhigh_po has a second hazard. Its body resistance falls with the voltage across it and turns negative at some tens of volts. In a transient, a node that only the resistor and a capacitor hold can step onto that branch and run away, which the op-amp's Miller node did at ss_cold on the 1 ms supply ramp while its nulling resistor was res_xhigh_po. The nulling resistor is now res_high_po, and the core holds no res_xhigh_po.
+
+## Benches
+
+The benches are plain ngspice decks that the sign-off runs at tt, ss_cold and ff_hot. The core has no layout yet, so each row is judged on the schematic (the item ROW/schematic). The figures below come from `make signoff` at f4ead6d.
+
+| Bench | Deck | Prints |
+|---|---|---|
+| loop | `benches/loop/loop.sp` | loop gain at 1 Hz and phase margin at the crossover, Tian probe between amp_out and gate, with Middlebrook's separate voltage and current injection in the same wire beside it |
+| startup | `benches/startup/startup.sp` | V(R1) over (kT/q) ln 8 after a 10 us and after a 1 ms supply ramp from 0 V, no .ic; supply current of the half core |
+| psrr | `benches/psrr/psrr.sp` | relative change of I_PTAT over relative change of VDD, the corner's VDD -5 % and +5 % |
+| offset | `benches/offset/offset.sp` | op-amp offset in unity gain at 0.65 V, one mismatch sample a run |
+| startup_threshold | `benches/startup_threshold/threshold.sp` | the sense current at which the start-up lets go |
+
+### Loop
+
+The loop bench prints its figures only where delta-VBE at the operating point lies within 0.8 to 1.2 times (kT/q) ln 8 and the two readings agree within 3 dB and 3 deg. It starts the operating point near the loop's own with .nodeset, because from a cold start ngspice found a point with 1e8 V across R1 before the resistors were res_high_po. The top cell's wiring is not in the bench.
+
+| Corner | Temperature (°C) | Loop gain (dB) | Phase margin (deg) | Crossover (kHz) | Tian minus Middlebrook |
+|---|---:|---:|---:|---:|---|
+| tt | -40 | 84.08 | 105.2 | 500 | 0 dB, 4e-5 deg |
+| tt | 27 | 82.00 | 105.4 | 521 | 0 dB, 4e-5 deg |
+| tt | 125 | 78.06 | 105.7 | 532 | 0 dB, 5e-5 deg |
+| ss_cold | -40 | 84.63 | 108.0 | 412 | 0 dB, 3e-5 deg |
+| ss_cold | 27 | 82.71 | 108.0 | 430 | 0 dB, 4e-5 deg |
+| ss_cold | 125 | 78.99 | 108.5 | 441 | 0 dB, 4e-5 deg |
+| ff_hot | -40 | 83.16 | 102.5 | 627 | 0 dB, 4e-5 deg |
+| ff_hot | 27 | 81.01 | 102.4 | 641 | 0 dB, 5e-5 deg |
+| ff_hot | 125 | 76.81 | 102.5 | 648 | 0 dB, 5e-5 deg |
+
+The limits are at least 60 dB and 50 deg. The phase at the crossover is about -75 deg at tt, so the loop has phase lead there that the sizer's model of the op-amp alone does not hold. Its source has not been traced yet. With the Miller capacitor cut to a tenth (the fault miller_cap_tenth), the phase margin falls to 35 to 43 deg, and the sign-off's fault check catches it.
+
+`make check-loop-reading` compares the loop gain at tt and 27 °C with the op-amp's simulated DC gain from the sizer check times the calculator's beta. At 253eef3 it gives 20 log10(2.5498e4) + 20 log10(0.4859) = 81.86 dB against the bench's 82.00 dB, 0.14 dB apart (run report "Loop gain reading of sensor_core").
+
+### Start-up and supply
+
+| Corner | V(R1) after 10 us ramp (mV) | Level ratio | Level ratio after 1 ms ramp | Half-core supply current (uA) |
+|---|---:|---:|---:|---:|
+| tt | 54.45 | 1.012 | 1.012 | 4.04 |
+| ss_cold | 42.35 | 1.014 | 1.014 | 2.93 |
+| ff_hot | 72.31 | 1.014 | 1.014 | 5.73 |
+
+The limit on both ratios is at least 0.5. The bench prints no level where the ratio is above 1.5, because a core latched into a high-current state would pass the lower limit. The supply current is for the record, and the row supply_current waits for the oscillator. The settle times and the FOUT edge count also wait for the oscillator.
+
+### PSRR and offset
+
+Both rows are stretch rows. The PSRR bench does not compare two .op runs, because a cold .op can land on a wrong point. It ramps the supply from 0 V to VDD -5 %, steps it to VDD +5 % at 200 us and reads V(R1) at the end of each plateau. It gives 53.0, 53.8 and 50.3 dB at tt, ss_cold and ff_hot (at least 40 dB). The offset of the op-amp in unity gain at 0.65 V has a sigma of 6.70 mV over 30 mismatch samples, which misses the 1.5 mV stretch limit. The input pair is 10 um2 and the mirror load 20 um2 of gate at L = 1 um. `make offset-long` runs 300 samples.
+
+## Faults
+
+| Fault | Planted by | Must fail | Result |
+|---|---|---|---|
+| miller_cap_tenth | `tests/faults/miller_cap_tenth.patch`, Cc from 15.1 to 4.67 um square in the generated op-amp netlist | phase_margin on the schematic | caught |
+| pnp_ratio_one_startup | `tests/faults/pnp_ratio_one_startup.patch`, a 1:1 PNP array with R1 unchanged | startup_level on the schematic | caught, level 0.31 to 0.42 |
+| startup_pulldown_open | `tests/faults/startup_pulldown_open.patch`, the pull-down's drain cut from the gate net | startup_slow_level on the schematic | not caught |
+
+The array compiler refuses one Q8 unit beside one Q1 unit, because their centroids cannot coincide, and joins only units that touch. The 1:1 array of the fault is therefore 24 Q1 units inside a ring of 24 Q8 units.
+
+The start-up fault is a listed miss. On a supply ramp from 0 V the gate net lags the supply, so the mirror conducts and the loop starts without the pull-down at every corner on both ramps. The zero-current state the start-up guards against needs leakage or a disturbance that the bench does not hold.
+
+## Own checks
+
+| Command | Compares | Run report |
+|---|---|---|
+| `make check-res-views` | res_xhigh_po in both views with the card's coefficients by hand, and the kit view's flatness | "Resistor views" |
+| `make check-core-branches` | .op sweeps of the generated R1 and R2 with the real reference branch against the calculator's predicted residual in every view and corner, within 0.01 °C plus 10 % | "R1 and R2 in the PTAT and reference branches" |
+| `make check-loop-reading` | the loop gain at tt and 27 °C against the sizer check's DC gain times beta, within 3 dB | "Loop gain reading of sensor_core" |
+
+The residual fit is compared in a unit test with a known quadratic, whose residual is c (T - 25)(T - 65) / (b + 90 c).
