@@ -12,7 +12,7 @@ ARRAYS := pnp_1x8 pnp_ref
 ARRAY_VIEWS := $(foreach cell,$(ARRAYS),build/arrays/$(cell).gds)
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all arrays size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long
+.PHONY: all arrays size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold
 
 all: arrays size core
 
@@ -53,6 +53,9 @@ signoff: arrays size core build/models/res_xhigh_po_tc.spice
 
 offset-long: arrays size core
 	signoff sim $(CONFIG) offset --schematic --samples 300
+
+startup-threshold: arrays size core
+	signoff sim $(CONFIG) startup_threshold --schematic
 
 pending:
 	@echo "== signoff/pending: open rows"
