@@ -74,6 +74,7 @@ The schematic `cells/sensor_core.spice` holds the PTAT loop, its bias line, the 
 | `make check-res-views` | shows res_xhigh_po flat as the kit is simulated and with the card's coefficients in the project's model |
 | `make check-loop-reading` | compares the loop bench's gain at tt and 27 °C with the op-amp's DC gain times beta |
 | `make offset-long` | runs the offset bench with 300 mismatch samples |
+| `make startup-threshold` | runs the start-up's threshold bench |
 
 ## The array compiler
 

@@ -22,7 +22,7 @@ The op-amp's tail and second-stage load take their gate from bias_p, so no devic
 
 ### Start-up
 
-The sense copy of the mirror flows into a long nfet diode. A second nfet of twice the diode's size pulls the node kick down against eight long pfets in series, whose gates sit on VSS and which are always on. While the sense current is below the threshold, kick is high and the pull-down nfet drags the gate net towards VSS, which turns the mirror on. Above it, kick falls and the pull-down is off. The start-up's own threshold bench gives 93 nA at tt, 81 nA at ss_cold and 99 nA at ff_hot (each at the corner's own temperature), against sense currents of 500 nA, 363 nA and 710 nA in the running core, so the start-up lets go at 14 to 22 % of the nominal copy. With the gate net at 1 V the pull-down sinks 16 to 18 uA.
+The sense copy of the mirror flows into a long nfet diode. A second nfet of twice the diode's size pulls the node kick down against eight long pfets in series, whose gates sit on VSS and which are always on. While the sense current is below the threshold, kick is high and the pull-down nfet drags the gate net towards VSS, which turns the mirror on. Above it, kick falls and the pull-down is off. The start-up's own threshold bench (`make startup-threshold` at 3ed9c7f) gives 93 nA at tt, 81 nA at ss_cold and 99 nA at ff_hot (each at the corner's own temperature), against sense currents of 500 nA, 363 nA and 710 nA in the running core (the calculator's I_PTAT at the three corners), so the start-up lets go at 14 to 22 % of the nominal copy. With the gate net at 1 V the pull-down sinks 16 to 18 uA.
 
 ## Core calculator
 
@@ -106,7 +106,7 @@ The benches are plain ngspice decks that the sign-off runs at tt, ss_cold and ff
 | startup | `benches/startup/startup.sp` | V(R1) over (kT/q) ln 8 after a 10 us and after a 1 ms supply ramp from 0 V, no .ic; supply current of the half core |
 | psrr | `benches/psrr/psrr.sp` | relative change of I_PTAT over relative change of VDD, the corner's VDD -5 % and +5 % |
 | offset | `benches/offset/offset.sp` | op-amp offset in unity gain at 0.65 V, one mismatch sample a run |
-| startup_threshold | `benches/startup_threshold/threshold.sp` | the sense current at which the start-up lets go |
+| startup_threshold | `benches/startup_threshold/threshold.sp` | the sense current at which the start-up lets go; no row reads it, so it runs by `make startup-threshold` only |
 
 ### Loop
 
