@@ -37,6 +37,14 @@ impl Reader<'_> {
         }
     }
 
+    /// Refuse the first of `values` that is zero or negative, by its key.
+    pub fn require_positive(&self, values: &[(&str, f64)]) -> Result<()> {
+        match values.iter().find(|(_, value)| *value <= 0.0) {
+            Some((key, _)) => Err(self.error(key, "must be positive")),
+            None => Ok(()),
+        }
+    }
+
     /// Refuse any key outside `known` before a value is read, so that a misspelt key is named as
     /// unknown rather than reported as the key it was meant to be.
     pub fn check_known(&self, known: &[&str]) -> Result<()> {

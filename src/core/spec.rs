@@ -238,11 +238,7 @@ impl CoreSpec {
             ("resistors.segment_width", self.segment_width),
             ("resistors.segment_max", self.segment_max),
         ];
-        for (key, value) in positive {
-            if value <= 0.0 {
-                return Err(read.error(key, "must be positive"));
-            }
-        }
+        read.require_positive(&positive)?;
         if self.pnp_ratio < 2 {
             return Err(read.error("ptat.pnp_ratio", "a ratio below 2 makes no delta-VBE"));
         }

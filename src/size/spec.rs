@@ -239,11 +239,7 @@ impl OpampSpec {
             ("sizing.matched_area_min", self.matched_area_min),
             ("sizing.gate_area_max", self.gate_area_max),
         ];
-        for (key, value) in positive {
-            if value <= 0.0 {
-                return Err(read.error(key, "must be positive"));
-            }
-        }
+        read.require_positive(&positive)?;
         let ordered = [
             ("supply.max", self.vdd_min, self.vdd_max),
             ("input.cm_max", self.cm_min, self.cm_max),
