@@ -3,6 +3,27 @@
 use crate::error::{Error, Result};
 use std::path::Path;
 
+/// Read "0.5 uA" as 0.5e-6 with `units`; a bare number or another unit is an error.
+pub fn quantity(text: &str, units: &[(&str, f64)]) -> std::result::Result<f64, String> {
+    let text = text.trim();
+    let split = text.find(|c: char| !(c.is_ascii_digit() || matches!(c, '.' | '-' | '+' | 'e' | 'E'))).unwrap_or(text.len());
+    let (number, unit) = (text[..split].trim(), text[split..].trim());
+    let allowed: Vec<&str> = units.iter().map(|(name, _)| *name).collect();
+    if unit.is_empty() {
+        return Err(format!("'{text}' has no unit; write it in {}", allowed.join(", ")));
+    }
+    let scale = units
+        .iter()
+        .find(|(name, _)| *name == unit)
+        .map(|(_, scale)| *scale)
+        .ok_or_else(|| format!("'{unit}' is not a unit for this key; write it in {}", allowed.join(", ")))?;
+    let value: f64 = number.parse().map_err(|_| format!("'{number}' is not a number"))?;
+    if !value.is_finite() {
+        return Err(format!("'{number}' is not finite"));
+    }
+    Ok(value * scale)
+}
+
 /// A spec file's TOML, with the text it came from, so that a message can name the key's line.
 pub struct Reader<'a> {
     pub path: &'a Path,

@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
-use crate::spec_file::Reader;
+use crate::spec_file::{quantity, Reader};
 
 /// A corner of the branch sweeps, the beta table and the own check.
 #[derive(Debug, Clone, PartialEq)]
@@ -55,26 +55,6 @@ pub const TEMPERATURE: &[(&str, f64)] = &[("degC", 1.0)];
 pub const LENGTH: &[(&str, f64)] = &[("um", 1.0)];
 pub const GM_ID: &[(&str, f64)] = &[("/V", 1.0)];
 
-/// Read "0.5 uA" as 0.5e-6 with `units`; a bare number or another unit is an error.
-pub fn quantity(text: &str, units: &[(&str, f64)]) -> std::result::Result<f64, String> {
-    let text = text.trim();
-    let split = text.find(|c: char| !(c.is_ascii_digit() || matches!(c, '.' | '-' | '+' | 'e' | 'E'))).unwrap_or(text.len());
-    let (number, unit) = (text[..split].trim(), text[split..].trim());
-    let allowed: Vec<&str> = units.iter().map(|(name, _)| *name).collect();
-    if unit.is_empty() {
-        return Err(format!("'{text}' has no unit; write it in {}", allowed.join(", ")));
-    }
-    let scale = units
-        .iter()
-        .find(|(name, _)| *name == unit)
-        .map(|(_, scale)| *scale)
-        .ok_or_else(|| format!("'{unit}' is not a unit for this key; write it in {}", allowed.join(", ")))?;
-    let value: f64 = number.parse().map_err(|_| format!("'{number}' is not a number"))?;
-    if !value.is_finite() {
-        return Err(format!("'{number}' is not finite"));
-    }
-    Ok(value * scale)
-}
 
 /// Every key a core spec may hold, and every key of a [[corner]].
 const KEYS: [&str; 24] = [

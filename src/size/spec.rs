@@ -70,24 +70,7 @@ impl Kind {
 
 /// Read "0.25 uA" as 0.25e-6; a bare number or a unit of another kind is an error.
 pub fn quantity(text: &str, kind: Kind) -> std::result::Result<f64, String> {
-    let text = text.trim();
-    let split = text.find(|c: char| !(c.is_ascii_digit() || matches!(c, '.' | '-' | '+' | 'e' | 'E'))).unwrap_or(text.len());
-    let (number, unit) = (text[..split].trim(), text[split..].trim());
-    let allowed: Vec<&str> = kind.units().iter().map(|(name, _)| *name).collect();
-    if unit.is_empty() {
-        return Err(format!("'{text}' has no unit; write it in {}", allowed.join(", ")));
-    }
-    let scale = kind
-        .units()
-        .iter()
-        .find(|(name, _)| *name == unit)
-        .map(|(_, scale)| *scale)
-        .ok_or_else(|| format!("'{unit}' is not a unit for this key; write it in {}", allowed.join(", ")))?;
-    let value: f64 = number.parse().map_err(|_| format!("'{number}' is not a number"))?;
-    if !value.is_finite() {
-        return Err(format!("'{number}' is not finite"));
-    }
-    Ok(value * scale)
+    crate::spec_file::quantity(text, kind.units())
 }
 
 /// Every key an op-amp spec may hold, and every key of a [[corner]].
