@@ -1,11 +1,10 @@
 // Sizer command line
 
+mod common;
+
+use common::{assert_refused, root};
 use std::path::PathBuf;
 use std::process::{Command, Output};
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
 fn size(spec: &str, name: &str) -> (Output, PathBuf) {
     assert!(
@@ -24,13 +23,7 @@ fn size(spec: &str, name: &str) -> (Output, PathBuf) {
 
 fn refused(spec: &str, name: &str, words: &[&str]) {
     let (output, out) = size(spec, name);
-    let message = String::from_utf8_lossy(&output.stderr);
-    println!("  {name}: {}", message.trim());
-    assert!(!output.status.success());
-    for word in words {
-        assert!(message.contains(word), "'{word}' missing from {message}");
-    }
-    assert!(!out.exists(), "{name} wrote {}", out.display());
+    assert_refused(&output, &out, name, words);
 }
 
 #[test]
