@@ -23,7 +23,7 @@ struct TechFile {
 #[serde(deny_unknown_fields)]
 struct DeviceFile {
     kind: String,
-    emitter_um: f64,
+    emitter_um: Option<f64>,
     pins: Vec<String>,
 }
 
@@ -87,8 +87,12 @@ impl Tech {
         let mut devices = BTreeMap::new();
         for (name, device) in &file.devices {
             let key = format!("devices.{name}.emitter_um");
-            let emitter_nm = to_grid(device.emitter_um, file.grid_nm)
-                .ok_or_else(|| Error::at_key(path, &text, &key, "not on the grid"))?;
+            let emitter_nm = match (device.kind.as_str(), device.emitter_um) {
+                ("pnp", Some(um)) => to_grid(um, file.grid_nm).ok_or_else(|| Error::at_key(path, &text, &key, "not on the grid"))?,
+                ("pnp", None) => return Err(Error::at_key(path, &text, &format!("devices.{name}"), "a pnp needs emitter_um")),
+                (_, Some(_)) => return Err(Error::at_key(path, &text, &key, "only a pnp has an emitter")),
+                (_, None) => 0,
+            };
             devices.insert(
                 name.clone(),
                 Device { name: name.clone(), kind: device.kind.clone(), emitter_nm, pins: device.pins.clone() },

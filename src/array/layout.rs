@@ -1,7 +1,7 @@
 // PNP array geometry
 
 use super::pattern::{Placement, Slot};
-use super::spec::Spec;
+use super::spec::{Spec, Terminals};
 use crate::error::{Error, Result};
 use crate::tech::Tech;
 
@@ -125,24 +125,24 @@ enum Exit {
     Down,
 }
 
-struct Drawing<'a> {
-    tech: &'a Tech,
-    shapes: Vec<Shape>,
+pub struct Drawing<'a> {
+    pub tech: &'a Tech,
+    pub shapes: Vec<Shape>,
 }
 
 impl Drawing<'_> {
-    fn rect(&mut self, layer: &'static str, rect: Rect) {
+    pub fn rect(&mut self, layer: &'static str, rect: Rect) {
         self.shapes.push(Shape { layer, rect });
     }
 
-    fn ring(&mut self, layer: &'static str, outer: Rect, inner: Rect) {
+    pub fn ring(&mut self, layer: &'static str, outer: Rect, inner: Rect) {
         for part in ring_parts(outer, inner) {
             self.rect(layer, part);
         }
     }
 
     /// Fill a rectangle with a centred grid of square cuts.
-    fn cuts(&mut self, layer: &'static str, area: Rect, size: i64, space: i64, enclosure: i64) {
+    pub fn cuts(&mut self, layer: &'static str, area: Rect, size: i64, space: i64, enclosure: i64) {
         let grid = self.tech.grid_nm;
         let pitch = size + space;
         let count = |span: i64| {
@@ -168,20 +168,20 @@ impl Drawing<'_> {
         }
     }
 
-    fn licons(&mut self, area: Rect, enclosure: i64) -> Result<()> {
+    pub fn licons(&mut self, area: Rect, enclosure: i64) -> Result<()> {
         let (size, space) = (self.tech.rule("licon.1")?, self.tech.rule("licon.2")?);
         self.cuts("licon", area, size, space, enclosure.max(self.tech.snap_up((space + 1) / 2)));
         Ok(())
     }
 
-    fn mcons(&mut self, area: Rect) -> Result<()> {
+    pub fn mcons(&mut self, area: Rect) -> Result<()> {
         let (size, space) = (self.tech.rule("ct.1")?, self.tech.rule("ct.2")?);
         let enclosure = self.tech.rule("m1.5")?.max(self.tech.snap_up((space + 1) / 2));
         self.cuts("mcon", area, size, space, enclosure);
         Ok(())
     }
 
-    fn vias(&mut self, area: Rect) -> Result<()> {
+    pub fn vias(&mut self, area: Rect) -> Result<()> {
         let (size, space) = (self.tech.rule("via.1a")?, self.tech.rule("via.2")?);
         let enclosure = self.tech.rule("via.5a")?.max(self.tech.rule("m2.5")?);
         self.cuts("via1", area, size, space, enclosure);
@@ -201,6 +201,7 @@ pub fn ring_parts(outer: Rect, inner: Rect) -> [Rect; 4] {
 
 pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     let plan = UnitPlan::new(tech, spec.device.emitter_nm)?;
+    let ring = spec.guard.as_ref().ok_or_else(|| Error::in_file(&spec.path, "a pnp array needs a guard ring"))?;
     let pitch = plan.pitch;
     let strip = plan.strip_half();
     let width = placement.columns as i64 * pitch;
@@ -208,7 +209,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     let psd = tech.rule("psd.5a")?;
     let licon_tap = tech.rule("licon.7")?;
 
-    if spec.guard_width_nm < 2 * strip {
+    if ring.width_nm < 2 * strip {
         return Err(Error::in_file(
             &spec.path,
             format!("guard_ring.width_um must be at least {} um, twice the collector strip", (2 * strip) as f64 / 1000.0),
@@ -245,7 +246,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     }
 
     // Guard ring
-    let reach = spec.guard_width_nm - strip;
+    let reach = ring.width_nm - strip;
     let guard_outer = Rect::new(-reach, -reach, width + reach, height + reach);
     let guard_inner = Rect::new(strip, strip, width - strip, height - strip);
     drawing.ring("tap", guard_outer, guard_inner);
@@ -316,13 +317,16 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
         };
         drawing.rect("met2_pin", pin);
         obstructions.push(Shape { layer: "met2", rect: inside });
+        let Terminals::Pnp { emitter } = &group.terminals else {
+            return Err(Error::in_file(&spec.path, "the pnp drawer was handed a group of another kind"));
+        };
         labels.push(Label {
             layer: "met2_label",
-            text: group.port.clone(),
+            text: emitter.clone(),
             x: (pin.x0 + pin.x1) / 2,
             y: (pin.y0 + pin.y1) / 2,
         });
-        pins.push(Pin { port: group.port.clone(), metal: "met2", ground: false, rects: vec![pin] });
+        pins.push(Pin { port: emitter.clone(), metal: "met2", ground: false, rects: vec![pin] });
     }
 
     // Ground port on the guard ring
@@ -333,11 +337,11 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     let left = ground_rects[2];
     labels.push(Label {
         layer: "met1_label",
-        text: spec.ground_port.clone(),
+        text: ring.port.clone(),
         x: (left.x0 + left.x1) / 2,
         y: (left.y0 + left.y1) / 2,
     });
-    pins.push(Pin { port: spec.ground_port.clone(), metal: "met1", ground: true, rects: ground_rects });
+    pins.push(Pin { port: ring.port.clone(), metal: "met1", ground: true, rects: ground_rects });
 
     drawing.rect("boundary", bbox);
 

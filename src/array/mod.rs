@@ -3,8 +3,11 @@
 pub mod gds;
 pub mod layout;
 pub mod lef;
+pub mod mim;
+pub mod mos;
 pub mod netlist;
 pub mod pattern;
+pub mod resistor;
 pub mod spec;
 
 #[cfg(test)]
@@ -26,7 +29,12 @@ pub struct Views {
 pub fn compile(spec_path: &Path, root: &Path) -> Result<(spec::Spec, Views)> {
     let (spec, tech) = spec::Spec::load(spec_path, root)?;
     let placement = pattern::Placement::from_spec(&spec);
-    let layout = layout::draw(&spec, &tech, &placement)?;
+    let layout = match spec.unit {
+        spec::Unit::Pnp { .. } => layout::draw(&spec, &tech, &placement)?,
+        spec::Unit::Mos { .. } => mos::draw(&spec, &tech, &placement)?,
+        spec::Unit::Resistor { .. } => resistor::draw(&spec, &tech, &placement)?,
+        spec::Unit::Mim { .. } => mim::draw(&spec, &tech, &placement)?,
+    };
     let views = Views {
         gds: gds::bytes(&layout, &tech)?,
         lef: lef::text(&layout)?,

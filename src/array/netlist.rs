@@ -1,23 +1,29 @@
 // LVS reference netlist
 
-use super::spec::Spec;
+use super::spec::{Spec, Terminals, Unit};
 
 /// Written from the spec's group counts alone, never from the placement map, so that a
 /// unit the tiler draws into the wrong group shows up in LVS.
 pub fn text(spec: &Spec) -> String {
     let device = &spec.device;
-    let ground = &spec.ground_port;
+    let ring = spec.ring_port();
+    let dummy = spec.dummy_port.as_str();
     let all_units = (spec.rows.len() + 2 * spec.dummy_rings) * (spec.rows[0].len() + 2 * spec.dummy_rings);
     let grouped: usize = spec.groups.iter().map(|group| group.units).sum();
     let dummies = all_units.saturating_sub(grouped);
-
-    let pins_for = |emitter: &str| -> Vec<String> {
-        device
-            .pins
-            .iter()
-            .map(|pin| if pin == "emitter" { emitter.to_string() } else { ground.clone() })
-            .collect()
+    let um = |nm: i64| format!("{}", nm as f64 / 1000.0);
+    let sizes = match spec.unit {
+        Unit::Pnp { .. } => String::new(),
+        Unit::Mos { w_nm, l_nm } => format!(" w={} l={}", um(w_nm), um(l_nm)),
+        Unit::Resistor { l_nm, .. } => format!(" l={}", um(l_nm)),
+        Unit::Mim { side_nm } => format!(" w={} l={}", um(side_nm), um(side_nm)),
     };
+
+    // Pins of one unit: a pnp's collector and base on the ring, a MOS body on the ring
+    let pnp_pins = |emitter: &str| -> Vec<String> {
+        device.pins.iter().map(|pin| if pin == "emitter" { emitter.to_string() } else { ring.to_string() }).collect()
+    };
+    let line = |name: String, pins: Vec<String>| format!("{name} {} {}{sizes}\n", pins.join(" "), device.name);
 
     let mut text = String::new();
     text.push_str(&format!("* {} array of {}\n", spec.cell, device.name));
@@ -25,11 +31,31 @@ pub fn text(spec: &Spec) -> String {
     text.push_str(&format!(".subckt {} {}\n", spec.cell, spec.ports().join(" ")));
     for group in &spec.groups {
         for index in 1..=group.units {
-            text.push_str(&format!("X{}_{} {} {}\n", group.name, index, pins_for(&group.port).join(" "), device.name));
+            let name = format!("X{}_{}", group.name, index);
+            let pins = match &group.terminals {
+                Terminals::Pnp { emitter } => pnp_pins(emitter),
+                Terminals::Mos { drain, gate, source } => vec![drain.clone(), gate.clone(), source.clone(), ring.to_string()],
+                Terminals::Resistor { from, to } => {
+                    let node = |step: usize| match step {
+                        0 => from.clone(),
+                        step if step == group.units => to.clone(),
+                        step => format!("{}_{}", group.name, step),
+                    };
+                    vec![node(index - 1), node(index), ring.to_string()]
+                }
+                Terminals::Mim { top, bottom } => vec![top.clone(), bottom.clone()],
+            };
+            text.push_str(&line(name, pins));
         }
     }
     for index in 1..=dummies {
-        text.push_str(&format!("XDUMMY_{} {} {}\n", index, pins_for(ground).join(" "), device.name));
+        let pins = match spec.unit {
+            Unit::Pnp { .. } => pnp_pins(dummy),
+            Unit::Mos { .. } => vec![dummy.to_string(), dummy.to_string(), dummy.to_string(), ring.to_string()],
+            Unit::Resistor { .. } => vec![dummy.to_string(), dummy.to_string(), ring.to_string()],
+            Unit::Mim { .. } => vec![dummy.to_string(), dummy.to_string()],
+        };
+        text.push_str(&line(format!("XDUMMY_{index}"), pins));
     }
     text.push_str(&format!(".ends {}\n", spec.cell));
     text

@@ -1,6 +1,6 @@
 // Placement map
 
-use super::spec::Spec;
+use super::spec::{Spec, DUMMY};
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum Slot {
@@ -29,7 +29,8 @@ impl Placement {
         for (written_row, names) in spec.rows.iter().enumerate() {
             let row = rings + core_rows - 1 - written_row;
             for (index, name) in names.iter().enumerate() {
-                placement.set(rings + index, row, Slot::Unit(name.clone()));
+                let slot = if name == DUMMY { Slot::Dummy } else { Slot::Unit(name.clone()) };
+                placement.set(rings + index, row, slot);
             }
         }
         placement

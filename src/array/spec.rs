@@ -8,23 +8,38 @@ use serde::Deserialize;
 use crate::error::{Error, Result};
 use crate::tech::{toml_error, Device, Tech};
 
+/// The map token of a dummy position.
+pub const DUMMY: &str = "D";
+
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct SpecFile {
     cell: String,
     kit: String,
     device: String,
+    finger_w_um: Option<f64>,
+    l_um: Option<f64>,
+    segment_w_um: Option<f64>,
+    unit_um: Option<f64>,
     groups: BTreeMap<String, GroupFile>,
     pattern: PatternFile,
+    centroid: Option<CentroidFile>,
     dummies: DummiesFile,
-    guard_ring: GuardFile,
+    guard_ring: Option<GuardFile>,
 }
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct GroupFile {
     units: usize,
-    port: String,
+    port: Option<String>,
+    drain: Option<String>,
+    gate: Option<String>,
+    source: Option<String>,
+    from: Option<String>,
+    to: Option<String>,
+    top: Option<String>,
+    bottom: Option<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -35,8 +50,16 @@ struct PatternFile {
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+struct CentroidFile {
+    groups: Vec<String>,
+    tolerance_um: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 struct DummiesFile {
     rings: usize,
+    port: Option<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -47,11 +70,60 @@ struct GuardFile {
     port: String,
 }
 
+/// The unit a device kind draws, with its sizes.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Unit {
+    Pnp { emitter_nm: i64 },
+    Mos { w_nm: i64, l_nm: i64 },
+    Resistor { w_nm: i64, l_nm: i64 },
+    Mim { side_nm: i64 },
+}
+
+/// The nets a group's units connect to.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum Terminals {
+    Pnp { emitter: String },
+    Mos { drain: String, gate: String, source: String },
+    Resistor { from: String, to: String },
+    Mim { top: String, bottom: String },
+}
+
+impl Terminals {
+    /// The nets in the order of the device's pins, repeats kept.
+    pub fn nets(&self) -> Vec<&str> {
+        match self {
+            Terminals::Pnp { emitter } => vec![emitter],
+            Terminals::Mos { drain, gate, source } => vec![drain, gate, source],
+            Terminals::Resistor { from, to } => vec![from, to],
+            Terminals::Mim { top, bottom } => vec![top, bottom],
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum RingKind {
+    Ptap,
+    Ntap,
+}
+
+#[derive(Debug, Clone)]
+pub struct Guard {
+    pub kind: RingKind,
+    pub width_nm: i64,
+    pub port: String,
+}
+
+#[derive(Debug, Clone)]
+pub struct Centroid {
+    pub groups: Vec<String>,
+    pub tolerance_nm: i64,
+}
+
 #[derive(Debug, Clone)]
 pub struct Group {
     pub name: String,
     pub units: usize,
-    pub port: String,
+    pub terminals: Terminals,
 }
 
 #[derive(Debug)]
@@ -59,13 +131,16 @@ pub struct Spec {
     pub path: PathBuf,
     pub cell: String,
     pub device: Device,
-    /// Groups in the order of their ports.
+    pub unit: Unit,
+    /// Groups in the order of their names.
     pub groups: Vec<Group>,
-    /// Rows of group names, top row first, as written.
+    /// Rows of group names and D, top row first, as written.
     pub rows: Vec<Vec<String>>,
+    pub centroid: Option<Centroid>,
     pub dummy_rings: usize,
-    pub guard_width_nm: i64,
-    pub ground_port: String,
+    /// The net every terminal of a dummy ties to.
+    pub dummy_port: String,
+    pub guard: Option<Guard>,
 }
 
 impl Spec {
@@ -91,9 +166,81 @@ impl Spec {
                 tech.device_names().join(", ")
             ))
         })?;
-        if device.kind != "pnp" {
-            return Err(at("device", format!("the compiler draws no {} units yet", device.kind)));
-        }
+
+        // Unit sizes, each only where its kind reads it
+        let size = |key: &str, value: Option<f64>| -> Result<i64> {
+            let value = value.ok_or_else(|| at(key, format!("a {} unit needs {key}", device.kind)))?;
+            let nm = (value * 1000.0).round() as i64;
+            if !value.is_finite() || nm <= 0 || nm % tech.grid_nm != 0 || ((value * 1000.0) - nm as f64).abs() > 1e-6 {
+                return Err(at(key, format!("must be a positive length on the {} nm grid", tech.grid_nm)));
+            }
+            Ok(nm)
+        };
+        let unused = |keys: &[(&str, bool)]| -> Result<()> {
+            for (key, given) in keys {
+                if *given {
+                    return Err(at(key, format!("a {} unit takes no {key}", device.kind)));
+                }
+            }
+            Ok(())
+        };
+        let (finger, length, segment, side) =
+            (file.finger_w_um.is_some(), file.l_um.is_some(), file.segment_w_um.is_some(), file.unit_um.is_some());
+        let unit = match device.kind.as_str() {
+            "pnp" => {
+                unused(&[("finger_w_um", finger), ("l_um", length), ("segment_w_um", segment), ("unit_um", side)])?;
+                Unit::Pnp { emitter_nm: device.emitter_nm }
+            }
+            "nfet" | "pfet" => {
+                unused(&[("segment_w_um", segment), ("unit_um", side)])?;
+                Unit::Mos { w_nm: size("finger_w_um", file.finger_w_um)?, l_nm: size("l_um", file.l_um)? }
+            }
+            "resistor" => {
+                unused(&[("finger_w_um", finger), ("unit_um", side)])?;
+                Unit::Resistor { w_nm: size("segment_w_um", file.segment_w_um)?, l_nm: size("l_um", file.l_um)? }
+            }
+            "mim" => {
+                unused(&[("finger_w_um", finger), ("l_um", length), ("segment_w_um", segment)])?;
+                Unit::Mim { side_nm: size("unit_um", file.unit_um)? }
+            }
+            other => return Err(at("device", format!("the compiler draws no {other} units"))),
+        };
+
+        // Guard ring
+        let guard = match &file.guard_ring {
+            None if device.kind != "mim" => {
+                return Err(at("guard_ring", format!("a {} array needs a guard ring", device.kind)));
+            }
+            None => None,
+            Some(ring) => {
+                let kind = match ring.kind.as_str() {
+                    "ptap" => RingKind::Ptap,
+                    "ntap" => RingKind::Ntap,
+                    other => return Err(at("guard_ring.kind", format!("guard ring kind '{other}' is not drawn; use ptap or ntap"))),
+                };
+                let wanted = if device.kind == "pfet" { RingKind::Ntap } else { RingKind::Ptap };
+                if device.kind != "mim" && kind != wanted {
+                    let name = if wanted == RingKind::Ntap { "ntap" } else { "ptap" };
+                    return Err(at("guard_ring.kind", format!("a {} array takes a {name} ring", device.kind)));
+                }
+                check_name(&ring.port).map_err(|message| at("guard_ring.port", message))?;
+                let width_nm = (ring.width_um * 1000.0).round() as i64;
+                if !ring.width_um.is_finite() || width_nm <= 0 || width_nm % tech.grid_nm != 0 {
+                    return Err(at("guard_ring.width_um", format!("must be a positive width on the {} nm grid", tech.grid_nm)));
+                }
+                Some(Guard { kind, width_nm, port: ring.port.clone() })
+            }
+        };
+
+        // Dummy port
+        let dummy_port = match (&file.dummies.port, &guard) {
+            (Some(port), _) => {
+                check_name(port).map_err(|message| at("dummies.port", message))?;
+                port.clone()
+            }
+            (None, Some(ring)) => ring.port.clone(),
+            (None, None) => return Err(at("dummies", "with no guard ring, dummies.port names the net of the dummies".into())),
+        };
 
         // Groups
         if file.groups.is_empty() {
@@ -103,16 +250,70 @@ impl Spec {
         for (name, group) in &file.groups {
             let key = format!("groups.{name}");
             check_name(name).map_err(|message| at(&key, message))?;
+            if name == DUMMY {
+                return Err(at(&key, format!("'{DUMMY}' marks a dummy in the map and names no group")));
+            }
             if group.units == 0 {
                 return Err(at(&format!("{key}.units"), "a group needs at least one unit".into()));
             }
-            check_name(&group.port).map_err(|message| at(&format!("{key}.port"), message))?;
-            if group.port == file.guard_ring.port || groups.iter().any(|other| other.port == group.port) {
-                return Err(at(&format!("{key}.port"), format!("port '{}' is used twice", group.port)));
+            let given = [
+                ("port", &group.port),
+                ("drain", &group.drain),
+                ("gate", &group.gate),
+                ("source", &group.source),
+                ("from", &group.from),
+                ("to", &group.to),
+                ("top", &group.top),
+                ("bottom", &group.bottom),
+            ];
+            let wanted: &[&str] = match unit {
+                Unit::Pnp { .. } => &["port"],
+                Unit::Mos { .. } => &["drain", "gate", "source"],
+                Unit::Resistor { .. } => &["from", "to"],
+                Unit::Mim { .. } => &["top", "bottom"],
+            };
+            let mut nets: BTreeMap<&str, String> = BTreeMap::new();
+            for (field, value) in given {
+                match (wanted.contains(&field), value) {
+                    (true, Some(net)) => {
+                        check_name(net).map_err(|message| at(&format!("{key}.{field}"), message))?;
+                        nets.insert(field, net.clone());
+                    }
+                    (true, None) => return Err(at(&key, format!("a {} group needs {field}", device.kind))),
+                    (false, Some(_)) => return Err(at(&format!("{key}.{field}"), format!("a {} group takes no {field}", device.kind))),
+                    (false, None) => {}
+                }
             }
-            groups.push(Group { name: name.clone(), units: group.units, port: group.port.clone() });
+            let net = |field: &str| nets[field].clone();
+            let terminals = match unit {
+                Unit::Pnp { .. } => Terminals::Pnp { emitter: net("port") },
+                Unit::Mos { .. } => Terminals::Mos { drain: net("drain"), gate: net("gate"), source: net("source") },
+                Unit::Resistor { .. } => Terminals::Resistor { from: net("from"), to: net("to") },
+                Unit::Mim { .. } => Terminals::Mim { top: net("top"), bottom: net("bottom") },
+            };
+            groups.push(Group { name: name.clone(), units: group.units, terminals });
         }
-        groups.sort_by(|a, b| a.port.cmp(&b.port));
+
+        // Nets a group owns alone: an emitter, a resistor's ends
+        for (index, group) in groups.iter().enumerate() {
+            let own: Vec<&str> = match &group.terminals {
+                Terminals::Pnp { emitter } => vec![emitter],
+                Terminals::Resistor { from, to } => vec![from, to],
+                _ => vec![],
+            };
+            for net in own {
+                let shared = groups.iter().enumerate().any(|(other, group)| other != index && group.terminals.nets().contains(&net));
+                let key = format!("groups.{}", group.name);
+                if shared || guard.as_ref().is_some_and(|ring| ring.port == net) || net == dummy_port {
+                    return Err(at(&key, format!("port '{net}' is used twice")));
+                }
+            }
+            if let Terminals::Resistor { from, to } = &group.terminals {
+                if from == to {
+                    return Err(at(&format!("groups.{}", group.name), "a resistor string needs two different ends".into()));
+                }
+            }
+        }
 
         // Placement map
         let rows: Vec<Vec<String>> = file
@@ -128,7 +329,7 @@ impl Spec {
             return Err(at("pattern.rows", "every row of the placement map needs the same number of units".into()));
         }
         for token in rows.iter().flatten() {
-            if !groups.iter().any(|group| &group.name == token) {
+            if token != DUMMY && !groups.iter().any(|group| &group.name == token) {
                 return Err(at("pattern.rows", format!("'{token}' in the placement map is no group")));
             }
         }
@@ -142,57 +343,92 @@ impl Spec {
             }
         }
 
-        // Common centroid
-        let sums = |name: &str| {
-            let mut sum = (0usize, 0usize, 0usize);
-            for (row, names) in rows.iter().enumerate() {
-                for (column, token) in names.iter().enumerate() {
-                    if token == name {
-                        sum = (sum.0 + column, sum.1 + row, sum.2 + 1);
+        // Common centroid of the listed groups, exact in the map
+        let centroid = match &file.centroid {
+            None => None,
+            Some(table) => {
+                if table.groups.len() < 2 {
+                    return Err(at("centroid.groups", "name at least two groups".into()));
+                }
+                for name in &table.groups {
+                    if !groups.iter().any(|group| &group.name == name) {
+                        return Err(at("centroid.groups", format!("'{name}' is no group")));
                     }
                 }
+                let tolerance_nm = (table.tolerance_um * 1000.0).round() as i64;
+                if !table.tolerance_um.is_finite() || tolerance_nm < 0 {
+                    return Err(at("centroid.tolerance_um", "must be a length of zero or more".into()));
+                }
+                let first = map_sums(&rows, &table.groups[0]);
+                for name in &table.groups[1..] {
+                    let other = map_sums(&rows, name);
+                    if first.0 * other.2 != other.0 * first.2 || first.1 * other.2 != other.1 * first.2 {
+                        return Err(at(
+                            "pattern.rows",
+                            format!("the centroids of {} and {name} do not coincide", table.groups[0]),
+                        ));
+                    }
+                }
+                Some(Centroid { groups: table.groups.clone(), tolerance_nm })
             }
-            sum
         };
-        let first = sums(&groups[0].name);
-        for group in &groups[1..] {
-            let other = sums(&group.name);
-            if first.0 * other.2 != other.0 * first.2 || first.1 * other.2 != other.1 * first.2 {
-                return Err(at(
-                    "pattern.rows",
-                    format!("the centroids of {} and {} do not coincide", groups[0].name, group.name),
-                ));
-            }
-        }
-
-        // Guard ring
-        if file.guard_ring.kind != "ptap" {
-            return Err(at("guard_ring.kind", format!("guard ring kind '{}' is not drawn; use ptap", file.guard_ring.kind)));
-        }
-        check_name(&file.guard_ring.port).map_err(|message| at("guard_ring.port", message))?;
-        let guard_width_nm = (file.guard_ring.width_um * 1000.0).round() as i64;
-        if !(file.guard_ring.width_um.is_finite()) || guard_width_nm <= 0 || guard_width_nm % tech.grid_nm != 0 {
-            return Err(at("guard_ring.width_um", format!("must be a positive width on the {} nm grid", tech.grid_nm)));
-        }
 
         let spec = Spec {
             path: path.to_path_buf(),
             cell: file.cell,
             device,
+            unit,
             groups,
             rows,
+            centroid,
             dummy_rings: file.dummies.rings,
-            guard_width_nm,
-            ground_port: file.guard_ring.port,
+            dummy_port,
+            guard,
         };
         Ok((spec, tech))
     }
 
+    /// Every net of the groups in group order, then the ring's and the dummies' nets, no repeats.
     pub fn ports(&self) -> Vec<String> {
-        let mut ports: Vec<String> = self.groups.iter().map(|group| group.port.clone()).collect();
-        ports.push(self.ground_port.clone());
+        let mut ports: Vec<String> = Vec::new();
+        let mut add = |net: &str| {
+            if !ports.iter().any(|port| port == net) {
+                ports.push(net.to_string());
+            }
+        };
+        for group in &self.groups {
+            for net in group.terminals.nets() {
+                add(net);
+            }
+        }
+        if let Some(ring) = &self.guard {
+            add(&ring.port);
+        }
+        add(&self.dummy_port);
         ports
     }
+
+    /// The net the guard ring ties, which is also the body of every unit.
+    pub fn ring_port(&self) -> &str {
+        self.guard.as_ref().map_or(self.dummy_port.as_str(), |ring| ring.port.as_str())
+    }
+
+    pub fn group(&self, name: &str) -> Option<&Group> {
+        self.groups.iter().find(|group| group.name == name)
+    }
+}
+
+/// Column sum, row sum and count of a group's map positions.
+fn map_sums(rows: &[Vec<String>], name: &str) -> (usize, usize, usize) {
+    let mut sum = (0usize, 0usize, 0usize);
+    for (row, names) in rows.iter().enumerate() {
+        for (column, token) in names.iter().enumerate() {
+            if token == name {
+                sum = (sum.0 + column, sum.1 + row, sum.2 + 1);
+            }
+        }
+    }
+    sum
 }
 
 fn check_name(name: &str) -> std::result::Result<(), String> {

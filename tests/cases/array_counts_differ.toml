@@ -22,6 +22,11 @@ rows = [
     "Q8 Q8 Q8",
 ]
 
+# Q1 and Q8 share a centroid, as the ratio of the delta-VBE pair needs
+[centroid]
+groups = ["Q1", "Q8"]
+tolerance_um = 0.01
+
 # One ring of dummy units, emitters on VSS
 [dummies]
 rings = 1
