@@ -8,7 +8,11 @@ CARGO ?= cargo
 NIL_DRIFT := target/release/nil-drift
 STAGE := scripts/stage.sh
 CONFIG := signoff/sensor_core.toml
-ARRAYS := pnp_1x8 pnp_ref
+# Arrays from hand-written specs, from the sizer's and from the core calculator's
+DESIGN_ARRAYS := pnp_1x8 pnp_ref
+SIZE_ARRAYS := opamp_miller_pair opamp_miller_load opamp_miller_sources
+CORE_ARRAYS := ptat_mirror
+ARRAYS := $(DESIGN_ARRAYS) $(SIZE_ARRAYS) $(CORE_ARRAYS)
 ARRAY_VIEWS := $(foreach cell,$(ARRAYS),build/arrays/$(cell).gds)
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
@@ -21,8 +25,14 @@ $(NIL_DRIFT): $(SOURCES)
 
 arrays: $(ARRAY_VIEWS)
 
-build/arrays/%.gds: designs/sensor_core/arrays/%.toml tech/sky130.toml $(NIL_DRIFT)
+$(DESIGN_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: designs/sensor_core/arrays/%.toml tech/sky130.toml $(NIL_DRIFT)
 	$(NIL_DRIFT) array $<
+
+$(SIZE_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: build/size/opamp_miller.spice tech/sky130.toml $(NIL_DRIFT)
+	$(NIL_DRIFT) array build/size/arrays/$*.toml
+
+$(CORE_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: build/core/sensor_core_parts.spice tech/sky130.toml $(NIL_DRIFT)
+	$(NIL_DRIFT) array build/core/arrays/$*.toml
 
 build/extracted/%.spice: build/arrays/%.gds $(CONFIG)
 	signoff extract $(CONFIG) $*

@@ -191,3 +191,53 @@ fn group_whose_units_do_not_touch_is_refused() {
     println!("  refused: {err}");
     assert!(err.to_string().contains("do not all touch"), "{err}");
 }
+
+#[test]
+fn cross_coupled_pair_compiles_with_one_instance_a_finger() {
+    println!("mos: M1 M2 over M2 M1 compiles; 4 fingers and 12 dummies with every pin on tail, no m=");
+    let (spec, views) = compile(&case("array_mos_pair.toml"), &root()).unwrap();
+    assert_eq!(spec.ports(), ["x1", "inn", "tail", "x", "inp"]);
+    let lines: Vec<&str> = views.spice.lines().collect();
+    assert!(lines.contains(&".subckt opamp_miller_pair x1 inn tail x inp"));
+    let count = |text: &str| lines.iter().filter(|line| line.contains(text)).count();
+    assert_eq!(count("x1 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1"), 2);
+    assert_eq!(count("x inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1"), 2);
+    assert_eq!(count("XDUMMY_"), 12);
+    assert_eq!(count("tail tail tail tail"), 12);
+    assert!(!views.spice.to_lowercase().contains("m="));
+}
+
+#[test]
+fn dummy_places_in_the_map_become_dummies() {
+    println!("mos: a D in each row adds two dummies to the sixteen of the ring: 4 fingers, 16 dummies");
+    let (spec, views) = compile(&case("array_mos_pair_dummy_places.toml"), &root()).unwrap();
+    let placement = Placement::from_spec(&spec);
+    assert_eq!((placement.columns, placement.rows), (5, 4));
+    assert_eq!(placement.dummies(), 16);
+    assert_eq!(views.spice.lines().filter(|line| line.starts_with("XDUMMY_")).count(), 16);
+}
+
+#[test]
+fn mos_group_without_a_gate_is_refused() {
+    println!("spec: a pfet group with no gate net is refused with its key");
+    let text = std::fs::read_to_string(case("array_mos_pair.toml")).unwrap().replace("gate = \"inn\"\n", "");
+    let err = Spec::parse(Path::new("missing_gate.toml"), &text, &root()).unwrap_err();
+    assert_eq!(err.key.as_deref(), Some("groups.M1"), "{err}");
+    assert!(err.to_string().contains("needs gate"), "{err}");
+}
+
+#[test]
+fn pfet_array_in_a_ptap_ring_is_refused() {
+    println!("spec: a pfet array asks for an n-well ring; ptap is refused");
+    let text = std::fs::read_to_string(case("array_mos_pair.toml")).unwrap().replace("kind = \"ntap\"", "kind = \"ptap\"");
+    let err = Spec::parse(Path::new("ptap_pfet.toml"), &text, &root()).unwrap_err();
+    assert_eq!(err.key.as_deref(), Some("guard_ring.kind"), "{err}");
+}
+
+#[test]
+fn pnp_port_shared_with_the_ring_is_refused() {
+    println!("spec: an emitter on the ring's net is refused as a port used twice");
+    let text = std::fs::read_to_string(spec_path()).unwrap().replace("port = \"E1\"", "port = \"VSS\"");
+    let err = Spec::parse(Path::new("shared.toml"), &text, &root()).unwrap_err();
+    assert!(err.to_string().contains("used twice"), "{err}");
+}
