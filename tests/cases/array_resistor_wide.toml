@@ -1,0 +1,31 @@
+# The pair with segments 5 nm wider than rpm.1b allows
+cell = "res_wide"
+kit = "sky130"
+device = "sky130_fd_pr__res_high_po_0p35"
+segment_w_um = 0.355
+l_um = 10
+
+[groups.RA]
+units = 6
+from = "a_in"
+to = "a_out"
+
+[groups.RB]
+units = 4
+from = "b_in"
+to = "b_out"
+
+[pattern]
+rows = ["RA RB RA RA RB RB RA RA RB RA"]
+
+[centroid]
+groups = ["RA", "RB"]
+tolerance_um = 0.5
+
+[dummies]
+rings = 1
+
+[guard_ring]
+kind = "ptap"
+width_um = 1.5
+port = "vss"
