@@ -10,6 +10,8 @@ STAGE := scripts/stage.sh
 CONFIG := signoff/sensor_core.toml
 ARRAYS := pnp_1x8 pnp_ref
 ARRAY_VIEWS := $(foreach cell,$(ARRAYS),build/arrays/$(cell).gds)
+# Resistor arrays from test cases, until nil-drift core writes their specs in the array format
+ARRAY_VIEWS += build/arrays/res_pair.gds build/arrays/ptat_resistors_high.gds
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
 .PHONY: all arrays size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold core-charts
@@ -22,6 +24,12 @@ $(NIL_DRIFT): $(SOURCES)
 arrays: $(ARRAY_VIEWS)
 
 build/arrays/%.gds: designs/sensor_core/arrays/%.toml tech/sky130.toml $(NIL_DRIFT)
+	$(NIL_DRIFT) array $<
+
+build/arrays/res_pair.gds: tests/cases/array_resistor_pair.toml tech/sky130.toml $(NIL_DRIFT)
+	$(NIL_DRIFT) array $<
+
+build/arrays/ptat_resistors_high.gds: tests/cases/array_resistor_ptat.toml tech/sky130.toml $(NIL_DRIFT)
 	$(NIL_DRIFT) array $<
 
 build/extracted/%.spice: build/arrays/%.gds $(CONFIG)
