@@ -11,7 +11,7 @@ CONFIG := signoff/sensor_core.toml
 ARRAYS := pnp_1x8 pnp_ref
 ARRAY_VIEWS := $(foreach cell,$(ARRAYS),build/arrays/$(cell).gds)
 # Resistor arrays from test cases, until nil-drift core writes their specs in the array format
-ARRAY_VIEWS += build/arrays/res_pair.gds build/arrays/ptat_resistors_high.gds
+ARRAY_VIEWS += build/arrays/res_pair.gds build/arrays/res_xhigh_pair.gds build/arrays/ptat_resistors_high.gds
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
 .PHONY: all arrays size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold core-charts
@@ -27,6 +27,9 @@ build/arrays/%.gds: designs/sensor_core/arrays/%.toml tech/sky130.toml $(NIL_DRI
 	$(NIL_DRIFT) array $<
 
 build/arrays/res_pair.gds: tests/cases/array_resistor_pair.toml tech/sky130.toml $(NIL_DRIFT)
+	$(NIL_DRIFT) array $<
+
+build/arrays/res_xhigh_pair.gds: tests/cases/array_resistor_xhigh.toml tech/sky130.toml $(NIL_DRIFT)
 	$(NIL_DRIFT) array $<
 
 build/arrays/ptat_resistors_high.gds: tests/cases/array_resistor_ptat.toml tech/sky130.toml $(NIL_DRIFT)
