@@ -217,7 +217,7 @@ fn assign_tracks(runs: &[Run]) -> std::result::Result<Vec<usize>, String> {
             .filter(|&index| levels[index].is_none())
             .filter(|&index| under[index].iter().all(|&lower| levels[lower].is_some_and(|placed| placed < level)))
             .collect();
-        ready.sort_by(|&a, &b| (runs[a].low, runs[a].high, &runs[a].net).cmp(&(runs[b].low, runs[b].high, &runs[b].net)));
+        ready.sort_by_key(|&index| (runs[index].low, runs[index].high, runs[index].net.clone()));
 
         let mut end = i64::MIN;
         let mut placed = 0;
@@ -308,14 +308,18 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     if ring.width_nm < ring_least {
         return Err(Error::in_file(
             &spec.path,
-            format!("guard_ring.width_um must be at least {} um, a tap contact or a via1 landing", ring_least as f64 / 1000.0),
+            format!(
+                "guard_ring.width_um must be at least {} um, a tap contact or a via1 landing",
+                ring_least as f64 / 1000.0
+            ),
         ));
     }
 
     let columns = placement.columns;
     let rows = placement.rows;
     let ring_net = ring.port.as_str();
-    let pins: BTreeSet<String> = spec.groups.iter().flat_map(|group| group.terminals.nets()).map(str::to_string).collect();
+    let pins: BTreeSet<String> =
+        spec.groups.iter().flat_map(|group| group.terminals.nets()).map(str::to_string).collect();
 
     // Nets and tracks of every channel, channel k under row k
     let nets = head_nets(spec, placement)?;
@@ -382,7 +386,8 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
         let cx = centre_of(column);
         drawing.rect("poly", Rect::new(x, y, x + plan.width, y + plan.span));
         drawing.rect("poly_res", Rect::new(x, y + plan.head, x + plan.width, y + plan.head + plan.body));
-        for (end, slot_y) in [(End::Bottom, y + plan.slot_enclosure), (End::Top, y + plan.span - plan.slot_enclosure - plan.slot_length)] {
+        let top_slot = y + plan.span - plan.slot_enclosure - plan.slot_length;
+        for (end, slot_y) in [(End::Bottom, y + plan.slot_enclosure), (End::Top, top_slot)] {
             let half = plan.slot_width / 2;
             drawing.rect("licon", Rect::new(cx - half, slot_y, cx + half, slot_y + plan.slot_length));
             let metal = head_rect(column, row, end);
@@ -393,6 +398,8 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     }
 
     // Implant, nitride cut and p+ sheets over every segment
+    // Draw each as one sheet, because the gaps between neighbouring segments are narrower than
+    // rpm.2, npc.2 and psd.2 allow for separate shapes.
     let poly_box = Rect::new(0, row_y[0], x_of(columns - 1) + plan.width, row_y[rows - 1] + plan.span);
     let enclosure = tech.rule("rpm.3")?;
     let least = tech.rule("rpm.1a")?;
@@ -489,9 +496,11 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
 
             // Port on the track's end outside the ring's opening
             let (pin, inside) = if run.low == -1 {
-                (Rect::new(x0, track_y.0, guard_inner.x0, track_y.1), Rect::new(guard_inner.x0, track_y.0, x1, track_y.1))
+                let pin = Rect::new(x0, track_y.0, guard_inner.x0, track_y.1);
+                (pin, Rect::new(guard_inner.x0, track_y.0, x1, track_y.1))
             } else {
-                (Rect::new(guard_inner.x1, track_y.0, x1, track_y.1), Rect::new(x0, track_y.0, guard_inner.x1, track_y.1))
+                let pin = Rect::new(guard_inner.x1, track_y.0, x1, track_y.1);
+                (pin, Rect::new(x0, track_y.0, guard_inner.x1, track_y.1))
             };
             drawing.rect("met2_pin", pin);
             obstructions.push(Shape { layer: "met2", rect: inside });
@@ -534,7 +543,8 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
 
     // Move the lower left to the origin
     let (dx, dy) = (-bbox.x0, -bbox.y0);
-    let shapes = drawing.shapes.iter().map(|shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) }).collect();
+    let shapes =
+        drawing.shapes.iter().map(|shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) }).collect();
     for label in &mut labels {
         label.x += dx;
         label.y += dy;
@@ -601,7 +611,7 @@ mod tests {
 
     #[test]
     fn serpentine_steps_down_one_row_from_a_bottom_exit() {
-        println!("resistor: a group leaving its top row at the bottom enters the next row at the top, else the other start is tried");
+        println!("resistor: a group leaving a row at the bottom enters the row below at the top, else starts the other way");
         let odd = [(0, 1), (0, 0)];
         assert_eq!(serpentine(&odd, End::Top), Some(vec![End::Top, End::Top]));
         let even = [(0, 1), (1, 1), (0, 0)];
@@ -645,7 +655,7 @@ mod tests {
 
     #[test]
     fn ports_leave_by_the_nearer_side() {
-        println!("resistor: a port leaves by the nearer side, from the middle column by the left; the ring's net spans both sides");
+        println!("resistor: a port leaves by the nearer side, the middle column by the left, the ring's net by both");
         let pins: BTreeSet<String> = ["p", "q", "m"].iter().map(|name| name.to_string()).collect();
         let terminals = vec![
             (1, true, "p".to_string()),
@@ -680,6 +690,38 @@ mod tests {
             assert!(layout.labels.iter().any(|label| label.text == pin.port), "{} has no label", pin.port);
         }
         assert_eq!(layout.shapes.iter().filter(|shape| shape.layer == "rpm").count(), 1);
+    }
+
+    #[test]
+    fn pair_heads_follow_the_map_order() {
+        println!("resistor: RA runs from a_in at column 1 through 3, 4, 7, 8 to a_out at column 10, dummies on vss");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (spec, _) = Spec::load(&root.join("tests/cases/array_resistor_pair.toml"), root).unwrap();
+        let placement = Placement::from_spec(&spec);
+        let nets = head_nets(&spec, &placement).unwrap();
+        let chain = [
+            (1, End::Top, "a_in"),
+            (1, End::Bottom, "RA_1"),
+            (3, End::Bottom, "RA_1"),
+            (3, End::Top, "RA_2"),
+            (4, End::Top, "RA_2"),
+            (4, End::Bottom, "RA_3"),
+            (7, End::Bottom, "RA_3"),
+            (7, End::Top, "RA_4"),
+            (8, End::Top, "RA_4"),
+            (8, End::Bottom, "RA_5"),
+            (10, End::Bottom, "RA_5"),
+            (10, End::Top, "a_out"),
+        ];
+        for (column, end, net) in chain {
+            assert_eq!(nets[&(column, 1, end)], net, "column {column} {end:?}");
+        }
+        for (column, row, slot) in placement.positions() {
+            if *slot == Slot::Dummy {
+                assert_eq!(nets[&(column, row, End::Bottom)], "vss");
+                assert_eq!(nets[&(column, row, End::Top)], "vss");
+            }
+        }
     }
 
     #[test]
