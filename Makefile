@@ -11,8 +11,10 @@ CONFIG := signoff/sensor_core.toml
 # Arrays from hand-written specs, from the sizer's and from the core calculator's
 DESIGN_ARRAYS := pnp_1x8 pnp_ref
 SIZE_ARRAYS := opamp_miller_pair opamp_miller_load opamp_miller_sources
-CORE_ARRAYS := ptat_mirror
-ARRAYS := $(DESIGN_ARRAYS) $(SIZE_ARRAYS) $(CORE_ARRAYS)
+CORE_ARRAYS := ptat_mirror ptat_resistors_high
+# Test arrays of the resistor drawer, signed off beside the core's
+TEST_ARRAYS := res_pair res_xhigh_pair
+ARRAYS := $(DESIGN_ARRAYS) $(SIZE_ARRAYS) $(CORE_ARRAYS) $(TEST_ARRAYS)
 ARRAY_VIEWS := $(foreach cell,$(ARRAYS),build/arrays/$(cell).gds)
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
@@ -33,6 +35,12 @@ $(SIZE_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: build/size/opamp_miller
 
 $(CORE_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: build/core/sensor_core_parts.spice tech/sky130.toml $(NIL_DRIFT)
 	$(NIL_DRIFT) array build/core/arrays/$*.toml
+
+build/arrays/res_pair.gds: tests/cases/array_resistor_pair.toml tech/sky130.toml $(NIL_DRIFT)
+	$(NIL_DRIFT) array $<
+
+build/arrays/res_xhigh_pair.gds: tests/cases/array_resistor_xhigh.toml tech/sky130.toml $(NIL_DRIFT)
+	$(NIL_DRIFT) array $<
 
 build/extracted/%.spice: build/arrays/%.gds $(CONFIG)
 	signoff extract $(CONFIG) $*
