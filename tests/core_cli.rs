@@ -76,10 +76,11 @@ fn parts_hold_the_fixed_subcircuits() {
     }
     assert_eq!(netlist.matches(".subckt").count(), 4);
 
-    // C_T is the passives file's square plate
+    // C_T is 64 plates of the passives file's side, as the timing_cap array draws them
     let passives = std::fs::read_to_string(out.join("sensor_core.passives.toml")).unwrap();
     let side = passives.lines().find_map(|line| line.strip_prefix("ct_side_um = ")).unwrap();
-    assert!(netlist.contains(&format!("XCT top bot sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")), "C_T of {side} um missing");
+    let plate = format!(" top bot sky130_fd_pr__cap_mim_m3_1 w={side} l={side}");
+    assert_eq!(netlist.lines().filter(|line| line.starts_with("XCT_") && line.ends_with(&plate)).count(), 64, "C_T of 64 x {side} um missing");
     assert!(!netlist.to_lowercase().contains(" m="), "m= in the netlist");
 
     // Each mirror copy has the same finger count, and every resistor body sits on vss

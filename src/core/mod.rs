@@ -420,12 +420,17 @@ pub fn mirror_refusal(spec: &CoreSpec, opamp: &OpampSpec, opamp_text: &str, poin
     }
 }
 
-/// The MIM side, whole 0.01 um, and the capacitance it reaches.
-pub fn mim(tech: &Tech, capacitance: f64) -> Result<(f64, f64)> {
+/// C_T's units, an 8 x 8 block inside a ring of dummy units.
+pub const CT_UNITS: usize = 64;
+pub const CT_COLUMNS: usize = 8;
+
+/// The side of each of `units` equal MIM plates, whole 0.01 um, and the capacitance they reach.
+pub fn mim(tech: &Tech, capacitance: f64, units: usize) -> Result<(f64, f64)> {
     let ff_per_um2 = tech.value("cap_mim_m3_1.ff_per_um2")?;
     let edge = tech.value("cap_mim_m3_1.edge_um")?;
-    let side = (((capacitance * 1e15 / ff_per_um2).sqrt() - edge) * 100.0).round() / 100.0;
-    Ok((side, ff_per_um2 * (side + edge).powi(2) * 1e-15))
+    let each = capacitance / units as f64;
+    let side = (((each * 1e15 / ff_per_um2).sqrt() - edge) * 100.0).round() / 100.0;
+    Ok((side, units as f64 * ff_per_um2 * (side + edge).powi(2) * 1e-15))
 }
 
 // Command
@@ -510,7 +515,7 @@ pub fn design(spec: &CoreSpec, runs: &Path) -> Result<Design> {
     let vref = nominal.vref(counts.scales(&candidates[chosen]));
     let current = nominal.current;
     let ct = current / (2.0 * spec.frequency * vref);
-    let (ct_side_um, ct_reached) = mim(&tech, ct)?;
+    let (ct_side_um, ct_reached) = mim(&tech, ct, CT_UNITS)?;
     let frequency = current / (2.0 * ct_reached * vref);
     let bias = parts::bias_line(&predictions).map_err(|message| Error::in_file(&spec.opamp_predictions, message))?;
 

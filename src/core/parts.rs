@@ -152,12 +152,15 @@ pub fn netlist(spec: &CoreSpec, design: &Design) -> String {
     // Timing capacitor of the oscillator
     let _ = writeln!(
         text,
-        "\n* C_T = {:.3} pF, one square plate of {} um on {MIM}",
+        "\n* C_T = {:.3} pF, {} square plates of {} um on {MIM}, as the array timing_cap draws them",
         design.ct_reached * 1e12,
+        super::CT_UNITS,
         design.ct_side_um
     );
     let _ = writeln!(text, ".subckt timing_cap {}", CT_PORTS.join(" "));
-    let _ = writeln!(text, "XCT top bot {MIM} w={} l={}", design.ct_side_um, design.ct_side_um);
+    for index in 1..=super::CT_UNITS {
+        let _ = writeln!(text, "XCT_{index} top bot {MIM} w={} l={}", design.ct_side_um, design.ct_side_um);
+    }
     let _ = writeln!(text, ".ends timing_cap");
     text
 }
@@ -253,8 +256,9 @@ pub fn summary(spec: &CoreSpec, design: &Design) -> Vec<String> {
         ));
     }
     lines.push(format!(
-        "C_T {} ({} {} um square, {}): f_OUT {}, asked {}",
+        "C_T {} ({} x {} {} um square, {}): f_OUT {}, asked {}",
         engineering(design.ct, "F"),
+        super::CT_UNITS,
         MIM,
         design.ct_side_um,
         engineering(design.ct_reached, "F"),
@@ -406,7 +410,8 @@ pub fn report(spec: &CoreSpec, design: &Design) -> String {
     let _ = writeln!(text, "| bias_line RP | {} | {} x W {} um, L {} um |", p.model, p.fingers, p.w_um, p.l_um);
     let _ = writeln!(
         text,
-        "| C_T | {MIM} | {} um square, {} (I_PTAT / (2 f_OUT V_REF) = {}) |",
+        "| C_T | {MIM} | {} x {} um square, {} (I_PTAT / (2 f_OUT V_REF) = {}) |",
+        super::CT_UNITS,
         design.ct_side_um,
         engineering(design.ct_reached, "F"),
         engineering(design.ct, "F")
@@ -536,6 +541,16 @@ pub fn array_specs(spec: &CoreSpec, design: &Design) -> Vec<(String, String)> {
     }
     let _ = writeln!(text, "\n[dummies]\nrings = 1\n\n[guard_ring]\nkind = \"ntap\"\nwidth_um = 1.5\nport = \"vdd\"");
     files.push(("ptat_mirror.toml".to_string(), text));
+
+    // Timing capacitor: the units in a square block
+    let mut text = header("timing_cap", "the timing capacitor C_T");
+    let _ = writeln!(text, "cell = \"timing_cap\"\nkit = \"{}\"\ndevice = \"{MIM}\"\nunit_um = {}", spec.kit, design.ct_side_um);
+    let _ = writeln!(text, "\n[groups.CT]\nunits = {}\ntop = \"top\"\nbottom = \"bot\"", super::CT_UNITS);
+    let row = vec!["CT"; super::CT_COLUMNS].join(" ");
+    let rows: Vec<String> = (0..super::CT_UNITS / super::CT_COLUMNS).map(|_| format!("    \"{row}\",")).collect();
+    let _ = writeln!(text, "\n[pattern]\nrows = [\n{}\n]", rows.join("\n"));
+    let _ = writeln!(text, "\n[dummies]\nrings = 1\nport = \"bot\"");
+    files.push(("timing_cap.toml".to_string(), text));
 
     // Resistors: R1 and R2 segments of each kind interleaved in one row
     let candidate = design.candidate();
