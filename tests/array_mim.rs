@@ -61,18 +61,42 @@ fn cross_coupled_array_has_one_instance_per_unit() {
 }
 
 #[test]
-fn unit_too_small_for_its_tracks_is_refused() {
-    println!("program: a MIM array whose 1 um units have no room for three met4 tracks exits non-zero and writes nothing");
-    let out = std::env::temp_dir().join(format!("nil_drift_mim_small_{}", std::process::id()));
+fn ringed_array_ties_its_dummies_to_the_ring() {
+    println!("program: the MIM array in a substrate ring puts its dummies on the ring's port, which is pinned on met1");
+    let (out, netlist) = compile("ring", "mim_ring");
+    assert!(netlist.contains(".subckt mim_ring ta mid tb vss"));
+    assert_eq!(instances(&netlist, "XDUMMY_").len(), 12);
+    assert!(instances(&netlist, "XDUMMY_").iter().all(|line| line.contains(" vss vss ")));
+    let lef = std::fs::read_to_string(out.join("mim_ring.lef")).unwrap();
+    let vss = &lef[lef.find("PIN vss").unwrap()..];
+    assert!(vss[..vss.find("END vss").unwrap()].contains("met1"));
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+/// Run a spec that must be refused, and give its message.
+fn refused(case: &str) -> String {
+    let out = std::env::temp_dir().join(format!("nil_drift_mim_{case}_{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&out);
     let output = Command::new(env!("CARGO_BIN_EXE_nil-drift"))
-        .args(["array", "tests/cases/array_mim_small.toml", "--out", out.to_str().unwrap()])
+        .args(["array", &format!("tests/cases/array_mim_{case}.toml"), "--out", out.to_str().unwrap()])
         .current_dir(root())
         .output()
         .unwrap();
-    let message = String::from_utf8_lossy(&output.stderr);
+    let message = String::from_utf8_lossy(&output.stderr).to_string();
     println!("  {}", message.trim());
     assert!(!output.status.success());
-    assert!(message.contains("met4 tracks"));
     assert!(!out.exists());
+    message
+}
+
+#[test]
+fn unit_too_small_for_its_tracks_is_refused() {
+    println!("program: a MIM array whose 1 um units have no room for three met4 tracks exits non-zero and writes nothing");
+    assert!(refused("small").contains("met4 tracks"));
+}
+
+#[test]
+fn ring_too_narrow_for_its_contacts_is_refused() {
+    println!("program: a substrate ring of 0.405 um, under the 0.41 um its contacts need, exits non-zero and writes nothing");
+    assert!(refused("ring_narrow").contains("guard_ring.width_um must be at least 0.41 um"));
 }

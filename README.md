@@ -116,6 +116,18 @@ The units sit on a 6.39 um pitch in a 5 x 5 grid. Each unit is a 3.4 um square p
 
 Q3 sits in a 3 x 3 grid with a ring of eight dummy units and the same guard ring. The cell measures 21.41 um by 21.41 um (458.39 um2 in the sign-off's lvs figure of `make signoff` at f4ead6d).
 
+### MIM arrays
+
+A `sky130_fd_pr__cap_mim_m3_1` unit is a square capm plate of the spec's `unit_um` on its own met3 bottom plate. The bottom plate reaches 0.14 um past the capm on three sides and 0.405 um on the left, where one column of vias sits. Neighbouring bottom plates are 1.2 um apart, so the unit pitch is the side plus 1.745 um (20.745 um for a 19 um unit, 9.245 um for a 7.5 um unit).
+
+| Net | Layer | How a unit reaches it |
+|---|---|---|
+| a group's top net | met4 track over the capm, one for each top net of the row | via3 inside the capm under the track |
+| a group's bottom net | met2 track under the plate, one for each bottom net of the row | via2 in the plate's left margin |
+| the dummies' net | met2 track | via2 as above; a dummy's top plate is tied to its own bottom plate by a met4 strap and a via3 in the margin |
+
+Every net has its own met3 spine left of the array, which joins the row tracks and ends in a met3 pin above the cell. An optional guard ring (ptap or ntap) is drawn around the array and pinned on met1, and a spine on the ring's net drops onto the ring through a via stack. A track over a capm of another net adds a little coupling, which the extracted netlist carries.
+
 ## Own checks
 
 `make check-dvbe` extracts the array with `signoff extract`, forces 1 uA into E1 and into E8 with ngspice at -40, 27 and 125 °C, and requires delta-VBE to lie within 3 % of (kT/q) ln 8 at each temperature. The figures of a run are kept in `runs/`.
