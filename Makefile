@@ -10,10 +10,10 @@ STAGE := scripts/stage.sh
 CONFIG := signoff/sensor_core.toml
 # Arrays from hand-written specs, from the sizer's and from the core calculator's
 DESIGN_ARRAYS := pnp_1x8 pnp_ref
-SIZE_ARRAYS := opamp_miller_pair opamp_miller_load opamp_miller_sources
-CORE_ARRAYS := ptat_mirror ptat_resistors_high
-# Test arrays of the resistor drawer, signed off beside the core's
-TEST_ARRAYS := res_pair res_xhigh_pair
+SIZE_ARRAYS := opamp_miller_pair opamp_miller_load opamp_miller_sources opamp_miller_cc
+CORE_ARRAYS := ptat_mirror ptat_resistors_high timing_cap
+# Test arrays of the resistor and MIM drawers, signed off beside the core's
+TEST_ARRAYS := res_pair res_xhigh_pair mim_cross
 ARRAYS := $(DESIGN_ARRAYS) $(SIZE_ARRAYS) $(CORE_ARRAYS) $(TEST_ARRAYS)
 ARRAY_VIEWS := $(foreach cell,$(ARRAYS),build/arrays/$(cell).gds)
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
@@ -40,6 +40,9 @@ build/arrays/res_pair.gds: tests/cases/array_resistor_pair.toml tech/sky130.toml
 	$(NIL_DRIFT) array $<
 
 build/arrays/res_xhigh_pair.gds: tests/cases/array_resistor_xhigh.toml tech/sky130.toml $(NIL_DRIFT)
+	$(NIL_DRIFT) array $<
+
+build/arrays/mim_cross.gds: tests/cases/array_mim_cross.toml tech/sky130.toml $(NIL_DRIFT)
 	$(NIL_DRIFT) array $<
 
 build/extracted/%.spice: build/arrays/%.gds $(CONFIG)
