@@ -572,8 +572,8 @@ pub fn array_specs(spec: &CoreSpec, design: &Design) -> Vec<(String, String)> {
         let _ = writeln!(text, "\n[groups.R1]\nunits = {}\nfrom = \"{r1_from}\"\nto = \"{r1_to}\"", chain.count);
         let _ = writeln!(text, "\n[groups.R2]\nunits = {r2_count}\nfrom = \"{r2_from}\"\nto = \"{r2_to}\"");
         let row = interleave(&["R1", "R2"], &[chain.count, r2_count]);
-        let _ = writeln!(text, "\n[pattern]\nrows = [\n    \"{}\",\n]", row.join(" "));
-        let _ = writeln!(text, "\n[dummies]\nrings = 1\n\n[guard_ring]\nkind = \"ptap\"\nwidth_um = 1.5\nport = \"vss\"");
+        let _ = writeln!(text, "\n# One dummy segment at each end of the row\n[pattern]\nrows = [\n    \"D {} D\",\n]", row.join(" "));
+        let _ = writeln!(text, "\n[dummies]\nrings = 0\n\n[guard_ring]\nkind = \"ptap\"\nwidth_um = 1.5\nport = \"vss\"");
         files.push((format!("{cell}.toml"), text));
     }
     files
