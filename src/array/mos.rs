@@ -208,7 +208,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     // Guard ring around fingers, spines and channels
     let margin = tech.rule("diff/tap.15b")?.max(tech.rule("m1.2")?) + plan.stub;
     let inner = Rect::new(spines_left - margin, -margin, area_width + margin, top_track + margin);
-    let outer = guard_ring(&mut drawing, ring, inner, pfet)?;
+    let outer = guard_ring(&mut drawing, ring, inner)?;
 
     // Ring-net tracks land on the ring's left side
     let landing = inner.x0 - via - 2 * via_end;
@@ -272,7 +272,7 @@ fn grow(rect: Rect, by: i64) -> Rect {
 
 /// Draw a closed tap ring of the spec's width outside `inner`, with its implant, contacts and
 /// metal; it returns the ring's outer edge.
-pub fn guard_ring(drawing: &mut Drawing, ring: &Guard, inner: Rect, in_well: bool) -> Result<Rect> {
+pub fn guard_ring(drawing: &mut Drawing, ring: &Guard, inner: Rect) -> Result<Rect> {
     let tech = drawing.tech;
     let width = ring.width_nm;
     let least = tech.rule("licon.1")? + 2 * tech.rule("licon.7")?;
@@ -282,7 +282,6 @@ pub fn guard_ring(drawing: &mut Drawing, ring: &Guard, inner: Rect, in_well: boo
     let outer = grow(inner, width);
     let implant = tech.rule(if ring.kind == RingKind::Ntap { "nsd.5a" } else { "psd.5a" })?;
     let layer = if ring.kind == RingKind::Ntap { "nsdm" } else { "psdm" };
-    let _ = in_well;
     drawing.ring("tap", outer, inner);
     drawing.ring(layer, grow(outer, implant), grow(inner, -implant));
     drawing.ring("li1", outer, inner);

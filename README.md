@@ -91,11 +91,40 @@ writes four files under `build/arrays/`:
 | File | Contents |
 |---|---|
 | `pnp_1x8.gds` | the layout, one cell |
-| `pnp_1x8.lef` | the abstract, with pins E1 and E8 on met2 and VSS on met1 |
-| `pnp_1x8.spice` | the LVS reference, one instance for each unit, written from the spec's group counts |
+| `pnp_1x8.lef` | the abstract, with a pin for every port |
+| `pnp_1x8.spice` | the LVS reference, one instance for each unit and no m=, written from the spec's group counts |
 | `pnp_1x8.map` | the placement map, top row first, D for a dummy |
 
-The compiler draws the unit itself from the layer and rule table `tech/sky130.toml`. No cell of the PDK is copied. A spec whose group counts differ from its placement map, whose groups do not share one centroid, or that names an unknown device or kit is refused with the file, line and key, and nothing is written.
+The compiler draws every unit itself from the layer and rule table `tech/sky130.toml`, which names each rule as the rule manual does. No cell of the PDK is copied. An array spec names the device, the unit size, each group's units and nets, the placement map (top row first, `D` for a dummy place inside the map), the rings of dummy units around it, an optional `[centroid]` table of groups whose centroids must coincide within `tolerance_um`, and the guard ring. A spec whose group counts differ from its placement map, whose listed centroids do not coincide in the map, or that names an unknown device or kit is refused with the file, line and key, and nothing is written.
+
+| Device kind | Unit | Group nets | Guard ring |
+|---|---|---|---|
+| `pnp_05v5_W3p40L3p40` | 3.4 um emitter in its own n-well base | `port` (emitter) | ptap, also the bases and collectors |
+| `nfet_g5v0d10v5`, `pfet_g5v0d10v5` | one finger of `finger_w_um` and `l_um` under hvi, with its diffusion contacts and a gate contact above | `drain`, `gate`, `source` | ptap for nfet, ntap in the n-well for pfet; the ring's net is the body |
+| `res_high_po_0p35`, `res_xhigh_po_0p35` | a poly segment of `segment_w_um` and `l_um` with slotted contacts in its heads | `from`, `to`: the group's segments in series in map order | ptap, also the body |
+| `cap_mim_m3_1` | a square capm plate of `unit_um` on its own met3 plate | `top`, `bottom` | none needed |
+
+Each group is routed to its own pins whatever its units' places, so a cross-coupled map such as `M1 M2` over `M2 M1` is drawn. In MOS arrays every row has a channel above it with one met2 track for each net, the source, gate and drain of each finger rise on met1 to their nets' tracks, and a met1 spine for each net on the left joins its tracks; each net leaves on met2 through the ring's left side, and the ring's net is pinned on the ring's met1. A dummy has every terminal on the dummies' net (`dummies.port`, by default the ring's). The sizer writes the specs of the op-amp's arrays into `build/size/arrays/`, and the core calculator writes those of the PTAT mirror, R1 and R2 and C_T into `build/core/arrays/`, so the arrays are drawn with the sizes the schematic uses. C_T and Cc are split into equal plates in the schematic as in their arrays.
+
+### Arrays of the core
+
+Each array below is a cell of the sign-off configuration and passes DRC (the KLayout deck and Magic's full rules), LVS with ports and device sizes, extraction and LEF. The sizes are those of the LEF that `make arrays` wrote at 2969c77 (the R1 and R2 array at the commit after it), and the units count the dummies.
+
+| Cell | Device | Groups | Ports | Units | Size (um) |
+|---|---|---|---|---|---|
+| `pnp_1x8` | pnp_05v5_W3p40L3p40 | Q1 1, Q8 8, common centroid | E1 E8 VSS | 25 | 34.19 x 34.19 |
+| `pnp_ref` | pnp_05v5_W3p40L3p40 | Q3 1 | E3 VSS | 9 | 21.41 x 21.41 |
+| `opamp_miller_pair` | pfet, W 5, L 1 | M1 2, M2 2, cross-coupled | x1 inn tail x inp | 16 | 14.18 x 41.54 |
+| `opamp_miller_load` | nfet, W 5, L 1 | M3 4, M4 4 (common centroid), M6 15 | x1 vss x out | 56 | 32.11 x 39.16 |
+| `opamp_miller_sources` | pfet, W 5, L 4 | M5 1, M7 2 | tail bias_p vdd out | 16 | 25.71 x 39.46 |
+| `opamp_miller_cc` | cap_mim_m3_1, 7.48 um | CC 4 | x mid vss | 16 | 40.835 x 37.90 |
+| `ptat_mirror` | pfet, W 5, L 8 | Q1, Q8, REF, BIAS, SENSE, 1 each, one column | d_bias gate vdd d_q1 d_q8 d_ref d_sense | 21 | 34.25 x 76.915 |
+| `ptat_resistors_high` | res_high_po_0p35, l 17.27 | R1 6, R2 44, interleaved in one row | ptat_b ptat_c vref ref_e vss | 52 | 40.26 x 26.80 |
+| `timing_cap` | cap_mim_m3_1, 9.45 um | CT 64 | top bot | 100 | 114.585 x 112.95 |
+
+Three test arrays are signed off beside them: `res_pair` and `res_xhigh_pair` (two interleaved strings on high_po and xhigh_po) and `mim_cross` (two cross-coupled MIM groups).
+
+The groups with an odd finger count (M5, M6 and every PTAT mirror copy) have no centroid shared with the others; their surplus place holds a dummy. Fingers do not share diffusion.
 
 ### pnp_1x8
 
