@@ -13,7 +13,7 @@ The sensor core makes a current proportional to absolute temperature (I_PTAT) fr
 | Bias line | RN, an nfet diode on bias_n fed by the mirror, an nfet copy into RP, a pfet diode on bias_p | `bias_line` (core calculator, sizes from the op-amp's predictions) |
 | Op-amp | two-stage Miller, positive input on the top of R1 (ptat_b), negative input on Q1's emitter (ptat_a), tail and second-stage load on bias_p | `opamp_miller` (sizer) |
 | Start-up | sense diode, comparator device, weak pull-up, pull-down of the gate net | `startup` (drawn in the schematic, not generated) |
-| C_T | one square plate of cap_mim_m3_1 | `timing_cap` (core calculator) |
+| C_T | 64 equal square plates of cap_mim_m3_1, as the array `timing_cap` draws them | `timing_cap` (core calculator) |
 | Oscillator bias line | nfet copies of bias_n into pfet bias and cascode diodes, cascoded pfet copies into nfet bias and cascode diodes, MIM bypass of each net | `osc_bias` (drawn in the schematic, not generated) |
 | Oscillator | cascoded charge source, reset switch, comparator, one-shot, level-sensitive reset, toggle flip-flop, output buffer | `relax_osc`, `toggle_ff`, `nand2`, `nand3` (drawn in the schematic, not generated) |
 
@@ -96,7 +96,7 @@ The calculator's report of `make core` at f4ead6d is kept in the run report "Sen
 | Worst residual of I_PTAT / V_REF | at most 0.7 °C | 0.029 °C (ss_cold) |
 | Mirror unit | gm/ID 5 to 11 /V | 1 finger of W 5 um, L 8 um, gm/ID 8.92 /V |
 | beta, 9 points | 0.27 to 0.6 | 0.451 to 0.524 |
-| C_T | for 20 kHz | 11.787 pF, cap_mim_m3_1 76.62 um square, f_OUT 19.998 kHz |
+| C_T | for 20 kHz | 11.797 pF, 64 plates of cap_mim_m3_1 9.45 um square, f_OUT 19.982 kHz (`make core` at 1b52c82) |
 
 Each 0.05 of res_xhigh_po share costs about 0.1 °C of residual (0.092 °C at 0.05, 0.397 °C at 0.2, 1.232 °C at 0.5), so the calculator puts no res_xhigh_po in R1 or R2. Both views then give the same residual. V_REF falls short of 1.2 V because k is chosen for linearity alone. A k that gives 1.2 V would leave about 1.6 °C of residual, so C_T is sized for the V_REF that is reached.
 

@@ -88,9 +88,9 @@ The predicted GBW is the DC gain times the -3 dB frequency, A0 / (2π a), where 
 | `build/size/opamp_miller.spice` | the subcircuit, committed as `cells/opamp_miller.spice` by `make cells` |
 | `build/size/opamp_miller.predictions.toml` | sizes and predicted figures at each `[[corner]]`, read by the ngspice check |
 | `build/size/opamp_miller.md` | the sizing report: each device's W, fingers, L, gm/ID, ID, gm and gds; every spec current asked and reached; at each corner the DC gain, GBW, poles, zero, phase margin and branch currents; then the worst case over the grid beside the gain and margin asked for |
-| `build/size/arrays/*.toml` | array specs of the input pair, the nfet group and the pfet sources |
+| `build/size/arrays/*.toml` | array specs of the input pair, the nfet group, the pfet sources and the Miller capacitor, which `make arrays` compiles |
 
-The sign-off's rebuilt check holds `cells/opamp_miller.spice` equal to a fresh run. The array compiler draws no MOS units yet, so the array specs are written for the array issue that follows.
+The sign-off's rebuilt check holds `cells/opamp_miller.spice` equal to a fresh run. Cc is written as four equal plates, as its array `opamp_miller_cc` draws them, each of the side that gives a quarter of Cc (7.48 um for 465.1 fF in `make size` at 1b52c82).
 
 ## Checking the predictions
 
