@@ -22,6 +22,8 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   nil-drift array SPEC [--out DIR]        compile an array spec into GDS, LEF and SPICE
+  nil-drift check-array GDS SPEC [--report FILE] [--commit HASH]
+                                          check a compiled array's ring, dummies, groups and centroids
   nil-drift char SWEEP [--out DIR] [--jobs N] [--split]
                                           build gm/ID, gm/gds and fT tables with ngspice
   nil-drift charts TABLE [--out DIR] [--temp C] [--vds V]
@@ -50,6 +52,7 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("array") => array::main(&args[1..]),
+        Some("check-array") => array::check::main(&args[1..]),
         Some("check-dvbe") => dvbe::main(&args[1..]),
         Some("char") => gmid::run::main(&args[1..]),
         Some("charts") => gmid::chart::main(&args[1..]),

@@ -1,5 +1,6 @@
 // Array compiler
 
+pub mod check;
 pub mod gds;
 pub mod layout;
 pub mod lef;
