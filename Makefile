@@ -18,7 +18,7 @@ ARRAYS := $(DESIGN_ARRAYS) $(SIZE_ARRAYS) $(CORE_ARRAYS) $(TEST_ARRAYS)
 ARRAY_VIEWS := $(foreach cell,$(ARRAYS),build/arrays/$(cell).gds)
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all arrays size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold core-charts
+.PHONY: all arrays check-array size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold core-charts
 
 all: arrays size core
 
@@ -55,7 +55,7 @@ test:
 	$(STAGE) size $(MAKE) --no-print-directory size
 	$(STAGE) core $(MAKE) --no-print-directory core build/models/res_xhigh_po_tc.spice
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-tests
-	$(STAGE) own-checks $(MAKE) --no-print-directory check-dvbe check-point check-sizer check-res-views check-core-branches
+	$(STAGE) own-checks $(MAKE) --no-print-directory check-array check-dvbe check-point check-sizer check-res-views check-core-branches
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	$(STAGE) loop-reading $(MAKE) --no-print-directory check-loop-reading
 	$(STAGE) residual-card $(MAKE) --no-print-directory check-residual-card
@@ -63,6 +63,14 @@ test:
 
 unit-tests:
 	$(CARGO) test --release --locked
+
+# The project's own structural check of every compiled array against its spec
+check-array: arrays
+	@failed=""; \
+	for cell in $(ARRAYS); do \
+		$(NIL_DRIFT) check-array build/arrays/$$cell.gds designs/sensor_core/arrays/$$cell.toml --report build/runs/array_check/$$cell.md --commit $(COMMIT) || failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "check-array: failed:$$failed"; exit 1; fi
 
 check-dvbe: $(NIL_DRIFT) build/extracted/pnp_1x8.spice
 	NIL_DRIFT=$(NIL_DRIFT) benches/dvbe/run.sh build/extracted/pnp_1x8.spice build/runs/dvbe build/runs/dvbe/report.md

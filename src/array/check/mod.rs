@@ -168,7 +168,7 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
             "units",
             other.layer(),
             found[0].place(),
-            format!("{} {} units in an array of {} units", found.len(), other.name(), kind.name()),
+            format!("{} in an array of {} units", count(found.len(), &format!("{} unit", other.name())), kind.name()),
         ));
     }
     for unit in &units {
@@ -204,7 +204,7 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
                 format!("group {}", group.name),
                 kind.layer(),
                 place,
-                format!("holds {} units, the spec asks for {}", members.len(), group.units),
+                format!("holds {}, the spec asks for {}", count(members.len(), "unit"), group.units),
             ));
         }
         groups.push(GroupCount { name: group.name.clone(), wanted: group.units, found: members.len(), centroid: total.centroid() });
@@ -217,7 +217,7 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
             "dummies",
             kind.layer(),
             span(&drawn_extent(&drawn)),
-            format!("{found_dummies} dummy units are drawn, the map and its dummy rings ask for {wanted_dummies}"),
+            format!("{} drawn, the map and its dummy rings ask for {wanted_dummies}", count(found_dummies, "dummy unit")),
         ));
     }
     let strays = roles.iter().filter(|role| **role == Role::Stray).count();
@@ -313,6 +313,11 @@ fn drawn_extent(drawn: &read::Drawn) -> crate::array::layout::Rect {
         .unwrap_or(crate::array::layout::Rect::new(0, 0, 0, 0))
 }
 
+/// A count and its noun, plural unless the count is one.
+fn count(number: usize, noun: &str) -> String {
+    if number == 1 { format!("1 {noun}") } else { format!("{number} {noun}s") }
+}
+
 /// A length in nm given as a float, in um to the nearest 0.1 nm.
 fn um_f(nm: f64) -> String {
     let text = format!("{:.4}", nm / 1000.0);
@@ -369,8 +374,12 @@ fn compare_grid(
             kind.layer(),
             format!("{} to {}", point2(columns.at(0), rows.at(0)), point2(columns.at(grid.columns - 1), rows.at(grid.rows - 1))),
             format!(
-                "the units stand on {} x {} positions, the map with {} dummy rings has {} x {}",
-                grid.columns, grid.rows, spec.dummy_rings, placement.columns, placement.rows
+                "the units stand on {} x {} positions, the map with {} has {} x {}",
+                grid.columns,
+                grid.rows,
+                count(spec.dummy_rings, "dummy ring"),
+                placement.columns,
+                placement.rows
             ),
         ));
         return Some(grid);
@@ -470,15 +479,15 @@ fn centroid_lines(outcome: &Outcome) -> Vec<String> {
 fn grid_line(outcome: &Outcome) -> String {
     let (columns, rows) = outcome.wanted_grid;
     match &outcome.grid {
-        None => format!("grid: none found; the map with {} dummy rings has {columns} x {rows} positions", outcome.rings),
+        None => format!("grid: none found; the map with {} has {columns} x {rows} positions", count(outcome.rings, "dummy ring")),
         Some(grid) => format!(
-            "grid: {} x {} positions at a pitch of {} by {}, lower-left unit at {} um; the map with {} dummy rings has {columns} x {rows}",
+            "grid: {} x {} positions at a pitch of {} by {}, lower-left unit at {} um; the map with {} has {columns} x {rows}",
             grid.columns,
             grid.rows,
             pitch_text(grid.pitch.0),
             pitch_text(grid.pitch.1),
             point2(grid.origin2.0, grid.origin2.1),
-            outcome.rings
+            count(outcome.rings, "dummy ring")
         ),
     }
 }

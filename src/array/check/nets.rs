@@ -134,6 +134,7 @@ impl Nets {
 
     /// Attach the label texts to the nets they sit on.
     fn name(&mut self, drawn: &Drawn) -> Result<()> {
+        let mut places: BTreeMap<Net, (&'static str, String)> = BTreeMap::new();
         for text in &drawn.texts {
             let probe = Rect::new(text.x, text.y, text.x, text.y);
             let Some((numbers, index)) = self.layers.get(text.metal) else { continue };
@@ -157,6 +158,7 @@ impl Nets {
             for net in under {
                 self.names.entry(net).or_default().insert(text.text.clone());
                 self.named.entry(text.text.clone()).or_default().insert(net);
+                places.entry(net).or_insert((text.layer, point(text.x, text.y)));
             }
         }
 
@@ -164,10 +166,10 @@ impl Nets {
         for (net, names) in &self.names {
             if names.len() > 1 {
                 let list: Vec<&str> = names.iter().map(String::as_str).collect();
-                let item = &self.items[*net];
+                let (layer, place) = places[net].clone();
                 self.findings.push(Finding {
-                    layer: item.layer,
-                    place: point(item.rect.x0, item.rect.y0),
+                    layer,
+                    place,
                     message: format!("the labels {} sit on one net, so those ports are shorted", list.join(", ")),
                 });
             }
@@ -209,7 +211,7 @@ impl Nets {
             Some(name) => name,
             None => {
                 let item = &self.items[net];
-                format!("an unlabelled net ({} at {} um)", item.layer, point(item.rect.x0, item.rect.y0))
+                format!("an unlabelled net through {} at {} um", item.layer, point(item.rect.x0, item.rect.y0))
             }
         }
     }

@@ -216,9 +216,35 @@ pub fn opening(rects: &[Rect], points2: &[(i64, i64)]) -> Option<Rect> {
             let (i, j) = (number % columns, number / columns);
             xs[i] >= 2 * bbox.x0 && xs[i + 1] <= 2 * bbox.x1 && ys[j] >= 2 * bbox.y0 && ys[j + 1] <= 2 * bbox.y1
         };
-        let entry = path.iter().rev().find(|number| inside(number)).copied().unwrap_or(cell(i, j));
-        let (i, j) = (entry % columns, entry / columns);
-        return Some(Rect::new(xs[i] / 2, ys[j] / 2, xs[i + 1] / 2, ys[j + 1] / 2));
+        path.reverse();
+        let start = path.iter().position(inside).unwrap_or(path.len() - 1);
+
+        // Follow a straight passage between tap on both sides, so the whole width of the gap shows
+        let bare = |i: i64, j: i64| {
+            i < 0 || j < 0 || i >= columns as i64 || j >= rows as i64 || !covered[cell(i as usize, j as usize)]
+        };
+        let walled = |number: usize, across_x: bool| {
+            let (i, j) = ((number % columns) as i64, (number / columns) as i64);
+            if across_x { !bare(i - 1, j) && !bare(i + 1, j) } else { !bare(i, j - 1) && !bare(i, j + 1) }
+        };
+        let entry = path[start];
+        let mut end = start;
+        for across_x in [true, false] {
+            if !walled(entry, across_x) {
+                continue;
+            }
+            let same_line = |number: usize| if across_x { number % columns == entry % columns } else { number / columns == entry / columns };
+            while end + 1 < path.len() && same_line(path[end + 1]) && walled(path[end + 1], across_x) {
+                end += 1;
+            }
+            break;
+        }
+        let corners = |number: usize| {
+            let (i, j) = (number % columns, number / columns);
+            Rect::new(xs[i] / 2, ys[j] / 2, xs[i + 1] / 2, ys[j + 1] / 2)
+        };
+        let (a, b) = (corners(path[start]), corners(path[end]));
+        return Some(Rect::new(a.x0.min(b.x0), a.y0.min(b.y0), a.x1.max(b.x1), a.y1.max(b.y1)));
     }
     None
 }
