@@ -160,3 +160,9 @@ Every net has its own met3 spine left of the array, which joins the row tracks a
 ## Own checks
 
 `make check-dvbe` extracts the array with `signoff extract`, forces 1 uA into E1 and into E8 with ngspice at -40, 27 and 125 °C, and requires delta-VBE to lie within 3 % of (kT/q) ln 8 at each temperature. The figures of a run are kept in `runs/`.
+
+`make check-array` reads every compiled array of `ARRAYS` back from its GDS and compares it with its spec. It finds the units by their drawn layers alone and traces their terminals through the conductors to the labelled ports, so it does not rely on the compiler's own placement. It fails on a guard ring that is missing, open anywhere (a gap of one 5 nm grid step is enough), of the wrong kind or not tied to its port, on a map position that holds no unit or the wrong one, on a group with the wrong number of units, and on centroids of the `[centroid]` groups further apart than `tolerance_um`. A file that it cannot read or a port that no label names stops it too. The report of each array is written to `build/runs/array_check/CELL.md`. You can run one array by hand:
+
+```
+nil-drift check-array build/arrays/pnp_1x8.gds designs/sensor_core/arrays/pnp_1x8.toml --report build/runs/array_check/pnp_1x8.md
+```
