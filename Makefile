@@ -64,12 +64,12 @@ test:
 unit-tests:
 	$(CARGO) test --release --locked
 
-# The project's own structural check of every compiled array against its spec
+# The project's own structural check of every compiled array against the spec it was compiled from
+array_spec = $(or $(if $(filter $(1),$(DESIGN_ARRAYS)),designs/sensor_core/arrays/$(1).toml),$(if $(filter $(1),$(SIZE_ARRAYS)),build/size/arrays/$(1).toml),$(if $(filter $(1),$(CORE_ARRAYS)),build/core/arrays/$(1).toml),no-spec-for-$(1).toml)
+
 check-array: arrays
 	@failed=""; \
-	for cell in $(ARRAYS); do \
-		$(NIL_DRIFT) check-array build/arrays/$$cell.gds designs/sensor_core/arrays/$$cell.toml --report build/runs/array_check/$$cell.md --commit $(COMMIT) || failed="$$failed $$cell"; \
-	done; \
+	$(foreach cell,$(ARRAYS),$(NIL_DRIFT) check-array build/arrays/$(cell).gds $(call array_spec,$(cell)) --report build/runs/array_check/$(cell).md --commit $(COMMIT) || failed="$$failed $(cell)";) \
 	if [ -n "$$failed" ]; then echo "check-array: failed:$$failed"; exit 1; fi
 
 check-dvbe: $(NIL_DRIFT) build/extracted/pnp_1x8.spice

@@ -399,3 +399,104 @@ fn report_is_written_on_a_pass_and_on_findings() {
     assert!(!check(&folder.join("nothing.gds"), PNP_1X8, &["--report", report.to_str().unwrap()]).pass);
     assert!(!report.exists());
 }
+
+// MOS finger arrays
+
+const MOS_PAIR: &str = "tests/cases/array_mos_pair.toml";
+const NMOS: &str = "tests/cases/check_array_nmos.toml";
+const POLY: (i16, i16) = (66, 20);
+const NWELL: (i16, i16) = (64, 20);
+const HVI: (i16, i16) = (75, 20);
+
+#[test]
+fn clean_mos_arrays_pass() {
+    let folder = scratch("mos-clean");
+    for spec in [MOS_PAIR, "tests/cases/array_mos_pair_dummy_places.toml", NMOS] {
+        println!("check-array: the clean MOS array of {spec} passes");
+        let gds = compile(spec, &folder);
+        let run = check(&gds, spec, &[]);
+        assert!(run.pass, "{}", run.text);
+        assert!(run.text.contains("units: 16 mos units") || run.text.contains("units: 20 mos units"), "{}", run.text);
+    }
+}
+
+#[test]
+fn mos_unit_moved_into_another_group_fails() {
+    println!("check-array: an nfet map whose upper B unit is drawn into A, against the crossed map");
+    let folder = scratch("mos-moved");
+    let gds = compile("tests/cases/check_array_nmos_moved.toml", &folder);
+    let run = check(&gds, NMOS, &[]);
+    assert_fails(&run, &[
+        "group A: holds 3 units, the spec asks for 2",
+        "group B: holds 1 unit, the spec asks for 2",
+        "position (2, 2): holds a unit of A, the map places a unit of B there",
+        "centroid: the centroids of A and B lie 4.0148 um apart, the tolerance is 0.01 um",
+    ]);
+}
+
+#[test]
+fn missing_mos_dummy_fails() {
+    println!("check-array: the lower-left dummy finger of the pfet pair and everything drawn on its column below the next row removed");
+    let folder = scratch("mos-dummy");
+    let gds = compile(MOS_PAIR, &folder);
+    let thinned = damaged(&gds, "dummy.gds", |elements| {
+        let (_, x0, y0, x1, _) = corners(&elements[lowest(elements, DIFF)]).unwrap();
+        let next_row = elements
+            .iter()
+            .filter_map(corners)
+            .filter(|c| c.0 == DIFF && c.2 > y0)
+            .map(|c| c.2)
+            .min()
+            .unwrap();
+        let endcap = y0 - elements.iter().filter_map(corners).filter(|c| c.0 == POLY).map(|c| c.2).min().unwrap();
+        elements.retain(|element| match corners(element) {
+            Some((_, a, _, c, d)) => !(a >= x0 && c <= x1 && d <= next_row - endcap),
+            None => true,
+        });
+    });
+    let run = check(&thinned, MOS_PAIR, &[]);
+    assert_fails(&run, &["position (0, 0): holds no unit, the map places a dummy there", "dummies: 11 dummy units drawn"]);
+}
+
+#[test]
+fn mos_ring_gap_of_one_grid_step_fails() {
+    println!("check-array: the bottom side of the pfet pair's ntap ring cut by 5 nm at its middle");
+    let folder = scratch("mos-gap");
+    let gds = compile(MOS_PAIR, &folder);
+    let cut = damaged(&gds, "gap.gds", |elements| {
+        let index = lowest(elements, TAP);
+        let (_, x0, y0, x1, y1) = corners(&elements[index]).unwrap();
+        let middle = (x0 + x1) / 2 / 5 * 5;
+        elements[index] = boundary(TAP, x0, y0, middle, y1);
+        elements.push(boundary(TAP, middle + 5, y0, x1, y1));
+    });
+    assert_fails(&check(&cut, MOS_PAIR, &[]), &["guard ring: open: the outside reaches the units through a gap of 0.005 x 1.5 um"]);
+}
+
+#[test]
+fn ntap_ring_outside_its_well_is_the_wrong_kind() {
+    println!("check-array: the pfet pair's n-well pulled in to the ring's inner edge, so the ntap ring lies outside it");
+    let folder = scratch("mos-well");
+    let gds = compile(MOS_PAIR, &folder);
+    let pulled = damaged(&gds, "well.gds", |elements| {
+        for element in elements.iter_mut() {
+            let Some((layer, x0, y0, x1, y1)) = corners(element) else { continue };
+            if layer == NWELL {
+                let by = 330 + 1500;
+                *element = boundary(NWELL, x0 + by, y0 + by, x1 - by, y1 - by);
+            }
+        }
+    });
+    assert_fails(&check(&pulled, MOS_PAIR, &[]), &["guard ring: wrong kind: the tap of an ntap ring must lie inside an nwell"]);
+}
+
+#[test]
+fn mos_fingers_without_hvi_fail() {
+    println!("check-array: the nfet array with its hvi removed has thin-oxide fingers");
+    let folder = scratch("mos-hvi");
+    let gds = compile(NMOS, &folder);
+    let bare = damaged(&gds, "hvi.gds", |elements| {
+        elements.retain(|element| !corners(element).is_some_and(|c| c.0 == HVI));
+    });
+    assert_fails(&check(&bare, NMOS, &[]), &["mos unit: its channel at", "has no hvi over it"]);
+}
