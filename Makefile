@@ -64,8 +64,11 @@ test:
 unit-tests:
 	$(CARGO) test --release --locked
 
-# The project's own structural check of every compiled array against the spec it was compiled from
-array_spec = $(or $(if $(filter $(1),$(DESIGN_ARRAYS)),designs/sensor_core/arrays/$(1).toml),$(if $(filter $(1),$(SIZE_ARRAYS)),build/size/arrays/$(1).toml),$(if $(filter $(1),$(CORE_ARRAYS)),build/core/arrays/$(1).toml),no-spec-for-$(1).toml)
+# Own structural check of every compiled array against its spec
+# Test arrays name their spec here, and the others find theirs by the cell's name
+spec_res_pair := tests/cases/array_resistor_pair.toml
+spec_res_xhigh_pair := tests/cases/array_resistor_xhigh.toml
+array_spec = $(or $(spec_$(1)),$(if $(filter $(1),$(DESIGN_ARRAYS)),designs/sensor_core/arrays/$(1).toml),$(if $(filter $(1),$(SIZE_ARRAYS)),build/size/arrays/$(1).toml),$(if $(filter $(1),$(CORE_ARRAYS)),build/core/arrays/$(1).toml),no-spec-for-$(1).toml)
 
 check-array: arrays
 	@failed=""; \

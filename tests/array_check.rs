@@ -500,3 +500,79 @@ fn mos_fingers_without_hvi_fail() {
     });
     assert_fails(&check(&bare, NMOS, &[]), &["mos unit: its channel at", "has no hvi over it"]);
 }
+
+// Poly resistor segment arrays
+
+const RES: &str = "tests/cases/check_array_res.toml";
+const LICON: (i16, i16) = (66, 44);
+
+/// Corners of the poly of one segment, by column and row counted from the lower left, dummies included.
+fn segment(elements: &[GdsElement], column: usize, row: usize) -> (i32, i32, i32, i32) {
+    let polys: Vec<(i32, i32, i32, i32)> =
+        elements.iter().filter_map(corners).filter(|c| c.0 == POLY).map(|c| (c.1, c.2, c.3, c.4)).collect();
+    let mut rows: Vec<i32> = polys.iter().map(|p| p.1).collect();
+    rows.sort_unstable();
+    rows.dedup();
+    let mut in_row: Vec<(i32, i32, i32, i32)> = polys.into_iter().filter(|p| p.1 == rows[row]).collect();
+    in_row.sort_unstable();
+    in_row[column]
+}
+
+#[test]
+fn clean_resistor_arrays_pass() {
+    let folder = scratch("res-clean");
+    for spec in ["tests/cases/array_resistor_pair.toml", "tests/cases/array_resistor_xhigh.toml", RES] {
+        println!("check-array: the clean resistor array of {spec} passes");
+        let gds = compile(spec, &folder);
+        let run = check(&gds, spec, &[]);
+        assert!(run.pass, "{}", run.text);
+        assert!(run.text.contains("resistor units found on poly_res"));
+    }
+}
+
+#[test]
+fn resistor_segment_moved_into_another_string_fails() {
+    println!("check-array: a row whose second RB segment is drawn into RA, against the row of two and two");
+    let folder = scratch("res-moved");
+    let gds = compile("tests/cases/check_array_res_moved.toml", &folder);
+    assert_fails(&check(&gds, RES, &[]), &[
+        "group RA: holds 3 units, the spec asks for 2",
+        "group RB: holds 1 unit, the spec asks for 2",
+        "position (3, 1): holds a unit of RA, the map places a unit of RB there",
+        "centroid: the centroids of RA and RB lie 0.4667 um apart, the tolerance is 0.01 um",
+    ]);
+}
+
+#[test]
+fn broken_resistor_string_fails() {
+    println!("check-array: the licon under the lower head of RA's first segment removed, so the string stops there");
+    let folder = scratch("res-broken");
+    let gds = compile(RES, &folder);
+    let broken = damaged(&gds, "broken.gds", |elements| {
+        let (x0, y0, x1, y1) = segment(elements, 1, 1);
+        let middle = (y0 + y1) / 2;
+        elements.retain(|element| {
+            !corners(element).is_some_and(|c| c.0 == LICON && c.1 >= x0 && c.3 <= x1 && c.2 >= y0 && c.4 <= middle)
+        });
+    });
+    assert_fails(&check(&broken, RES, &[]), &[
+        "group RA: the series string from a_in does not reach a_out",
+        "group RA: holds 1 unit, the spec asks for 2",
+        "resistor unit: matches no group and is no dummy",
+    ]);
+}
+
+#[test]
+fn missing_resistor_dummy_fails() {
+    println!("check-array: the lower-left dummy segment, its heads and its strap to the ring removed");
+    let folder = scratch("res-dummy");
+    let gds = compile(RES, &folder);
+    let thinned = damaged(&gds, "dummy.gds", |elements| {
+        let (x0, _, x1, y1) = segment(elements, 0, 0);
+        elements.retain(|element| !corners(element).is_some_and(|c| c.1 >= x0 && c.3 <= x1 && c.4 <= y1));
+    });
+    assert_fails(&check(&thinned, RES, &[]), &[
+        "position (0, 0): holds no unit, the map places a dummy there (poly_res at (2.28, 6.685) um)",
+        "dummies: 13 dummy units drawn, the map and its dummy rings ask for 14",
+    ]);
+}

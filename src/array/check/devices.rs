@@ -30,7 +30,7 @@ impl Kind {
         match self {
             Kind::Pnp => "diff",
             Kind::Mos => "poly over diff",
-            Kind::Resistor => "poly under rpm/urpm",
+            Kind::Resistor => "poly_res",
             Kind::Mim => "capm",
         }
     }
@@ -174,22 +174,26 @@ fn mos_units(drawn: &Drawn, nets: &Nets) -> Vec<Unit> {
     units
 }
 
-// Resistor: a body is poly under rpm or urpm, between two heads
+// Resistor: a body is poly under the poly resistor marker, inside rpm or urpm, between two heads
 
 fn resistor_units(drawn: &Drawn, nets: &Nets) -> Vec<Unit> {
     let mut bodies: Vec<Rect> = Vec::new();
     for poly in drawn.on("poly") {
-        for marker in drawn.on("rpm").iter().chain(drawn.on("urpm")) {
+        for marker in drawn.on("poly_res") {
             if let Some(body) = intersection(poly, marker) {
                 bodies.push(body);
             }
         }
     }
+    let implants: Vec<Rect> = drawn.on("rpm").iter().chain(drawn.on("urpm")).copied().collect();
     let mut units = Vec::new();
     for members in groups(&bodies) {
         let core: Vec<Rect> = members.iter().map(|&n| bodies[n]).collect();
         let shape = bounding(core.iter().copied()).expect("a group has a member");
         let mut problems = Vec::new();
+        if let Some(bare) = core.iter().find_map(|rect| bare_part(rect, &implants)) {
+            problems.push(format!("its body at {} um has no rpm or urpm over it", span(&bare)));
+        }
         let (low, high, _) = two_ends(nets, "poly", &core, &shape);
         let first = single(low, "head at one end", &shape, &mut problems);
         let second = single(high, "head at the other end", &shape, &mut problems);

@@ -314,7 +314,7 @@ fn drawn_extent(drawn: &read::Drawn) -> crate::array::layout::Rect {
 }
 
 /// A count and its noun, plural unless the count is one.
-fn count(number: usize, noun: &str) -> String {
+pub(super) fn count(number: usize, noun: &str) -> String {
     if number == 1 { format!("1 {noun}") } else { format!("{number} {noun}s") }
 }
 

@@ -41,10 +41,9 @@ pub fn diff_pieces(drawn: &Drawn) -> Vec<Rect> {
     drawn.on("diff").iter().flat_map(|rect| subtract(rect, poly)).collect()
 }
 
-/// Poly as conductor: the poly outside every resistor marker.
+/// Poly as conductor: the poly outside every resistor body.
 pub fn poly_pieces(drawn: &Drawn) -> Vec<Rect> {
-    let markers: Vec<Rect> = drawn.on("rpm").iter().chain(drawn.on("urpm")).copied().collect();
-    drawn.on("poly").iter().flat_map(|rect| subtract(rect, &markers)).collect()
+    drawn.on("poly").iter().flat_map(|rect| subtract(rect, drawn.on("poly_res"))).collect()
 }
 
 impl Nets {

@@ -11,9 +11,9 @@ use crate::error::{Error, Result};
 use crate::tech::Tech;
 
 /// Drawn layers the check reads, by their names in the kit table.
-pub const LAYERS: [&str; 21] = [
-    "nwell", "diff", "tap", "psdm", "nsdm", "poly", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3",
-    "via3", "met4", "capm", "hvi", "rpm", "urpm", "pnp_marker",
+pub const LAYERS: [&str; 22] = [
+    "nwell", "diff", "tap", "psdm", "nsdm", "poly", "poly_res", "licon", "li1", "mcon", "met1", "via1", "met2", "via2",
+    "met3", "via3", "met4", "capm", "hvi", "rpm", "urpm", "pnp_marker",
 ];
 
 /// Text layers and the metal whose net a text names.

@@ -112,8 +112,9 @@ fn resistor_strings(spec: &Spec, nets: &Nets, units: &[Unit], findings: &mut Vec
                     "poly",
                     place.clone(),
                     format!(
-                        "the string from {from} to {to} is no single series chain: {} joins {count} segment heads, not {wanted}",
-                        nets.describe(*net)
+                        "the string from {from} to {to} is no single series chain: {} joins {}, not {wanted}",
+                        nets.describe(*net),
+                        super::count(*count, "segment head")
                     ),
                 ));
                 break;

@@ -344,11 +344,12 @@ fn a_mos_finger_without_hvi_is_noted() {
 
 #[test]
 fn a_resistor_body_lies_between_two_heads() {
-    println!("devices: poly under rpm between two poly heads is one resistor segment from A to B");
+    println!("devices: poly under poly_res and rpm between two poly heads is one resistor segment from A to B");
     let picture = drawn(
         &[
             ("poly", r(0, 0, 350, 10_000)),
-            ("rpm", r(-500, 1000, 850, 9000)),
+            ("poly_res", r(0, 1000, 350, 9000)),
+            ("rpm", r(-500, -500, 850, 10_500)),
             ("licon", r(90, 200, 260, 370)),
             ("licon", r(90, 9630, 260, 9800)),
             ("li1", r(0, 100, 350, 500)),
@@ -363,6 +364,17 @@ fn a_resistor_body_lies_between_two_heads() {
     assert_eq!(units[0].shape, r(0, 1000, 350, 9000));
     let names: Vec<Option<String>> = units[0].terminals.iter().map(|net| net.and_then(|net| nets.label_of(net))).collect();
     assert_eq!(names, vec![Some("A".into()), Some("B".into())]);
+    assert!(units[0].problems.is_empty(), "{:?}", units[0].problems);
+}
+
+#[test]
+fn a_resistor_body_without_its_implant_is_noted() {
+    println!("devices: the same segment without rpm or urpm is found with its problem");
+    let picture = drawn(&[("poly", r(0, 0, 350, 10_000)), ("poly_res", r(0, 1000, 350, 9000))], &[]);
+    let nets = Nets::build(&picture).unwrap();
+    let units = devices::find(&picture, &nets);
+    assert_eq!(units.len(), 1);
+    assert!(units[0].problems.iter().any(|p| p.contains("no rpm or urpm")), "{:?}", units[0].problems);
 }
 
 #[test]
