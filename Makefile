@@ -68,6 +68,7 @@ unit-tests:
 # Test arrays name their spec here, and the others find theirs by the cell's name
 spec_res_pair := tests/cases/array_resistor_pair.toml
 spec_res_xhigh_pair := tests/cases/array_resistor_xhigh.toml
+spec_mim_cross := tests/cases/array_mim_cross.toml
 array_spec = $(or $(spec_$(1)),$(if $(filter $(1),$(DESIGN_ARRAYS)),designs/sensor_core/arrays/$(1).toml),$(if $(filter $(1),$(SIZE_ARRAYS)),build/size/arrays/$(1).toml),$(if $(filter $(1),$(CORE_ARRAYS)),build/core/arrays/$(1).toml),no-spec-for-$(1).toml)
 
 check-array: arrays

@@ -576,3 +576,82 @@ fn missing_resistor_dummy_fails() {
         "dummies: 13 dummy units drawn, the map and its dummy rings ask for 14",
     ]);
 }
+
+// MIM unit arrays
+
+const MIM: &str = "tests/cases/check_array_mim.toml";
+const CAPM: (i16, i16) = (89, 44);
+const VIA3: (i16, i16) = (70, 44);
+
+/// Centres of the capm plates, lowest row first, left to right.
+fn plates(elements: &[GdsElement]) -> Vec<(i32, i32, i32, i32)> {
+    let mut found: Vec<(i32, i32, i32, i32)> =
+        elements.iter().filter_map(corners).filter(|c| c.0 == CAPM).map(|c| (c.1, c.2, c.3, c.4)).collect();
+    found.sort_by_key(|p| (p.1, p.0));
+    found
+}
+
+#[test]
+fn clean_mim_arrays_pass() {
+    let folder = scratch("mim-clean");
+    for spec in ["tests/cases/array_mim_cross.toml", "tests/cases/array_mim_ring.toml", MIM] {
+        println!("check-array: the clean MIM array of {spec} passes");
+        let gds = compile(spec, &folder);
+        let run = check(&gds, spec, &[]);
+        assert!(run.pass, "{}", run.text);
+        assert!(run.text.contains("units: 16 mim units found on capm"));
+    }
+}
+
+#[test]
+fn mim_unit_moved_into_another_group_fails() {
+    println!("check-array: a MIM map whose upper CB unit is drawn into CA, against the crossed map");
+    let folder = scratch("mim-moved");
+    let gds = compile("tests/cases/check_array_mim_moved.toml", &folder);
+    assert_fails(&check(&gds, MIM, &[]), &[
+        "group CA: holds 3 units, the spec asks for 2",
+        "group CB: holds 1 unit, the spec asks for 2",
+        "position (2, 2): holds a unit of CA, the map places a unit of CB there",
+        "centroid: the centroids of CA and CB lie 6.3592 um apart, the tolerance is 0.01 um",
+    ]);
+}
+
+#[test]
+fn missing_mim_dummy_fails() {
+    println!("check-array: every shape inside the lower-left dummy's own unit cell of the MIM array removed");
+    let folder = scratch("mim-dummy");
+    let gds = compile(MIM, &folder);
+    let thinned = damaged(&gds, "dummy.gds", |elements| {
+        let found = plates(elements);
+        let (x0, y0, x1, y1) = found[0];
+        let pitch = found[1].0 - x0;
+        let (cx, cy) = ((x0 + x1) / 2, (y0 + y1) / 2);
+        let half = pitch / 2;
+        elements.retain(|element| match corners(element) {
+            Some((_, a, b, c, d)) => !(a >= cx - half && c <= cx + half && b >= cy - half && d <= cy + half),
+            None => true,
+        });
+    });
+    assert_fails(&check(&thinned, MIM, &[]), &[
+        "position (0, 0): holds no unit, the map places a dummy there (capm at (8.74, 3.37) um)",
+        "dummies: 11 dummy units drawn",
+    ]);
+}
+
+#[test]
+fn mim_top_plate_off_its_net_fails() {
+    println!("check-array: the via3 on the capm of the CB unit at position (1, 1) removed, so its top plate reaches no net");
+    let folder = scratch("mim-top");
+    let gds = compile(MIM, &folder);
+    let cut = damaged(&gds, "top.gds", |elements| {
+        let (x0, y0, x1, y1) = plates(elements)[5];
+        elements.retain(|element| {
+            !corners(element).is_some_and(|c| c.0 == VIA3 && c.1 >= x0 && c.3 <= x1 && c.2 >= y0 && c.4 <= y1)
+        });
+    });
+    assert_fails(&check(&cut, MIM, &[]), &[
+        "mim unit: matches no group and is no dummy: its terminals are on an unlabelled net through capm",
+        "position (1, 1): holds a unit of no group, the map places a unit of CB there",
+        "group CB: holds 1 unit, the spec asks for 2",
+    ]);
+}
