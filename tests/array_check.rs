@@ -365,7 +365,10 @@ fn port_without_label_fails() {
     let bare = damaged(&gds, "bare.gds", |elements| {
         elements.retain(|element| !matches!(element, GdsElement::GdsTextElem(text) if text.string == "E3"));
     });
-    assert_fails(&check(&bare, PNP_REF, &[]), &["no label on li1, met1, met2, met3 or met4 names the net E3"]);
+    assert_fails(&check(&bare, PNP_REF, &[]), &[
+        "labels: no label on li1, met1, met2, met3 or met4 names the net E3",
+        "pnp unit: matches no group and is no dummy",
+    ]);
 }
 
 #[test]

@@ -127,7 +127,7 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
     let (spec, tech) = Spec::load(spec_path, root)?;
     let placement = Placement::from_spec(&spec);
     let drawn = read::read(gds, &spec.cell, &tech)?;
-    let nets = Nets::build(&drawn).map_err(|err| Error::in_file(gds, err.message))?;
+    let nets = Nets::build(&drawn);
     let kind = kind_of(&spec);
     let mut findings: Vec<Finding> = nets
         .findings
@@ -146,12 +146,11 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
     }
     for port in &ports {
         if nets.labelled(port).is_empty() {
-            return Err(Error::in_file(
-                gds,
-                format!(
-                    "cell {}: no label on li1, met1, met2, met3 or met4 names the net {port}, so it cannot be traced",
-                    spec.cell
-                ),
+            findings.push(Finding::new(
+                "labels",
+                "li1 to met4 labels",
+                span(&drawn_extent(&drawn)),
+                format!("no label on li1, met1, met2, met3 or met4 names the net {port}, so it cannot be traced"),
             ));
         }
     }

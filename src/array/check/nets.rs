@@ -5,7 +5,6 @@ use std::collections::{BTreeMap, BTreeSet};
 use super::geometry::{contains_point, joins, overlaps, point, subtract, Index, Sets};
 use super::read::Drawn;
 use crate::array::layout::Rect;
-use crate::error::{Error, Result};
 
 /// Conductor layers: diff and poly as cut by the devices on them, the rest as drawn.
 pub const CONDUCTORS: [&str; 9] = ["diff", "tap", "poly", "li1", "met1", "met2", "met3", "met4", "capm"];
@@ -47,7 +46,7 @@ pub fn poly_pieces(drawn: &Drawn) -> Vec<Rect> {
 }
 
 impl Nets {
-    pub fn build(drawn: &Drawn) -> Result<Nets> {
+    pub fn build(drawn: &Drawn) -> Nets {
         let mut items: Vec<Item> = Vec::new();
         for layer in CONDUCTORS {
             let rects = match layer {
@@ -106,8 +105,8 @@ impl Nets {
             }
         }
         nets.root = (0..nets.items.len()).map(|number| sets.find(number)).collect();
-        nets.name(drawn)?;
-        Ok(nets)
+        nets.name(drawn);
+        nets
     }
 
     /// Items of `layer` that share area with `rect`.
@@ -132,7 +131,7 @@ impl Nets {
     }
 
     /// Attach the label texts to the nets they sit on.
-    fn name(&mut self, drawn: &Drawn) -> Result<()> {
+    fn name(&mut self, drawn: &Drawn) {
         let mut places: BTreeMap<Net, (&'static str, String)> = BTreeMap::new();
         for text in &drawn.texts {
             let probe = Rect::new(text.x, text.y, text.x, text.y);
@@ -145,14 +144,12 @@ impl Nets {
                 .map(|n| self.root[n])
                 .collect();
             if under.is_empty() {
-                return Err(Error::new(format!(
-                    "cell {}: the label {} on {} at {} um sits on no {} shape",
-                    drawn.cell,
-                    text.text,
-                    text.layer,
-                    point(text.x, text.y),
-                    text.metal
-                )));
+                self.findings.push(Finding {
+                    layer: text.layer,
+                    place: point(text.x, text.y),
+                    message: format!("the label {} sits on no {} shape, so it names no net", text.text, text.metal),
+                });
+                continue;
             }
             for net in under {
                 self.names.entry(net).or_default().insert(text.text.clone());
@@ -191,7 +188,6 @@ impl Nets {
                 });
             }
         }
-        Ok(())
     }
 
     /// The nets a label text names.

@@ -37,7 +37,6 @@ pub struct Text {
 /// The read layers of one flat cell.
 #[derive(Debug, Clone)]
 pub struct Drawn {
-    pub cell: String,
     pub shapes: BTreeMap<&'static str, Vec<Rect>>,
     pub texts: Vec<Text>,
     /// Elements on layers the check does not read.
@@ -76,7 +75,7 @@ pub fn read(path: &Path, cell: &str, tech: &Tech) -> Result<Drawn> {
         texts_by_number.insert(tech.layer(name)?, (name, metal));
     }
 
-    let mut drawn = Drawn { cell: cell.to_string(), shapes: BTreeMap::new(), texts: Vec::new(), skipped: 0 };
+    let mut drawn = Drawn { shapes: BTreeMap::new(), texts: Vec::new(), skipped: 0 };
     let refuse = |what: String| Error::in_file(path, format!("cell {cell}: {what}"));
     for element in &structure.elems {
         match element {

@@ -18,7 +18,6 @@ fn drawn(shapes: &[(&'static str, Rect)], texts: &[(&'static str, &'static str, 
         by_layer.entry(layer).or_default().push(*rect);
     }
     Drawn {
-        cell: "test".into(),
         shapes: by_layer,
         texts: texts
             .iter()
@@ -237,7 +236,7 @@ fn a_via3_on_capm_reaches_the_top_plate_and_not_met3() {
         ],
         &[("met4_label", "met4", "top", 11_000, 4000), ("met3_label", "met3", "bot", 500, 500)],
     );
-    let nets = Nets::build(&picture).unwrap();
+    let nets = Nets::build(&picture);
     assert!(nets.findings.is_empty(), "{:?}", nets.findings);
     let units = devices::find(&picture, &nets);
     assert_eq!(units.len(), 1);
@@ -257,7 +256,7 @@ fn two_labels_on_one_net_are_a_short_and_one_label_on_two_nets_an_open() {
             ("met1_label", "met1", "A", 250, 50),
         ],
     );
-    let nets = Nets::build(&picture).unwrap();
+    let nets = Nets::build(&picture);
     let messages: Vec<&str> = nets.findings.iter().map(|f| f.message.as_str()).collect();
     println!("  {messages:?}");
     assert!(messages.iter().any(|m| m.contains("the labels A, B sit on one net")));
@@ -265,11 +264,14 @@ fn two_labels_on_one_net_are_a_short_and_one_label_on_two_nets_an_open() {
 }
 
 #[test]
-fn a_label_on_no_shape_is_refused() {
-    println!("nets: a label beside its metal cannot name a net, so the check cannot run");
+fn a_label_on_no_shape_is_a_finding() {
+    println!("nets: a label beside its metal names no net and is reported where it lies");
     let picture = drawn(&[("met2", r(0, 0, 100, 100))], &[("met2_label", "met2", "A", 150, 50)]);
-    let err = Nets::build(&picture).err().expect("refused");
-    assert!(err.message.contains("the label A on met2_label at (0.15, 0.05) um sits on no met2 shape"), "{err}");
+    let nets = Nets::build(&picture);
+    assert!(nets.labelled("A").is_empty());
+    assert_eq!(nets.findings.len(), 1);
+    assert_eq!(nets.findings[0].place, "(0.15, 0.05)");
+    assert!(nets.findings[0].message.contains("the label A sits on no met2 shape"), "{:?}", nets.findings);
 }
 
 #[test]
@@ -290,7 +292,7 @@ fn cuts_join_the_layers_they_sit_between() {
             shapes.push(("mcon", r(400, 400, 570, 570)));
         }
         let picture = drawn(&shapes, &[]);
-        let nets = Nets::build(&picture).unwrap();
+        let nets = Nets::build(&picture);
         let all: std::collections::BTreeSet<usize> = (0..nets.items.len()).map(|n| nets.net(n)).collect();
         all.len()
     };
@@ -321,7 +323,7 @@ fn a_mos_finger_has_a_gate_and_two_diffusions() {
             ("li1_label", "li1", "G", 1500, 1300),
         ],
     );
-    let nets = Nets::build(&picture).unwrap();
+    let nets = Nets::build(&picture);
     let units = devices::find(&picture, &nets);
     assert_eq!(units.len(), 1);
     let unit = &units[0];
@@ -336,7 +338,7 @@ fn a_mos_finger_has_a_gate_and_two_diffusions() {
 fn a_mos_finger_without_hvi_is_noted() {
     println!("devices: the same finger without hvi is found with its problem");
     let picture = drawn(&[("diff", r(0, 0, 3000, 1000)), ("poly", r(1000, -500, 2000, 1500))], &[]);
-    let nets = Nets::build(&picture).unwrap();
+    let nets = Nets::build(&picture);
     let units = devices::find(&picture, &nets);
     assert_eq!(units.len(), 1);
     assert!(units[0].problems.iter().any(|p| p.contains("no hvi")), "{:?}", units[0].problems);
@@ -357,7 +359,7 @@ fn a_resistor_body_lies_between_two_heads() {
         ],
         &[("li1_label", "li1", "A", 100, 300), ("li1_label", "li1", "B", 100, 9700)],
     );
-    let nets = Nets::build(&picture).unwrap();
+    let nets = Nets::build(&picture);
     let units = devices::find(&picture, &nets);
     assert_eq!(units.len(), 1);
     assert_eq!(units[0].kind, Kind::Resistor);
@@ -371,7 +373,7 @@ fn a_resistor_body_lies_between_two_heads() {
 fn a_resistor_body_without_its_implant_is_noted() {
     println!("devices: the same segment without rpm or urpm is found with its problem");
     let picture = drawn(&[("poly", r(0, 0, 350, 10_000)), ("poly_res", r(0, 1000, 350, 9000))], &[]);
-    let nets = Nets::build(&picture).unwrap();
+    let nets = Nets::build(&picture);
     let units = devices::find(&picture, &nets);
     assert_eq!(units.len(), 1);
     assert!(units[0].problems.iter().any(|p| p.contains("no rpm or urpm")), "{:?}", units[0].problems);
@@ -381,12 +383,12 @@ fn a_resistor_body_without_its_implant_is_noted() {
 fn a_pnp_emitter_needs_the_marker() {
     println!("devices: diff with psdm in the pnp marker is an emitter; the same diff outside the marker is none");
     let inside = drawn(&[("diff", r(0, 0, 3400, 3400)), ("psdm", r(-200, -200, 3600, 3600)), ("pnp_marker", r(-1000, -1000, 5000, 5000))], &[]);
-    let nets = Nets::build(&inside).unwrap();
+    let nets = Nets::build(&inside);
     let units = devices::find(&inside, &nets);
     assert_eq!(units.len(), 1);
     assert_eq!(units[0].kind, Kind::Pnp);
     let outside = drawn(&[("diff", r(0, 0, 3400, 3400)), ("psdm", r(-200, -200, 3600, 3600))], &[]);
-    let nets = Nets::build(&outside).unwrap();
+    let nets = Nets::build(&outside);
     assert!(devices::find(&outside, &nets).is_empty());
 }
 
