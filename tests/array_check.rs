@@ -658,3 +658,27 @@ fn mim_top_plate_off_its_net_fails() {
         "group CB: holds 1 unit, the spec asks for 2",
     ]);
 }
+
+#[test]
+fn missing_dummy_ring_fails_at_every_ring_position() {
+    println!("check-array: every emitter of pnp_1x8's dummy ring removed, so a 3 x 3 grid stands in the 5 x 5 map");
+    let folder = scratch("ring-of-dummies");
+    let gds = compile(PNP_1X8, &folder);
+    let thinned = damaged(&gds, "ring.gds", |elements| {
+        let edge = [995 + 125 + PITCH_NM / 2, 995 + 125 + PITCH_NM / 2 + 4 * PITCH_NM];
+        elements.retain(|element| {
+            !corners(element).is_some_and(|(layer, x0, y0, x1, y1)| {
+                layer == DIFF && (edge.contains(&((x0 + x1) / 2)) || edge.contains(&((y0 + y1) / 2)))
+            })
+        });
+    });
+    let run = check(&thinned, PNP_1X8, &[]);
+    assert_fails(&run, &[
+        "grid: the units stand on 3 x 3 positions, the map with 1 dummy ring has 5 x 5",
+        "position (0, 0): holds no unit, the map places a dummy there (diff at (4.315, 4.315) um)",
+        "position (4, 4): holds no unit, the map places a dummy there (diff at (29.875, 29.875) um)",
+        "dummies: 0 dummy units drawn, the map and its dummy rings ask for 16",
+    ]);
+    assert_eq!(run.text.matches("holds no unit").count(), 16);
+    assert!(!run.text.contains("group Q"), "{}", run.text);
+}

@@ -20,8 +20,7 @@ use self::geometry::{span, um};
 use self::grid::{Axis, Sums};
 use self::nets::Nets;
 use self::roles::Role;
-use super::pattern::{Placement, Slot};
-use super::spec::{RingKind, Spec};
+use super::spec::{RingKind, Spec, DUMMY};
 use crate::cli::parse_arguments;
 use crate::error::{Error, Result};
 use crate::own_check::{self, Folder};
@@ -113,6 +112,57 @@ impl Outcome {
     }
 }
 
+/// What the spec asks for at one position.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Wanted {
+    /// A unit of the group at this index of the spec's groups.
+    Group(usize),
+    Dummy,
+}
+
+/// The spec's map with its dummy rings, column and row from the lower left. The check builds it
+/// from the spec's rows itself rather than take the compiler's tiler, so a tiler fault shows.
+#[derive(Debug, Clone)]
+pub struct Map {
+    pub columns: usize,
+    pub rows: usize,
+    wanted: Vec<Wanted>,
+}
+
+impl Map {
+    pub fn from_spec(spec: &Spec) -> Map {
+        let rings = spec.dummy_rings;
+        let written_rows = spec.rows.len();
+        let columns = spec.rows.first().map_or(0, Vec::len) + 2 * rings;
+        let rows = written_rows + 2 * rings;
+        let mut wanted = vec![Wanted::Dummy; columns * rows];
+
+        // The written map's first row is its top one
+        for (written, tokens) in spec.rows.iter().enumerate() {
+            let row = rings + written_rows - 1 - written;
+            for (index, token) in tokens.iter().enumerate() {
+                let group = spec.groups.iter().position(|group| &group.name == token);
+                if let (false, Some(group)) = (token == DUMMY, group) {
+                    wanted[row * columns + rings + index] = Wanted::Group(group);
+                }
+            }
+        }
+        Map { columns, rows, wanted }
+    }
+
+    pub fn at(&self, column: usize, row: usize) -> Wanted {
+        self.wanted[row * self.columns + column]
+    }
+
+    pub fn positions(&self) -> impl Iterator<Item = (usize, usize, Wanted)> + '_ {
+        (0..self.rows).flat_map(move |row| (0..self.columns).map(move |column| (column, row, self.at(column, row))))
+    }
+
+    pub fn dummies(&self) -> usize {
+        self.wanted.iter().filter(|wanted| **wanted == Wanted::Dummy).count()
+    }
+}
+
 fn kind_of(spec: &Spec) -> Kind {
     match spec.unit {
         super::spec::Unit::Pnp { .. } => Kind::Pnp,
@@ -125,9 +175,10 @@ fn kind_of(spec: &Spec) -> Kind {
 /// Check the cell of a GDS file against its array spec; `root` holds the tech folder.
 pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
     let (spec, tech) = Spec::load(spec_path, root)?;
-    let placement = Placement::from_spec(&spec);
+    let map = Map::from_spec(&spec);
     let drawn = read::read(gds, &spec.cell, &tech)?;
     let nets = Nets::build(&drawn);
+    let extent = span(&drawn_extent(&drawn));
     let kind = kind_of(&spec);
     let mut findings: Vec<Finding> = nets
         .findings
@@ -136,7 +187,7 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
         .collect();
 
     // Every port the check traces needs a label
-    let has_dummies = placement.positions().any(|(_, _, slot)| *slot == Slot::Dummy);
+    let has_dummies = map.dummies() > 0;
     let mut ports: Vec<String> = spec.groups.iter().flat_map(|group| group.terminals.nets()).map(str::to_string).collect();
     if let Some(ring) = &spec.guard {
         ports.push(ring.port.clone());
@@ -144,12 +195,14 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
     if has_dummies {
         ports.push(spec.dummy_port.clone());
     }
+    ports.sort();
+    ports.dedup();
     for port in &ports {
         if nets.labelled(port).is_empty() {
             findings.push(Finding::new(
                 "labels",
                 "li1 to met4 labels",
-                span(&drawn_extent(&drawn)),
+                extent.clone(),
                 format!("no label on li1, met1, met2, met3 or met4 names the net {port}, so it cannot be traced"),
             ));
         }
@@ -179,16 +232,16 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
         findings.push(Finding::new(
             "units",
             kind.layer(),
-            span(&drawn_extent(&drawn)),
+            extent.clone(),
             format!("no {} unit is drawn", kind.name()),
         ));
     }
 
-    let roles = roles::assign(&spec, &nets, &units, &mut findings);
+    let roles = roles::assign(&spec, &nets, &units, &extent, &mut findings);
     let points2: Vec<(i64, i64)> = units.iter().map(Unit::centre2).collect();
 
     // Grid positions against the map and its dummy rings
-    let grid = compare_grid(&spec, &placement, kind, &units, &roles, &mut findings);
+    let grid = compare_grid(&spec, &map, kind, &units, &roles, &mut findings);
 
     // Group counts
     let mut groups = Vec::new();
@@ -198,7 +251,7 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
             roles.iter().zip(&points2).filter(|(role, _)| **role == Role::Group(index)).map(|(_, p)| *p).collect();
         let total = Sums::of(&members);
         if members.len() != group.units {
-            let place = members.first().map(|&(x2, y2)| point2(x2, y2)).unwrap_or_else(|| "nowhere".into());
+            let place = members.first().map(|&(x2, y2)| point2(x2, y2)).unwrap_or_else(|| extent.clone());
             findings.push(Finding::new(
                 format!("group {}", group.name),
                 kind.layer(),
@@ -209,13 +262,13 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
         groups.push(GroupCount { name: group.name.clone(), wanted: group.units, found: members.len(), centroid: total.centroid() });
         sums.push(total);
     }
-    let wanted_dummies = placement.positions().filter(|(_, _, slot)| **slot == Slot::Dummy).count();
+    let wanted_dummies = map.dummies();
     let found_dummies = roles.iter().filter(|role| **role == Role::Dummy).count();
     if found_dummies != wanted_dummies {
         findings.push(Finding::new(
             "dummies",
             kind.layer(),
-            span(&drawn_extent(&drawn)),
+            extent.clone(),
             format!("{} drawn, the map and its dummy rings ask for {wanted_dummies}", count(found_dummies, "dummy unit")),
         ));
     }
@@ -256,7 +309,7 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
                 .find(|group| group.name == pair.first)
                 .and_then(|group| group.centroid)
                 .map(|(x, y)| format!("({}, {})", um_f(x), um_f(y)))
-                .unwrap_or_else(|| "nowhere".into());
+                .unwrap_or_else(|| extent.clone());
             let message = match pair.distance {
                 Some(distance) => format!(
                     "the centroids of {} and {} lie {} um apart, the tolerance is {} um",
@@ -275,7 +328,7 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
     // Guard ring
     let ring = match &spec.guard {
         None => RingState::NotAsked,
-        Some(guard) => match ring::check(&drawn, &nets, &points2, guard.kind, &guard.port, &mut findings) {
+        Some(guard) => match ring::check(&drawn, &nets, &points2, guard.kind, &guard.port, &extent, &mut findings) {
             None => RingState::Missing { kind: guard.kind, port: guard.port.clone() },
             Some(found) => RingState::Found {
                 kind: guard.kind,
@@ -296,7 +349,7 @@ pub fn check(gds: &Path, spec_path: &Path, root: &Path) -> Result<Outcome> {
         skipped: drawn.skipped,
         units: units.len(),
         grid,
-        wanted_grid: (placement.columns, placement.rows),
+        wanted_grid: (map.columns, map.rows),
         rings: spec.dummy_rings,
         groups,
         dummies: (found_dummies, wanted_dummies),
@@ -327,7 +380,7 @@ fn um_f(nm: f64) -> String {
 /// Infer the grid from the units and compare every position with the map.
 fn compare_grid(
     spec: &Spec,
-    placement: &Placement,
+    map: &Map,
     kind: Kind,
     units: &[Unit],
     roles: &[Role],
@@ -367,7 +420,7 @@ fn compare_grid(
         at.entry((columns.index(x2).0, rows.index(y2).0)).or_default().push(number);
     }
 
-    if (grid.columns, grid.rows) != (placement.columns, placement.rows) {
+    if (grid.columns, grid.rows) != (map.columns, map.rows) {
         findings.push(Finding::new(
             "grid",
             kind.layer(),
@@ -377,12 +430,14 @@ fn compare_grid(
                 grid.columns,
                 grid.rows,
                 count(spec.dummy_rings, "dummy ring"),
-                placement.columns,
-                placement.rows
+                map.columns,
+                map.rows
             ),
         ));
-        return Some(grid);
     }
+    let Some((shift_x, shift_y)) = align(map, &grid, &at, roles) else {
+        return Some(grid);
+    };
 
     // Every position against the map
     let name_of = |role: Role| match role {
@@ -390,29 +445,27 @@ fn compare_grid(
         Role::Dummy => "a dummy".to_string(),
         Role::Stray => "a unit of no group".to_string(),
     };
-    for (column, row, slot) in placement.positions() {
-        let place = point2(columns.at(column), rows.at(row));
-        let wanted = match slot {
-            Slot::Unit(name) => format!("a unit of {name}"),
-            Slot::Dummy => "a dummy".to_string(),
+    for (column, row, wanted) in map.positions() {
+        let (found_column, found_row) = (column as i64 - shift_x, row as i64 - shift_y);
+        let place = point2(
+            columns.origin + found_column * columns.pitch.unwrap_or(0),
+            rows.origin + found_row * rows.pitch.unwrap_or(0),
+        );
+        let wanted_text = match wanted {
+            Wanted::Group(index) => format!("a unit of {}", spec.groups[index].name),
+            Wanted::Dummy => "a dummy".to_string(),
         };
         let subject = format!("position ({column}, {row})");
-        let found = at.get(&(column as i64, row as i64)).map(Vec::as_slice).unwrap_or(&[]);
+        let found = at.get(&(found_column, found_row)).map(Vec::as_slice).unwrap_or(&[]);
         match found {
-            [] => findings.push(Finding::new(subject, kind.layer(), place, format!("holds no unit, the map places {wanted} there"))),
+            [] => findings.push(Finding::new(subject, kind.layer(), place, format!("holds no unit, the map places {wanted_text} there"))),
             [number] => {
-                let role = roles[*number];
-                let fits = match (slot, role) {
-                    (Slot::Dummy, Role::Dummy) => true,
-                    (Slot::Unit(name), Role::Group(index)) => &spec.groups[index].name == name,
-                    _ => false,
-                };
-                if !fits {
+                if !fits(wanted, roles[*number]) {
                     findings.push(Finding::new(
                         subject,
                         kind.layer(),
                         place,
-                        format!("holds {}, the map places {wanted} there", name_of(role)),
+                        format!("holds {}, the map places {wanted_text} there", name_of(roles[*number])),
                     ));
                 }
             }
@@ -420,23 +473,64 @@ fn compare_grid(
                 subject,
                 kind.layer(),
                 place,
-                format!("holds {} units, the map places {wanted} there", many.len()),
+                format!("holds {} units, the map places {wanted_text} there", many.len()),
             )),
         }
     }
     Some(grid)
 }
 
+fn fits(wanted: Wanted, role: Role) -> bool {
+    match (wanted, role) {
+        (Wanted::Dummy, Role::Dummy) => true,
+        (Wanted::Group(a), Role::Group(b)) => a == b,
+        _ => false,
+    }
+}
+
+/// Where the found grid sits in the map: the same grid sits at no shift, and a smaller one (whose
+/// edge positions are empty) at the shift where the most units fit, the least shift on a tie. None
+/// when the found grid is larger, or has no pitch along an axis where the map has several positions.
+pub fn align(map: &Map, grid: &Grid, at: &BTreeMap<(i64, i64), Vec<usize>>, roles: &[Role]) -> Option<(i64, i64)> {
+    if grid.columns > map.columns || grid.rows > map.rows {
+        return None;
+    }
+    if (grid.pitch.0.is_none() && map.columns > 1) || (grid.pitch.1.is_none() && map.rows > 1) {
+        return None;
+    }
+    let mut best: Option<((i64, i64), usize)> = None;
+    for shift_y in 0..=(map.rows - grid.rows) as i64 {
+        for shift_x in 0..=(map.columns - grid.columns) as i64 {
+            let score = at
+                .iter()
+                .filter(|(&(column, row), units)| {
+                    let (column, row) = (column + shift_x, row + shift_y);
+                    units.len() == 1
+                        && column >= 0
+                        && row >= 0
+                        && (column as usize) < map.columns
+                        && (row as usize) < map.rows
+                        && fits(map.at(column as usize, row as usize), roles[units[0]])
+                })
+                .count();
+            if best.is_none_or(|(_, top)| score > top) {
+                best = Some(((shift_x, shift_y), score));
+            }
+        }
+    }
+    best.map(|(shift, _)| shift)
+}
+
 // Output
 
 fn pitch_text(pitch: Option<i64>) -> String {
-    pitch.map(|p| format!("{} um", um(p))).unwrap_or_else(|| "none".into())
+    pitch.map(|p| format!("{} um", um(p))).unwrap_or_else(|| "none (one position)".into())
 }
 
 fn ring_text(ring: &RingState) -> String {
     match ring {
         RingState::NotAsked => "the spec asks for none, so none is checked".into(),
-        RingState::Missing { kind, port } => format!("missing; the spec asks for a {} ring on {port}", ring::kind_name(*kind)),
+        RingState::Missing { kind, port } => format!("missing; the spec asks for {} ring on {port}", ring::with_article(*kind)),
         RingState::Found { kind, port, rects, bbox, closed, labels } => format!(
             "{} tap rectangles from {bbox} um, {}, on {}; the spec asks for a closed {} ring on {port}",
             rects,

@@ -17,6 +17,13 @@ pub struct Ring {
     pub closed: bool,
 }
 
+pub fn with_article(kind: RingKind) -> &'static str {
+    match kind {
+        RingKind::Ptap => "a ptap",
+        RingKind::Ntap => "an ntap",
+    }
+}
+
 pub fn kind_name(kind: RingKind) -> &'static str {
     match kind {
         RingKind::Ptap => "ptap",
@@ -51,10 +58,11 @@ pub fn check(
     points2: &[(i64, i64)],
     kind: RingKind,
     port: &str,
+    extent: &str,
     findings: &mut Vec<Finding>,
 ) -> Option<Ring> {
     let Some(rects) = pick(drawn.on("tap"), points2) else {
-        let place = bounding(drawn.on("tap").iter().copied()).map(|bbox| span(&bbox)).unwrap_or_else(|| "nowhere".into());
+        let place = bounding(drawn.on("tap").iter().copied()).map(|bbox| span(&bbox)).unwrap_or_else(|| extent.to_string());
         findings.push(Finding::new(
             "guard ring",
             "tap",
@@ -84,7 +92,6 @@ pub fn check(
     };
 
     // Kind: implant over the tap, and the well
-    let name = kind_name(kind);
     let (implant, other) = match kind {
         RingKind::Ptap => ("psdm", "nsdm"),
         RingKind::Ntap => ("nsdm", "psdm"),
@@ -94,7 +101,7 @@ pub fn check(
             "guard ring",
             "tap",
             span(&bare),
-            format!("wrong kind: a {name} ring needs {implant} over its tap, and this part has none"),
+            format!("wrong kind: {} ring needs {implant} over its tap, and this part has none", with_article(kind)),
         ));
     }
     if let Some(doped) = rects.iter().find(|rect| drawn.on(other).iter().any(|shape| overlaps(rect, shape))) {
@@ -102,7 +109,7 @@ pub fn check(
             "guard ring",
             other,
             span(doped),
-            format!("wrong kind: {other} lies over the tap of a {name} ring"),
+            format!("wrong kind: {other} lies over the tap of {} ring", with_article(kind)),
         ));
     }
     match kind {

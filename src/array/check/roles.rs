@@ -17,10 +17,10 @@ pub enum Role {
 }
 
 /// Give every unit its role from the nets of its terminals.
-pub fn assign(spec: &Spec, nets: &Nets, units: &[Unit], findings: &mut Vec<Finding>) -> Vec<Role> {
+pub fn assign(spec: &Spec, nets: &Nets, units: &[Unit], extent: &str, findings: &mut Vec<Finding>) -> Vec<Role> {
     let on = |net: Option<Net>, name: &str| net.is_some_and(|net| nets.labelled(name).contains(&net));
     let dummy = |unit: &Unit| unit.terminals.iter().all(|&net| on(net, &spec.dummy_port));
-    let strings = resistor_strings(spec, nets, units, findings);
+    let strings = resistor_strings(spec, nets, units, extent, findings);
 
     units
         .iter()
@@ -47,7 +47,13 @@ pub fn assign(spec: &Spec, nets: &Nets, units: &[Unit], findings: &mut Vec<Findi
 }
 
 /// The segments of each resistor group's string, traced from its `from` net through unlabelled nets to its `to` net.
-fn resistor_strings(spec: &Spec, nets: &Nets, units: &[Unit], findings: &mut Vec<Finding>) -> Vec<BTreeSet<usize>> {
+fn resistor_strings(
+    spec: &Spec,
+    nets: &Nets,
+    units: &[Unit],
+    extent: &str,
+    findings: &mut Vec<Finding>,
+) -> Vec<BTreeSet<usize>> {
     // Segments at each net
     let mut at: BTreeMap<Net, Vec<(usize, Net)>> = BTreeMap::new();
     for (number, unit) in units.iter().enumerate() {
@@ -89,7 +95,7 @@ fn resistor_strings(spec: &Spec, nets: &Nets, units: &[Unit], findings: &mut Vec
             .collect();
 
         // The string must reach its end and run as one chain
-        let place = segments.iter().next().map(|&n| units[n].place()).unwrap_or_else(|| "nowhere".into());
+        let place = segments.iter().next().map(|&n| units[n].place()).unwrap_or_else(|| extent.to_string());
         if !ends.iter().any(|net| string.contains(net)) {
             findings.push(Finding::new(
                 format!("group {}", group.name),

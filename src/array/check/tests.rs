@@ -10,6 +10,8 @@ use super::grid::{apart, farthest, Axis, Sums};
 use super::nets::Nets;
 use super::read::{rectangle, Drawn, Text};
 use super::ring::{opening, pick};
+use super::roles::Role;
+use super::{align, Grid, Map, Wanted};
 use crate::array::layout::Rect;
 
 fn drawn(shapes: &[(&'static str, Rect)], texts: &[(&'static str, &'static str, &str, i64, i64)]) -> Drawn {
@@ -397,4 +399,62 @@ fn touching_shapes_form_one_group() {
     println!("geometry: three touching rectangles and one apart form two groups");
     let rects = [r(0, 0, 10, 10), r(10, 0, 20, 10), r(100, 0, 110, 10), r(20, 5, 30, 15)];
     assert_eq!(groups(&rects), vec![vec![0, 1, 3], vec![2]]);
+}
+
+// Map and alignment
+
+fn root() -> std::path::PathBuf {
+    std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+#[test]
+fn the_map_holds_the_rows_the_d_tokens_and_the_rings() {
+    println!("map: check_array_row's 'A A D B B' with one dummy ring is 7 x 3, the D and the ring are dummies");
+    let (spec, _) = crate::array::spec::Spec::load(&root().join("tests/cases/check_array_row.toml"), &root()).unwrap();
+    let map = Map::from_spec(&spec);
+    assert_eq!((map.columns, map.rows), (7, 3));
+    let middle: Vec<Wanted> = (0..7).map(|column| map.at(column, 1)).collect();
+    let (a, b) = (Wanted::Group(0), Wanted::Group(1));
+    assert_eq!(middle, vec![Wanted::Dummy, a, a, Wanted::Dummy, b, b, Wanted::Dummy]);
+    assert_eq!(map.dummies(), 7 * 3 - 4);
+}
+
+fn grid(columns: usize, rows: usize) -> Grid {
+    Grid { columns, rows, pitch: (Some(1000), Some(1000)), origin2: (0, 0) }
+}
+
+fn wanted_map(columns: usize, rows: usize, groups: &[(usize, usize, usize)]) -> Map {
+    let mut wanted = vec![Wanted::Dummy; columns * rows];
+    for &(column, row, group) in groups {
+        wanted[row * columns + column] = Wanted::Group(group);
+    }
+    Map { columns, rows, wanted }
+}
+
+#[test]
+fn a_smaller_grid_sits_where_most_units_fit() {
+    println!("align: a 1 x 1 grid of a unit of group 0 sits on group 0's place of a 3 x 3 map, wherever that is");
+    let at: BTreeMap<(i64, i64), Vec<usize>> = BTreeMap::from([((0, 0), vec![0])]);
+    let roles = [Role::Group(0)];
+    for (column, row) in [(1, 1), (2, 0), (0, 2)] {
+        let map = wanted_map(3, 3, &[(column, row, 0)]);
+        let mut one = grid(1, 1);
+        one.pitch = (Some(1000), Some(1000));
+        assert_eq!(align(&map, &one, &at, &roles), Some((column as i64, row as i64)));
+    }
+}
+
+#[test]
+fn equal_fits_take_the_least_shift_and_a_larger_grid_none() {
+    println!("align: two equally good places give the least shift; a grid larger than the map, or pitchless, gives none");
+    let at: BTreeMap<(i64, i64), Vec<usize>> = BTreeMap::from([((0, 0), vec![0])]);
+    let roles = [Role::Dummy];
+    let map = wanted_map(3, 1, &[(1, 0, 0)]);
+    assert_eq!(align(&map, &grid(1, 1), &at, &roles), Some((0, 0)));
+    let map = wanted_map(3, 1, &[(0, 0, 0)]);
+    assert_eq!(align(&map, &grid(1, 1), &at, &roles), Some((1, 0)));
+    assert_eq!(align(&map, &grid(4, 1), &at, &roles), None);
+    let pitchless = Grid { columns: 1, rows: 1, pitch: (None, Some(1000)), origin2: (0, 0) };
+    assert_eq!(align(&map, &pitchless, &at, &roles), None);
+    assert_eq!(align(&map, &grid(3, 1), &at, &roles), Some((0, 0)));
 }
