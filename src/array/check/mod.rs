@@ -596,7 +596,7 @@ fn print(outcome: &Outcome) {
     );
     println!("units: {} {} units found on {}", outcome.units, outcome.kind.name(), outcome.kind.layer());
     println!("{}", grid_line(outcome));
-    println!("{:<10} {:>6} {:>6}  {}", "group", "found", "spec", "centroid (um)");
+    println!("{:<10} {:>6} {:>6}  centroid (um)", "group", "found", "spec");
     for group in &outcome.groups {
         println!("{:<10} {:>6} {:>6}  {}", group.name, group.found, group.wanted, centroid_cell(group.centroid));
     }
