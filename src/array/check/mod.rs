@@ -705,7 +705,7 @@ pub fn main(args: &[String]) -> Result<()> {
     if !outcome.pass() {
         return Err(Error::in_file(
             &gds,
-            format!("check-array: {} findings, the first: {}", outcome.findings.len(), outcome.findings[0]),
+            format!("check-array: {}, the first: {}", count(outcome.findings.len(), "finding"), outcome.findings[0]),
         ));
     }
     println!("check-array: pass");
