@@ -8,7 +8,7 @@ CARGO ?= cargo
 NIL_DRIFT := target/release/nil-drift
 STAGE := scripts/stage.sh
 CONFIG := signoff/sensor_core.toml
-# Arrays from hand-written specs, from the sizer's and from the core calculator's
+# Arrays from the design's own specs, from the sizer's and from the core calculator's
 DESIGN_ARRAYS := pnp_1x8 pnp_ref
 SIZE_ARRAYS := opamp_miller_pair opamp_miller_load opamp_miller_sources opamp_miller_cc
 CORE_ARRAYS := ptat_mirror ptat_resistors_high timing_cap

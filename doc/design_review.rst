@@ -66,7 +66,7 @@ This table holds the ten findings of "Design review of the sensor core plan" and
      - medium
      - The LVS reference netlist is written from the spec's group counts, not from the placement map. check-array counts the units of each group in the GDS and checks that the group centroids coincide.
      - Cargo tests of the array compiler show that the netlist is written from the group counts and that a spec whose counts differ from its placement map is refused. A deliberate-test-bug patch that draws a Q8 unit as a dummy must fail LVS or check-array.
-     - Yes. The cargo tests exist, and the fault array_unit_in_wrong_group of the sign-off configuration applies the patch to a copy, where lvs of pnp_1x8 fails with 8 Q8 units in the schematic and 7 in the layout. check-array is not built yet and is held by ``release1:check_array``.
+     - Yes. The cargo tests exist for every kind of unit the compiler draws (PNP, thick-oxide nfet and pfet fingers, res_high_po and res_xhigh_po segments, cap_mim_m3_1 plates), and every netlist is written from the group counts with one instance for each unit and no m=. The fault array_unit_in_wrong_group applies the patch to a copy, where lvs of pnp_1x8 fails with 8 Q8 units in the schematic and 7 in the layout, and the fault array_unit_in_wrong_group_check plants the same patch and ``make check-array`` prints "group Q8: holds 7 units". check-array finds the units in the GDS by their layers and traces their terminals to the labelled ports, so it builds the expected map from the spec, not from the tiler. Its tests move one unit into another group of PNP, nfet, resistor and MIM arrays and fail on each (``.ci/run`` at 43cf276).
    * - 10
      - The oscillator time simulated on the extracted core adds up to about 40 ms in about 170 runs, or about 29 minutes on 2 cores before builds, DRC, LVS, extraction and fault rebuilds. CI had no time budget.
      - medium

@@ -73,6 +73,29 @@ pub struct Layout {
     pub bbox: Rect,
 }
 
+impl Layout {
+    /// A layout drawn about any origin, moved so that the lower left of its box is the origin.
+    pub fn at_origin(cell: &str, shapes: &[Shape], mut labels: Vec<Label>, mut pins: Vec<Pin>, obstructions: &[Shape], bbox: Rect) -> Layout {
+        let (dx, dy) = (-bbox.x0, -bbox.y0);
+        let shift = |shape: &Shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) };
+        for label in &mut labels {
+            label.x += dx;
+            label.y += dy;
+        }
+        for pin in &mut pins {
+            pin.rects = pin.rects.iter().map(|rect| rect.shifted(dx, dy)).collect();
+        }
+        Layout {
+            cell: cell.to_string(),
+            shapes: shapes.iter().map(shift).collect(),
+            labels,
+            pins,
+            obstructions: obstructions.iter().map(shift).collect(),
+            bbox: bbox.shifted(dx, dy),
+        }
+    }
+}
+
 /// Distances from a unit's centre, and the unit pitch, all derived from the rules.
 #[derive(Debug, Clone, Copy)]
 pub struct UnitPlan {
@@ -345,20 +368,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
 
     drawing.rect("boundary", bbox);
 
-    // Move the lower left to the origin
-    let (dx, dy) = (-bbox.x0, -bbox.y0);
-    let shapes = drawing.shapes.iter().map(|shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) }).collect();
-    for label in &mut labels {
-        label.x += dx;
-        label.y += dy;
-    }
-    for pin in &mut pins {
-        pin.rects = pin.rects.iter().map(|rect| rect.shifted(dx, dy)).collect();
-    }
-    let obstructions =
-        obstructions.iter().map(|shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) }).collect();
-
-    Ok(Layout { cell: spec.cell.clone(), shapes, labels, pins, obstructions, bbox: bbox.shifted(dx, dy) })
+    Ok(Layout::at_origin(&spec.cell, &drawing.shapes, labels, pins, &obstructions, bbox))
 }
 
 fn draw_unit(drawing: &mut Drawing, plan: &UnitPlan, cx: i64, cy: i64, active: bool) -> Result<()> {

@@ -324,19 +324,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
         um(bbox.height())
     );
 
-    // Move the lower left to the origin
-    let (dx, dy) = (-bbox.x0, -bbox.y0);
-    let shift = |shape: &Shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) };
-    let shapes = drawing.shapes.iter().map(shift).collect();
-    let obstructions = obstructions.iter().map(shift).collect();
-    for label in &mut labels {
-        label.x += dx;
-        label.y += dy;
-    }
-    for pin in &mut pins {
-        pin.rects = pin.rects.iter().map(|rect| rect.shifted(dx, dy)).collect();
-    }
-    Ok(Layout { cell: spec.cell.clone(), shapes, labels, pins, obstructions, bbox: bbox.shifted(dx, dy) })
+    Ok(Layout::at_origin(&spec.cell, &drawing.shapes, labels, pins, &obstructions, bbox))
 }
 
 /// A drawn guard ring: its four sides on tap, li1 and met1, and the outline of its implant or well.

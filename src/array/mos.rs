@@ -252,18 +252,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
         Shape { layer: "met2", rect: Rect::new(landing, outer.y0, outer.x1, outer.y1) },
     ];
 
-    // Move the lower left to the origin
-    let (dx, dy) = (-bbox.x0, -bbox.y0);
-    let shapes = drawing.shapes.iter().map(|shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) }).collect();
-    for label in &mut labels {
-        label.x += dx;
-        label.y += dy;
-    }
-    for pin in &mut pins {
-        pin.rects = pin.rects.iter().map(|rect| rect.shifted(dx, dy)).collect();
-    }
-    let obstructions = obstructions.iter().map(|shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) }).collect();
-    Ok(Layout { cell: spec.cell.clone(), shapes, labels, pins, obstructions, bbox: bbox.shifted(dx, dy) })
+    Ok(Layout::at_origin(&spec.cell, &drawing.shapes, labels, pins, &obstructions, bbox))
 }
 
 fn grow(rect: Rect, by: i64) -> Rect {

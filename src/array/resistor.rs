@@ -541,21 +541,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
 
     drawing.rect("boundary", bbox);
 
-    // Move the lower left to the origin
-    let (dx, dy) = (-bbox.x0, -bbox.y0);
-    let shapes =
-        drawing.shapes.iter().map(|shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) }).collect();
-    for label in &mut labels {
-        label.x += dx;
-        label.y += dy;
-    }
-    for pin in &mut pin_list {
-        pin.rects = pin.rects.iter().map(|rect| rect.shifted(dx, dy)).collect();
-    }
-    let obstructions =
-        obstructions.iter().map(|shape| Shape { layer: shape.layer, rect: shape.rect.shifted(dx, dy) }).collect();
-
-    Ok(Layout { cell: spec.cell.clone(), shapes, labels, pins: pin_list, obstructions, bbox: bbox.shifted(dx, dy) })
+    Ok(Layout::at_origin(&spec.cell, &drawing.shapes, labels, pin_list, &obstructions, bbox))
 }
 
 #[cfg(test)]

@@ -122,6 +122,8 @@ The kit's res_xhigh_po has a second hazard. Its body resistance falls with the v
 
 The benches are plain ngspice decks that the sign-off runs at tt, ss_cold and ff_hot. The core has no layout yet, so each row is judged on the schematic (the item ROW/schematic). Unless a figure says otherwise, it comes from the sign-off inside `.ci/run` at 050f195, on a fresh clone under `taskset -c 0,1`.
 
+Since 1b52c82, C_T is 64 equal plates and Cc four, as their arrays draw them. The sign-off inside `.ci/run` at 43cf276 then gave a supply current of 4.43 to 8.95 uA, a loop gain of 76.8 to 84.6 dB, a phase margin of 100.1 to 107.1 deg, settle times of 56.9, 89.2 and 31.5 us at tt, ss_cold and ff_hot, levels of 1.012 to 1.014, 3 to 7 FOUT edges, residuals of 0.203, 0.085 and 0.238 °C and a PSRR of 50.3 to 53.8 dB. The tables below are the run at 050f195, which differ from these by less than 2 %.
+
 | Bench | Deck | Prints |
 |---|---|---|
 | loop | `benches/loop/loop.sp` | loop gain at 1 Hz and phase margin at the crossover, Tian probe between amp_out and gate, with Middlebrook's separate voltage and current injection in the same wire beside it |
@@ -210,10 +212,16 @@ Both rows are stretch rows. The PSRR bench does not compare two .op runs, becaus
 
 | Fault | Planted by | Must fail | Result |
 |---|---|---|---|
-| miller_cap_tenth | `tests/faults/miller_cap_tenth.patch`, Cc from 15.1 to 4.67 um square in the generated op-amp netlist | phase_margin on the schematic | caught, 28.5 to 35.8 deg |
+| miller_cap_tenth | `tests/faults/miller_cap_tenth.patch`, Cc's four plates from 7.48 to 2.26 um square in the generated op-amp netlist | phase_margin on the schematic | caught, 27.7 to 36.7 deg |
 | pnp_ratio_one_startup | `tests/faults/pnp_ratio_one_startup.patch`, a 1:1 PNP array with R1 unchanged | startup_level on the schematic | caught, V(R1) swings by 381 to 464 % over the last 20 us, so no level is printed |
 | pnp_ratio_one_residual | `tests/faults/pnp_ratio_one_residual.patch`, the same array | residual on the schematic | caught, the loop does not regulate at 0 °C (V(R1) swings by over 400 %), so no residual is printed |
 | startup_pulldown_open | `tests/faults/startup_pulldown_open.patch`, the pull-down's drain cut from the gate net | startup_slow_level on the schematic | not caught, both levels 1.012 to 1.014 |
+| array_unit_in_wrong_group | `tests/faults/array_unit_in_wrong_group.patch`, the tiler draws one Q8 unit of pnp_1x8 as a dummy | lvs of pnp_1x8 | caught |
+| array_unit_in_wrong_group_check | the same patch | `make check-array` | caught, "group Q8: holds 7 units, the spec asks for 8" |
+| array_without_guard_ring | `tests/faults/array_without_guard_ring.patch`, the MOS tiler draws no guard ring | `make check-array` | caught, "guard ring: missing" in each of the four MOS arrays |
+| array_without_dummies | `tests/faults/array_without_dummies.patch`, the MOS tiler leaves every dummy place empty | `make check-array` | caught, empty dummy places in each of the four MOS arrays |
+
+The results of the fault rows are those of the sign-off inside `.ci/run` at 43cf276.
 
 The array compiler refuses one Q8 unit beside one Q1 unit, because their centroids cannot coincide, and joins only units that touch. The 1:1 array of the fault is therefore 24 Q1 units inside a ring of 24 Q8 units.
 
