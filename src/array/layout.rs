@@ -1,7 +1,7 @@
 // PNP array geometry
 
 use super::pattern::{Placement, Slot};
-use super::spec::{Spec, Terminals};
+use super::spec::{Guard, RingKind, Spec, Terminals};
 use crate::error::{Error, Result};
 use crate::tech::Tech;
 
@@ -222,6 +222,44 @@ pub fn ring_parts(outer: Rect, inner: Rect) -> [Rect; 4] {
     ]
 }
 
+pub fn grow(rect: Rect, by: i64) -> Rect {
+    Rect::new(rect.x0 - by, rect.y0 - by, rect.x1 + by, rect.y1 + by)
+}
+
+/// Draw a closed tap ring of the spec's width outside `inner`, with its implant, contacts and
+/// metal; it returns the ring's outer edge.
+pub fn guard_ring(drawing: &mut Drawing, ring: &Guard, inner: Rect) -> Result<Rect> {
+    let tech = drawing.tech;
+    let width = ring.width_nm;
+    let least = tech.rule("licon.1")? + 2 * tech.rule("licon.7")?;
+    if width < least.max(tech.rule("via.1a")? + 2 * tech.rule("via.5a")?) {
+        return Err(Error::new(format!("the guard ring needs a width of at least {} um", least as f64 / 1000.0)));
+    }
+    let outer = grow(inner, width);
+    let implant = tech.rule(if ring.kind == RingKind::Ntap { "nsd.5a" } else { "psd.5a" })?;
+    let layer = if ring.kind == RingKind::Ntap { "nsdm" } else { "psdm" };
+    drawing.ring("tap", outer, inner);
+    drawing.ring(layer, grow(outer, implant), grow(inner, -implant));
+    drawing.ring("li1", outer, inner);
+    drawing.ring("met1", outer, inner);
+    for part in ring_parts(outer, inner) {
+        drawing.licons(part, tech.rule("licon.7")?)?;
+        drawing.mcons(part)?;
+    }
+    Ok(outer)
+}
+
+/// Pin a guard ring's met1 on its port, labelled on the ring's left side.
+pub fn ring_pin(drawing: &mut Drawing, parts: [Rect; 4], port: &str, ground: bool) -> (Label, Pin) {
+    let rects = parts.to_vec();
+    for part in &rects {
+        drawing.rect("met1_pin", *part);
+    }
+    let left = rects[2];
+    let label = Label { layer: "met1_label", text: port.to_string(), x: (left.x0 + left.x1) / 2, y: (left.y0 + left.y1) / 2 };
+    (label, Pin { port: port.to_string(), metal: "met1", ground, rects })
+}
+
 pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     let plan = UnitPlan::new(tech, spec.device.emitter_nm)?;
     let ring = spec.guard.as_ref().ok_or_else(|| Error::in_file(&spec.path, "a pnp array needs a guard ring"))?;
@@ -272,18 +310,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     let reach = ring.width_nm - strip;
     let guard_outer = Rect::new(-reach, -reach, width + reach, height + reach);
     let guard_inner = Rect::new(strip, strip, width - strip, height - strip);
-    drawing.ring("tap", guard_outer, guard_inner);
-    drawing.ring(
-        "psdm",
-        Rect::new(guard_outer.x0 - psd, guard_outer.y0 - psd, guard_outer.x1 + psd, guard_outer.y1 + psd),
-        Rect::new(guard_inner.x0 + psd, guard_inner.y0 + psd, guard_inner.x1 - psd, guard_inner.y1 - psd),
-    );
-    drawing.ring("li1", guard_outer, guard_inner);
-    drawing.ring("met1", guard_outer, guard_inner);
-    for part in ring_parts(guard_outer, guard_inner) {
-        drawing.licons(part, licon_tap)?;
-        drawing.mcons(part)?;
-    }
+    guard_ring(&mut drawing, ring, guard_inner)?;
     let bbox = Rect::new(guard_outer.x0 - psd, guard_outer.y0 - psd, guard_outer.x1 + psd, guard_outer.y1 + psd);
 
     drawing.rect("pnp_marker", Rect::new(0, 0, width, height));
@@ -353,18 +380,9 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     }
 
     // Ground port on the guard ring
-    let ground_rects = ring_parts(guard_outer, guard_inner).to_vec();
-    for part in &ground_rects {
-        drawing.rect("met1_pin", *part);
-    }
-    let left = ground_rects[2];
-    labels.push(Label {
-        layer: "met1_label",
-        text: ring.port.clone(),
-        x: (left.x0 + left.x1) / 2,
-        y: (left.y0 + left.y1) / 2,
-    });
-    pins.push(Pin { port: ring.port.clone(), metal: "met1", ground: true, rects: ground_rects });
+    let (label, pin) = ring_pin(&mut drawing, ring_parts(guard_outer, guard_inner), &ring.port, true);
+    labels.push(label);
+    pins.push(pin);
 
     drawing.rect("boundary", bbox);
 

@@ -1,6 +1,6 @@
 // MIM unit arrays
 
-use super::layout::{ring_parts, Drawing, Label, Layout, Pin, Rect, Shape};
+use super::layout::{ring_parts, ring_pin, Drawing, Label, Layout, Pin, Rect, Shape};
 use super::pattern::{Placement, Slot};
 use super::spec::{Guard, RingKind, Spec, Terminals, Unit};
 use crate::error::{Error, Result};
@@ -271,12 +271,9 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
         let drawn = draw_ring(&mut drawing, spec, ring, content)?;
         frame = drawn.frame;
         ring_top = Some(drawn.parts[1]);
-        let left = drawn.parts[2];
-        for part in &drawn.parts {
-            drawing.rect("met1_pin", *part);
-        }
-        labels.push(Label { layer: "met1_label", text: ring.port.clone(), x: (left.x0 + left.x1) / 2, y: (left.y0 + left.y1) / 2 });
-        pins.push(Pin { port: ring.port.clone(), metal: "met1", ground: true, rects: drawn.parts.to_vec() });
+        let (label, pin) = ring_pin(&mut drawing, drawn.parts, &ring.port, true);
+        labels.push(label);
+        pins.push(pin);
     }
 
     // Spines, each with its pin above the array and ring; the ring's net drops onto the ring

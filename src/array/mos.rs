@@ -1,8 +1,8 @@
 // MOS finger arrays
 
-use super::layout::{ring_parts, Drawing, Label, Layout, Pin, Rect, Shape};
+use super::layout::{grow, guard_ring, ring_parts, ring_pin, Drawing, Label, Layout, Pin, Rect, Shape};
 use super::pattern::{Placement, Slot};
-use super::spec::{Guard, RingKind, Spec, Terminals, Unit};
+use super::spec::{Spec, Terminals, Unit};
 use crate::error::{Error, Result};
 use crate::tech::Tech;
 
@@ -239,13 +239,9 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
         labels.push(Label { layer: "met2_label", text: net.to_string(), x: (pin.x0 + pin.x1) / 2, y: (pin.y0 + pin.y1) / 2 });
         pins.push(Pin { port: net.to_string(), metal: "met2", ground: false, rects: vec![pin] });
     }
-    let ring_rects = ring_parts(outer, inner).to_vec();
-    for part in &ring_rects {
-        drawing.rect("met1_pin", *part);
-    }
-    let left = ring_rects[2];
-    labels.push(Label { layer: "met1_label", text: ring_net.to_string(), x: (left.x0 + left.x1) / 2, y: (left.y0 + left.y1) / 2 });
-    pins.push(Pin { port: ring_net.to_string(), metal: "met1", ground: !pfet, rects: ring_rects });
+    let (label, pin) = ring_pin(&mut drawing, ring_parts(outer, inner), ring_net, !pfet);
+    labels.push(label);
+    pins.push(pin);
     let obstructions = vec![
         Shape { layer: "li1", rect: bbox },
         Shape { layer: "met1", rect: inner },
@@ -253,33 +249,6 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     ];
 
     Ok(Layout::at_origin(&spec.cell, &drawing.shapes, labels, pins, &obstructions, bbox))
-}
-
-fn grow(rect: Rect, by: i64) -> Rect {
-    Rect::new(rect.x0 - by, rect.y0 - by, rect.x1 + by, rect.y1 + by)
-}
-
-/// Draw a closed tap ring of the spec's width outside `inner`, with its implant, contacts and
-/// metal; it returns the ring's outer edge.
-pub fn guard_ring(drawing: &mut Drawing, ring: &Guard, inner: Rect) -> Result<Rect> {
-    let tech = drawing.tech;
-    let width = ring.width_nm;
-    let least = tech.rule("licon.1")? + 2 * tech.rule("licon.7")?;
-    if width < least.max(tech.rule("via.1a")? + 2 * tech.rule("via.5a")?) {
-        return Err(Error::new(format!("the guard ring needs a width of at least {} um", um(least))));
-    }
-    let outer = grow(inner, width);
-    let implant = tech.rule(if ring.kind == RingKind::Ntap { "nsd.5a" } else { "psd.5a" })?;
-    let layer = if ring.kind == RingKind::Ntap { "nsdm" } else { "psdm" };
-    drawing.ring("tap", outer, inner);
-    drawing.ring(layer, grow(outer, implant), grow(inner, -implant));
-    drawing.ring("li1", outer, inner);
-    drawing.ring("met1", outer, inner);
-    for part in ring_parts(outer, inner) {
-        drawing.licons(part, tech.rule("licon.7")?)?;
-        drawing.mcons(part)?;
-    }
-    Ok(outer)
 }
 
 #[cfg(test)]

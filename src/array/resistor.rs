@@ -2,7 +2,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use super::layout::{ring_parts, Drawing, Label, Layout, Pin, Rect, Shape};
+use super::layout::{guard_ring, ring_parts, ring_pin, Drawing, Label, Layout, Pin, Rect, Shape};
 use super::pattern::{Placement, Slot};
 use super::spec::{Spec, Terminals, Unit};
 use crate::error::{Error, Result};
@@ -416,13 +416,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     drawing.rect("psdm", bbox);
 
     // Guard ring
-    drawing.ring("tap", guard_outer, guard_inner);
-    drawing.ring("li1", guard_outer, guard_inner);
-    drawing.ring("met1", guard_outer, guard_inner);
-    for part in ring_parts(guard_outer, guard_inner) {
-        drawing.licons(part, tech.rule("licon.7")?)?;
-        drawing.mcons(part)?;
-    }
+    guard_ring(&mut drawing, ring, guard_inner).map_err(|err| Error::in_file(&spec.path, err.message))?;
 
     // Tracks, stubs and vias
     let mut labels = Vec::new();
@@ -518,18 +512,9 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     let mut pin_list = Vec::new();
     for port in spec.ports() {
         if port == ring_net {
-            let ground_rects = ring_parts(guard_outer, guard_inner).to_vec();
-            for part in &ground_rects {
-                drawing.rect("met1_pin", *part);
-            }
-            let left = ground_rects[2];
-            labels.push(Label {
-                layer: "met1_label",
-                text: port.clone(),
-                x: (left.x0 + left.x1) / 2,
-                y: (left.y0 + left.y1) / 2,
-            });
-            pin_list.push(Pin { port, metal: "met1", ground: true, rects: ground_rects });
+            let (label, pin) = ring_pin(&mut drawing, ring_parts(guard_outer, guard_inner), &port, true);
+            labels.push(label);
+            pin_list.push(pin);
         } else {
             let rect = port_rects
                 .get(&port)

@@ -218,7 +218,7 @@ Both rows are stretch rows. The PSRR bench does not compare two .op runs, becaus
 | startup_pulldown_open | `tests/faults/startup_pulldown_open.patch`, the pull-down's drain cut from the gate net | startup_slow_level on the schematic | not caught, both levels 1.012 to 1.014 |
 | array_unit_in_wrong_group | `tests/faults/array_unit_in_wrong_group.patch`, the tiler draws one Q8 unit of pnp_1x8 as a dummy | lvs of pnp_1x8 | caught |
 | array_unit_in_wrong_group_check | the same patch | `make check-array` | caught, "group Q8: holds 7 units, the spec asks for 8" |
-| array_without_guard_ring | `tests/faults/array_without_guard_ring.patch`, the MOS tiler draws no guard ring | `make check-array` | caught, "guard ring: missing" in each of the four MOS arrays |
+| array_without_guard_ring | `tests/faults/array_without_guard_ring.patch`, the tiler draws no guard ring around PNP, MOS and resistor arrays | `make check-array` | caught, "guard ring: missing" in each of the four MOS arrays (`.ci/run` at 43cf276, when the patch left out the MOS rings alone) |
 | array_without_dummies | `tests/faults/array_without_dummies.patch`, the MOS tiler leaves every dummy place empty | `make check-array` | caught, empty dummy places in each of the four MOS arrays |
 
 The results of the fault rows are those of the sign-off inside `.ci/run` at 43cf276.
