@@ -24,7 +24,13 @@ XMKU_6 ku5 vss ku6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 XMKU_7 ku6 vss ku7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 XMKU_8 ku7 vss kick vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 
-* Pull-down of the mirror gates
+* Kick diode: takes what the comparator device leaves of the pull-up current
+XMKD_1 kick kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
+XMKD_2 kick kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
+XMKD_3 kick kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
+XMKD_4 kick kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
+
+* Pull-down of the mirror gates, a quarter of the kick diode's current
 XMPD gate kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
 .ends startup
 

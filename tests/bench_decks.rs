@@ -10,6 +10,7 @@ const PSRR_DECK: &str = "benches/psrr/psrr.sp";
 const SUPPLY_DECK: &str = "benches/supply/supply.sp";
 const TEMPCO_DECK: &str = "benches/tempco/tempco.sp";
 const THRESHOLD_DECK: &str = "benches/startup_threshold/threshold.sp";
+const ZERO_STATE_DECK: &str = "benches/zero_state/zero_state.sp";
 
 const LOOP_STAND_IN: &str = "tests/cases/bench_loop.spice";
 const CORE_STAND_IN: &str = "tests/cases/bench_core.spice";
@@ -373,6 +374,9 @@ struct Oscillator {
     tail: f64,
     tau: f64,
     ripple: f64,
+    start: f64,
+    gate_gap: f64,
+    pulldown_vov: f64,
 }
 
 const OSCILLATOR: Oscillator = Oscillator {
@@ -389,6 +393,9 @@ const OSCILLATOR: Oscillator = Oscillator {
     tail: 0.0,
     tau: 1.0,
     ripple: 0.0,
+    start: 0.0,
+    gate_gap: 0.0,
+    pulldown_vov: 0.1,
 };
 
 impl Oscillator {
@@ -410,6 +417,9 @@ impl Oscillator {
             ("vr1_tail", self.tail),
             ("vr1_tau", self.tau),
             ("vr1_ripple", self.ripple),
+            ("vr1_start", self.start),
+            ("gate_gap", self.gate_gap),
+            ("pulldown_vov", self.pulldown_vov),
         ]
     }
 
@@ -451,12 +461,14 @@ impl Oscillator {
         level * (1.0 + self.level_tc * (temp - 25.0))
     }
 
-    /// V(R1) at `time` after a supply ramp of `ramp` seconds; it follows the supply.
+    /// V(R1) at `time` after a supply ramp of `ramp` seconds, or with the supply at VDD from the
+    /// start where `ramp` is zero; it follows the supply, and at t = 0 it is `start` of its value.
     fn vr1(&self, time: f64, ramp: f64, temp: f64) -> f64 {
-        let supply = (time / ramp).min(1.0);
+        let supply = if ramp == 0.0 { 1.0 } else { (time / ramp).min(1.0) };
+        let start = if time <= 0.0 { self.start } else { 1.0 };
         let step = if time < self.step_until { 1.0 + self.step } else { 1.0 };
         let tail = 1.0 + self.tail * (-time / self.tau).exp();
-        self.level_at(time, temp) * dvbe_ideal(temp) * supply * step * tail * (1.0 + self.ripple * self.ripple_shape(time, temp))
+        self.level_at(time, temp) * dvbe_ideal(temp) * supply * start * step * tail * (1.0 + self.ripple * self.ripple_shape(time, temp))
     }
 
     /// Largest and least V(R1) from `from` to `to`, both ends included.
@@ -544,6 +556,11 @@ impl Oscillator {
         Some(settle)
     }
 
+    /// Current of the stand-in's pull-down in nA: kp/2 (W/L) vov^2 with kp = 2e-5 A/V2 and W = L.
+    fn pulldown_na(&self) -> f64 {
+        1e9 * 1e-5 * self.pulldown_vov * self.pulldown_vov
+    }
+
     /// Rising edges in the last 200 us of a run.
     fn cycles(&self, run: f64, temp: f64) -> usize {
         self.rising_edges(temp, run).iter().filter(|&&edge| edge > run - 200e-6).count()
@@ -619,7 +636,9 @@ fn startup_settling_cycles_and_ripple_match_the_hand_waveform() {
         .near("vr1_ripple_pct", ripple_pct, 0.002)
         .near("slow_fout_rises", core.rising_edges(STARTUP_TEMP, SLOW_RUN).len() as f64, 0.0)
         .near("slow_settle_from_start_us", 1e6 * slow_settle, 0.01)
-        .near("slow_settle_us", (1e6 * slow_settle - 1000.0).max(0.0), 0.01);
+        .near("slow_settle_us", (1e6 * slow_settle - 1000.0).max(0.0), 0.01)
+        .near("pulldown_na", core.pulldown_na(), 1e-4 * core.pulldown_na())
+        .near("slow_pulldown_na", core.pulldown_na(), 1e-4 * core.pulldown_na());
     assert!(!run.log.contains(RIPPLE_WORDS[0]));
 }
 
@@ -850,6 +869,195 @@ fn startup_ripple_needs_five_periods_after_the_settle_time() {
     run.clean()
         .near("settle_us", 1e6 * settle, 0.01)
         .withheld("vr1_ripple_pct", "startup: fewer than five whole FOUT periods after the settle time; no ripple figure");
+}
+
+// Zero-current start bench
+
+const ZERO_TEMP: f64 = -40.0;
+const ZERO_RUN: f64 = 400e-6;
+const ZERO_FALLBACK_WINDOW: f64 = 20e-6;
+const NOT_AT_ZERO: &str = "so the run did not start at zero current; no figures";
+const BELOW_HALF: &str = "below 0.5, so the settle time is the whole run";
+const TOO_FEW_FOR_SETTLE: &str = "too few for a period mean, so the settle time is the whole run";
+const ZERO_LATCHED: &str = "so the core has latched high; no level figure";
+
+/// The zero-current bench's figures worked by hand on the stand-in.
+struct ZeroFigures {
+    rises: usize,
+    vr1_mv: f64,
+    level: f64,
+    swing_pct: f64,
+    settle_us: f64,
+    window: f64,
+}
+
+/// Level and swing over the last whole FOUT period, or over the last 20 us where FOUT rose fewer
+/// than twice; the settle time over FOUT periods, or the whole run where the level is below 0.5
+/// or FOUT rose fewer than twice.
+fn zero_figures(core: &Oscillator) -> ZeroFigures {
+    let edges = core.rising_edges(ZERO_TEMP, ZERO_RUN);
+    let rises = edges.len();
+    let (from, to) = if rises >= 2 { (edges[rises - 2], edges[rises - 1]) } else { (ZERO_RUN - ZERO_FALLBACK_WINDOW, ZERO_RUN) };
+    let mean = core.mean_vr1(from, to, 0.0, ZERO_TEMP);
+    let (top, bottom) = core.extremes_vr1(from, to, 0.0, ZERO_TEMP);
+    let level = mean / dvbe_ideal(ZERO_TEMP);
+    let settle = if level < 0.5 || rises < 2 { ZERO_RUN } else { core.settle(0.0, ZERO_RUN, ZERO_TEMP).unwrap() };
+    ZeroFigures { rises, vr1_mv: 1e3 * mean, level, swing_pct: 100.0 * (top - bottom) / mean.abs(), settle_us: 1e6 * settle, window: to - from }
+}
+
+fn zero_run(name: &str, core: &Oscillator) -> Run {
+    let params = core.params();
+    run(&Case { name, deck: ZERO_STATE_DECK, stand_in: OSCILLATOR_STAND_IN, temp: ZERO_TEMP, params: &params })
+}
+
+impl Run {
+    /// The zero-current bench's figures against the hand ones.
+    fn zero_figures_near(&self, core: &Oscillator, hand: &ZeroFigures) -> &Self {
+        println!(
+            "  hand: {} rises, level {:.6}, swing {:.6} %, settle {:.4} us",
+            hand.rises, hand.level, hand.swing_pct, hand.settle_us
+        );
+        self.near("fout_rises", hand.rises as f64, 0.0)
+            .near("vr1_mv", hand.vr1_mv, level_tolerance(core, hand.window) * hand.vr1_mv.abs())
+            .near("level_ratio", hand.level, level_tolerance(core, hand.window))
+            .near("swing_pct", hand.swing_pct, 0.01)
+            .near("settle_us", hand.settle_us, 0.01)
+            .near("pulldown_na", core.pulldown_na(), 1e-4 * core.pulldown_na())
+    }
+}
+
+#[test]
+fn zero_state_figures_match_the_hand_waveform() {
+    println!("zero_state: V(R1) 5 % high decaying with 40 us and a 0.495 % ripple locked to FOUT at 20.1 kHz, from zero at t = 0, at -40 C");
+    let core = Oscillator { tail: 0.05, tau: 40e-6, ripple: 0.00495, ..OSCILLATOR };
+    let hand = zero_figures(&core);
+    assert!(hand.settle_us > 0.0 && hand.settle_us < 200.0);
+    let run = zero_run("zero_state_hand", &core);
+    run.clean().zero_figures_near(&core, &hand).near("vr1_start_mv", 0.0, 1e-9).near("gate_start_v", VDD, 1e-6);
+    for words in [NOT_AT_ZERO, BELOW_HALF, TOO_FEW_FOR_SETTLE, ZERO_LATCHED] {
+        assert!(!run.log.contains(words), "'{words}' in {}", run.log_path().display());
+    }
+}
+
+#[test]
+fn zero_state_pulldown_current_matches_the_square_law() {
+    println!("zero_state: the stand-in's pull-down at 0.1 V and 0.2 V of overdrive, 100 nA and 400 nA by hand");
+    for (name, pulldown_vov) in [("zero_state_pulldown_100n", 0.1), ("zero_state_pulldown_400n", 0.2)] {
+        let core = Oscillator { pulldown_vov, ..OSCILLATOR };
+        zero_run(name, &core).clean().near("pulldown_na", core.pulldown_na(), 1e-4 * core.pulldown_na());
+    }
+}
+
+#[test]
+fn zero_state_figures_withheld_just_past_each_start_limit() {
+    println!("zero_state: V(R1) at 0.99 % and 1.01 % of (kT/q) ln 8 at t = 0, then the gates 9.9 mV and 10.1 mV below VDD, at -40 C");
+    let vr1_cases = [("zero_state_vr1_0_99", 0.0099), ("zero_state_vr1_1_01", 0.0101)];
+    for (name, start) in vr1_cases {
+        let core = Oscillator { start, ..OSCILLATOR };
+        let start_mv = 1e3 * start * dvbe_ideal(ZERO_TEMP);
+        println!(" V(R1) at t = 0: hand {start_mv:.6} mV");
+        let run = zero_run(name, &core);
+        run.clean().near("vr1_start_mv", start_mv, 1e-6).near("gate_start_v", VDD, 1e-6);
+        zero_start_judged(&run, &core, start < 0.01);
+    }
+    let gate_cases = [("zero_state_gate_9_9", 0.0099), ("zero_state_gate_10_1", 0.0101)];
+    for (name, gate_gap) in gate_cases {
+        let core = Oscillator { gate_gap, ..OSCILLATOR };
+        println!(" gates {:.1} mV below VDD", 1e3 * gate_gap);
+        let run = zero_run(name, &core);
+        run.clean().near("vr1_start_mv", 0.0, 1e-9).near("gate_start_v", VDD - gate_gap, 1e-6);
+        zero_start_judged(&run, &core, gate_gap <= 0.01);
+    }
+}
+
+/// A run that started at zero current prints its three figures; one that did not withholds them.
+fn zero_start_judged(run: &Run, core: &Oscillator, at_zero: bool) {
+    if at_zero {
+        run.zero_figures_near(core, &zero_figures(core));
+        assert!(!run.log.contains(NOT_AT_ZERO));
+    } else {
+        run.withheld("settle_us", NOT_AT_ZERO).withheld("level_ratio", NOT_AT_ZERO).withheld("swing_pct", NOT_AT_ZERO);
+    }
+}
+
+#[test]
+fn zero_state_settle_is_the_whole_run_just_below_half_the_level() {
+    println!("zero_state: a final level of 0.49 reports the whole 400 us run as its settle time; 0.51 settles within the first window, at -40 C");
+    for (name, level) in [("zero_state_level_0_49", 0.49), ("zero_state_level_0_51", 0.51)] {
+        let core = levels(level, level);
+        let hand = zero_figures(&core);
+        println!(" level {level}");
+        let run = zero_run(name, &core);
+        run.clean().zero_figures_near(&core, &hand);
+        if level < 0.5 {
+            assert_eq!(hand.settle_us, 1e6 * ZERO_RUN);
+            assert!(run.log.contains(BELOW_HALF));
+        } else {
+            assert_eq!(hand.settle_us, 0.0);
+            assert!(!run.log.contains(BELOW_HALF));
+        }
+    }
+}
+
+#[test]
+fn zero_state_level_withheld_just_past_the_latch_limit() {
+    println!("zero_state: a final level of 1.49 is printed and 1.51 withheld, with the settle time and swing printed in both, at -40 C");
+    for (name, level) in [("zero_state_level_1_49", 1.49), ("zero_state_level_1_51", 1.51)] {
+        let core = levels(level, level);
+        let hand = zero_figures(&core);
+        println!(" level {level}");
+        let run = zero_run(name, &core);
+        run.clean().near("settle_us", hand.settle_us, 0.01).near("swing_pct", hand.swing_pct, 0.01);
+        if level > 1.5 {
+            run.withheld("level_ratio", ZERO_LATCHED);
+        } else {
+            run.near("level_ratio", level, 1e-4);
+            assert!(!run.log.contains(ZERO_LATCHED));
+        }
+    }
+}
+
+#[test]
+fn zero_state_swing_follows_the_ripple_over_the_last_period() {
+    println!("zero_state: a ripple of 2.45 % and 2.55 % on V(R1), 4.9 % and 5.1 % peak to peak over the last FOUT period, at -40 C");
+    for (name, ripple) in [("zero_state_swing_4_9", 0.0245), ("zero_state_swing_5_1", 0.0255)] {
+        let core = Oscillator { ripple, ..OSCILLATOR };
+        let hand = zero_figures(&core);
+
+        // Over one whole period the ripple's peak to peak is 2 r of the mean
+        assert!((hand.swing_pct - 200.0 * ripple).abs() < 1e-3);
+        zero_run(name, &core).clean().zero_figures_near(&core, &hand);
+    }
+}
+
+#[test]
+fn zero_state_settle_is_the_whole_run_below_two_rising_edges() {
+    println!("zero_state: FOUT held low and FOUT at 1 kHz (one rise) report the whole run; at 5 kHz it rises twice and settles by its periods, at -40 C");
+    for (name, fout_hz, rises) in [("zero_state_fout_low", 0.0, 0), ("zero_state_one_rise", 1e3, 1), ("zero_state_two_rises", 5e3, 2)] {
+        let core = Oscillator { fout_hz, ripple: 0.00495, ..OSCILLATOR };
+        let hand = zero_figures(&core);
+        assert_eq!(hand.rises, rises);
+        println!(" FOUT at {} kHz", fout_hz / 1e3);
+        let run = zero_run(name, &core);
+        run.clean().zero_figures_near(&core, &hand);
+        if rises < 2 {
+            assert_eq!(hand.settle_us, 1e6 * ZERO_RUN);
+            assert!(run.log.contains(TOO_FEW_FOR_SETTLE));
+            assert!(run.log.contains(&format!("zero_state: FOUT rose {rises} times, too few for a whole period; level and swing over the last 20 us")));
+        } else {
+            assert!(!run.log.contains(TOO_FEW_FOR_SETTLE));
+        }
+    }
+}
+
+#[test]
+fn zero_state_without_a_pulldown_device_is_an_error() {
+    println!("zero_state: a core without the start-up's pull-down device gives an ngspice error, which voids the run");
+    let params = [("level_ratio", 1.0), ("slow_level_ratio", 1.0), ("supply_slope", 1.0), ("supply_resistance", SUPPLY_RESISTANCE)];
+    let run = run(&Case { name: "zero_state_no_pulldown", deck: ZERO_STATE_DECK, stand_in: CORE_STAND_IN, temp: ZERO_TEMP, params: &params });
+    let errors: Vec<&str> = run.log.lines().filter(|line| line.trim_start().to_lowercase().starts_with("error")).collect();
+    println!("  errors: {errors:?}");
+    assert!(!errors.is_empty(), "no ngspice error in {}", run.log_path().display());
 }
 
 // Supply rejection bench
@@ -1183,13 +1391,25 @@ fn tempco_stops_just_past_the_swing_limit() {
 // Start-up threshold bench
 
 #[test]
-fn threshold_and_pulldown_match_the_stand_in() {
-    println!("startup_threshold: the comparator's set threshold and pull-down are read back");
-    for (name, threshold_na, pulldown_ua) in [("threshold_60n", 60.0, 2.0), ("threshold_150n", 150.0, 0.5)] {
-        println!(" threshold {threshold_na} nA, pull-down {pulldown_ua} uA");
-        let params = [("sense_threshold", threshold_na * 1e-9), ("pulldown_current", pulldown_ua * 1e-6)];
+fn threshold_release_and_pullup_match_the_stand_in() {
+    println!("startup_threshold: the release current, the op-amp's pull-up there and the current above which it wins, up and back down");
+
+    // The stand-in's pull-down falls linearly from its full value at 0.8 of the threshold to zero
+    // at 1.2, so it reaches 1 % at 1.196 of the threshold. The op-amp wins on the flat part where
+    // ratio I passes the full pull-down, else on the slope at I = 3 P / (ratio + 2.5 P / threshold).
+    let cases = [("threshold_60n", 60.0, 20.0, 1.0, 20.0), ("threshold_150n", 150.0, 100.0, 0.5, 300.0 / (0.5 + 250.0 / 150.0))];
+    for (name, threshold_na, pulldown_na, ratio, wins_na) in cases {
+        let release_na = 1.196 * threshold_na;
+        println!(" threshold {threshold_na} nA, pull-down {pulldown_na} nA, pull-up {ratio} of the bias: hand release {release_na:.3} nA, op-amp wins above {wins_na:.3} nA");
+        let params = [("sense_threshold", threshold_na * 1e-9), ("pulldown_current", pulldown_na * 1e-9), ("pullup_ratio", ratio)];
         let run = run(&Case { name, deck: THRESHOLD_DECK, stand_in: STARTUP_STAND_IN, temp: 27.0, params: &params });
-        run.clean().near("threshold_na", threshold_na, 0.01).near("pulldown_ua", pulldown_ua, 1e-4);
+        run.clean()
+            .near("pulldown_max_na", pulldown_na, 1e-3)
+            .near("release_na", release_na, 0.01)
+            .near("pullup_at_release_na", ratio * release_na, 0.01)
+            .near("opamp_wins_na", wins_na, 0.01)
+            .near("release_down_na", release_na, 0.01)
+            .near("rearmed_na", pulldown_na, 1e-3);
     }
 }
 

@@ -14,8 +14,10 @@ btemp temp_c 0 v=temper
 
 * Start the operating point near the loop's own. res_xhigh_po's voltage coefficient turns
 * its resistance negative beyond some hundred volts, and from a cold start the solver can
-* land on that branch, with R1 holding 1e8 V
-.nodeset v(gate)={vdd-1.2} v(amp_out)={vdd-1.2} v(xcore.ptat_a)=0.6 v(xcore.ptat_b)=0.6 v(xcore.ptat_c)=0.55 v(vref)=1.1
+* land on that branch, with R1 holding 1e8 V. Without bias_p the solver fell back to its
+* transient operating point, which stopped short of the loop's own (0.08 mV more delta-VBE,
+* 0.65 dB less loop gain at tt).
+.nodeset v(gate)={vdd-1.2} v(amp_out)={vdd-1.2} v(bias_p)={vdd-1.1} v(xcore.ptat_a)=0.6 v(xcore.ptat_b)=0.6 v(xcore.ptat_c)=0.55 v(vref)=1.1
 
 * Tian probe, amp_out to gate
 * The current source injects into the + node of its 0 V source, the node the combination reads

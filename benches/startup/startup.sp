@@ -41,6 +41,9 @@ foreach ramp 10u 1m
   end
   alterparam tramp=$ramp
   reset
+
+  * Keep the start-up's pull-down current, printed at the end of each run; reset clears the list
+  save all @m.xdut.xloop.xsu.xmpd.msky130_fd_pr__nfet_g5v0d10v5[id]
   if ramp_s < 100u
     tran 0.5u 400u
   else
@@ -70,6 +73,8 @@ foreach ramp 10u 1m
   let dvbe_ideal = boltz*(temp_end + 273.15)/echarge*ln(8)
   let level = vr1_end/dvbe_ideal
   let vr1_mv = 1e3*vr1_end
+  let pulldown = @m.xdut.xloop.xsu.xmpd.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let pulldown_na = 1e9*pulldown[length(pulldown) - 1]
 
   * Swing of V(R1) over the last 20 us. A loop that regulates holds it within a few per cent;
   * one that chatters can sit at a mean above 0.5 that the row's lower limit alone would pass.
@@ -146,6 +151,7 @@ foreach ramp 10u 1m
 
   if ramp_s < 100u
     echo "vr1_mv = $&vr1_mv"
+    echo "pulldown_na = $&pulldown_na"
     echo "fout_rises = $&rises"
     echo "fout_cycles = $&cycles"
     echo "vr1_swing_pct = $&swing_pct"
@@ -183,6 +189,7 @@ foreach ramp 10u 1m
     end
   else
     echo "slow_vr1_mv = $&vr1_mv"
+    echo "slow_pulldown_na = $&pulldown_na"
     echo "slow_fout_rises = $&rises"
     echo "slow_vr1_swing_pct = $&swing_pct"
     if level > 1.5

@@ -20,14 +20,34 @@ rbias_n bias_n vss 1meg
 
 * Voltage across R1 in units of (kT/q) ln 8, the slow ramp's own level from 1 ms on, scaled by
 * 1 + level_tc (T - 25). It follows the supply, carries vr1_step before vr1_step_until, a tail of
-* vr1_tail that decays with time constant vr1_tau, and a ripple of vr1_ripple locked to FOUT.
+* vr1_tail that decays with time constant vr1_tau, and a ripple of vr1_ripple locked to FOUT. In
+* the operating point at t = 0 it is vr1_start of that.
 bcycles cycles vss v={fout_hz}*(1 + {fout_tc1}*(temper-25) + {fout_tc2}*(temper-25)*(temper-25) + {fout_tc3}*(temper-25)*(temper-25)*(temper-25))*time
-bvr1 ptat_b ptat_c v=(time < 1m ? {level_ratio} : {slow_level_ratio})*(1 + {level_tc}*(temper-25))*8.617333262e-5*(temper+273.15)*2.0794415417*(1+{supply_slope}*(v(vdd,vss)/{vdd}-1))*(time < {vr1_step_until} ? 1+{vr1_step} : 1)*(1 + {vr1_tail}*exp(-time/{vr1_tau}))*(1 + {vr1_ripple}*sin(6.283185307179586*(v(cycles) + 0.5*{fout_chirp}*v(cycles)*v(cycles)) - 1.5707963267948966))
+bvr1 ptat_b ptat_c v=(time > 0 ? 1 : {vr1_start})*(time < 1m ? {level_ratio} : {slow_level_ratio})*(1 + {level_tc}*(temper-25))*8.617333262e-5*(temper+273.15)*2.0794415417*(1+{supply_slope}*(v(vdd,vss)/{vdd}-1))*(time < {vr1_step_until} ? 1+{vr1_step} : 1)*(1 + {vr1_tail}*exp(-time/{vr1_tau}))*(1 + {vr1_ripple}*sin(6.283185307179586*(v(cycles) + 0.5*{fout_chirp}*v(cycles)*v(cycles)) - 1.5707963267948966))
 vptat_c ptat_c vss 0.55
 bdvbe ptat_a ptat_c v=8.617333262e-5*(temper+273.15)*2.0794415417
 
+* Mirror gates held gate_gap below VDD, so that no .ic moves them
+vgate gate vss {vdd - gate_gap}
+
+* Start-up with its pull-down device where the core has it
+xsu vss startup
+
 * Supply current and loads on the other nets
 rsupply vdd vss {supply_resistance}
-rgate gate vss 1meg
 rbias_p bias_p vdd 1meg
 .ends ptat_loop
+
+* The pull-down, an nfet of the square-law model below with pulldown_vov of overdrive, draws
+* 1e-5 vov^2 A from a rail of its own, so that its current stays out of the supply current. The
+* device runs at the model's own 27 degC at every circuit temperature.
+.subckt startup vss
+vrail rail vss 1
+vkick kick vss {0.5 + pulldown_vov}
+XMPD rail kick vss vss sky130_fd_pr__nfet_g5v0d10v5
+.ends startup
+
+.subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b
+Msky130_fd_pr__nfet_g5v0d10v5 d g s b standin_nmos w=1u l=1u temp=27
+.ends sky130_fd_pr__nfet_g5v0d10v5
+.model standin_nmos nmos level=1 vto=0.5 kp=2e-5
