@@ -1392,7 +1392,7 @@ fn tempco_stops_just_past_the_swing_limit() {
 
 #[test]
 fn threshold_release_and_pullup_match_the_stand_in() {
-    println!("startup_threshold: the release current, the op-amp's pull-up there and the current above which it wins, up and back down");
+    println!("startup_threshold: the release current, the op-amp's pull-up there, the current above which it wins, and the pull-down at 300 nA, up and back down");
 
     // The stand-in's pull-down falls linearly from its full value at 0.8 of the threshold to zero
     // at 1.2, so it reaches 1 % at 1.196 of the threshold. The op-amp wins on the flat part where
@@ -1408,6 +1408,7 @@ fn threshold_release_and_pullup_match_the_stand_in() {
             .near("release_na", release_na, 0.01)
             .near("pullup_at_release_na", ratio * release_na, 0.01)
             .near("opamp_wins_na", wins_na, 0.01)
+            .near("released_na", 0.0, 1e-6)
             .near("release_down_na", release_na, 0.01)
             .near("rearmed_na", pulldown_na, 1e-3);
     }

@@ -37,10 +37,12 @@ let pulldown_max_na = 1e9*pulldown_max
 let release_na = 1e9*release
 let pullup_at_release_na = 1e9*pullup_at_release
 let opamp_wins_na = 1e9*opamp_wins
+let released_na = 1e9*pulldown[length(pulldown) - 1]
 echo "pulldown_max_na = $&pulldown_max_na"
 echo "release_na = $&release_na"
 echo "pullup_at_release_na = $&pullup_at_release_na"
 echo "opamp_wins_na = $&opamp_wins_na"
+echo "released_na = $&released_na"
 
 * Carry the release level into the next sweep's plot as a variable
 set release_level = $&release_level
