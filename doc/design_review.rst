@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds the ten findings of "Design review of the sensor core plan" and case R2-1 of the second review of the plan, with the fix, the test that covers each, and whether that test exists yet.
+This table holds the ten findings of "Design review of the sensor core plan", case R2-1 of the second review of the plan, and cases R3-1 to R3-4 of the review of the zero-current start, with the fix, the test that covers each, and whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ This table holds the ten findings of "Design review of the sensor core plan" and
      - high
      - startup.slow_settle_us is max(0, settle time - end of the ramp). The binding row startup_slow_level requires the final voltage across R1 after the slow ramp to be at least 0.5 (kT/q) ln 8.
      - The slow-ramp bench on the clean core (figure 0 or more, passes), and a deliberate-test-bug patch that disconnects the start-up pull-down, which must fail startup_slow_level.
-     - Partly. After the 1 ms ramp the start-up bench prints a level of 1.012 to 1.014 and a settle time of 501.8 to 967.4 us from the start of the ramp, so slow_settle_us is 0 at the three corners (``.ci/run`` at 050f195). The fault startup_pulldown_open is planted and not caught, because on a ramp from 0 V the gate net lags the supply and the loop starts without the pull-down. It stays listed in ``sensor_core:faults:startup_pulldown_open`` and ``release1:fault_startup_pulldown_open``.
+     - Partly. After the 1 ms ramp the start-up bench prints a level of 1.012 to 1.014 and a settle time of 501.8 to 967.4 us from the start of the ramp, so slow_settle_us is 0 at the three corners (``.ci/run`` at 050f195). The patch that disconnects the pull-down does not fail startup_slow_level, because on a ramp from 0 V the gate net lags the supply and the loop starts without the pull-down. The fault startup_pulldown_open now names startup_zero_time, which starts the core from the zero-current state, and is caught there (case R3-1).
    * - 6
      - A starved stage's current source with its gate on the mirror-gate net kicks that net through its Cgd at every oscillator edge and moves a copy current by 0.6 to 3.7 %. A ±1 % settling window then reads the last edge of the run on a healthy core.
      - high
@@ -72,10 +72,34 @@ This table holds the ten findings of "Design review of the sensor core plan" and
      - medium
      - The plan holds a CI time table of 50 minutes on 2 cores (the plan, section Verification > CI). The start-up rows run at each corner's own temperature, benches are bounded by counts of periods and of simulated time, and the slow-ramp bench is timed on the extracted core before it joins CI.
      - .ci/run under ``taskset -c 0,1`` with an empty HOME, printing each stage's time.
-     - Partly. .ci/run prints each stage's time. Its run at 050f195 under ``taskset -c 0,1`` with an empty HOME took 1997 s, with 534 s for the benches and 1057 s for the faults, and the run report "CI time on 2 cores" gives the start-up, slow-ramp and tempco benches' times at each corner. The faults are over their 10 minute budget, because the two 1:1 PNP faults leave a chattering core that ngspice follows in small steps. The slow-ramp bench is not timed on the extracted core, which does not exist yet.
+     - Partly. .ci/run prints each stage's time. Its run at 050f195 under ``taskset -c 0,1`` with an empty HOME took 1997 s, with 534 s for the benches and 1057 s for the faults, and the run report "CI time on 2 cores" gives the start-up, slow-ramp and tempco benches' times at each corner. At 050f195 the faults were over their 10 minute budget, because the two 1:1 PNP faults left a chattering core that ngspice followed in small steps. With the mended start-up of case R3-3 the run at 770148c took 1438 s, with 608 s for the benches and 342 s for the faults (run report "CI time on 2 cores"). The slow-ramp bench is not timed on the extracted core, which does not exist yet.
    * - R2-1
      - The second probe of the loop bench sits at the op-amp's positive input, where the path from the mirror through Q1's emitter to the negative input stays closed as positive feedback. The probe then reads about -(R1 + re)/re, near 9.8 dB with inverted sign, whatever the op-amp's gain, so a sound core fails the 3 dB agreement and the check says nothing about loop_gain or phase_margin (the plan, section Verification > Sign-off, loop bench paragraph).
      - high
      - The probe at the positive input is dropped. The cross-check is an independent method in the same amp_out-to-gate wire, which carries the whole loop, namely Middlebrook's separate voltage and current injection. The 3 dB limit stays, and every device whose gate is the op-amp output stays on the amp_out side of the probe.
      - The loop probe study at tt, 27 °C and 3.3 V, with a behavioural op-amp and an ideal R1 (run report "Loop probe study"). For A = 60, 80 and 100 dB it read 9.77 to 9.81 dB at -180° at the positive input, and the Middlebrook cross-check equal to the Tian probe between amp_out and gate. On the core, the loop bench prints the Tian probe and the cross-check side by side.
      - Yes, on the schematic. The study exists, and the core's loop bench prints both readings side by side at nine points, with a loop gain of 76.8 to 84.6 dB and differences under 1e-4 dB and 1e-4 deg (``make signoff`` at f4ead6d). The bench prints no loop figure where they differ by more than 3 dB or 3 deg.
+   * - R3-1
+     - A supply ramp from 0 V does not test the stuck state. The mirror-gate net lags the supply, so the mirror conducts while the supply rises and the loop starts by itself. The fault startup_pulldown_open passes every start-up row, and the requirement of no stuck zero-current state is never exercised.
+     - high
+     - Two binding rows, startup_zero_time and startup_zero_level, start the core with the supply at VDD and the mirror gates held at VDD in the initial operating point (an .ic without uic), so that every branch starts at zero current. A run whose final level is below 0.5 reports its whole length as its settle time. The fault names startup_zero_time.
+     - The zero_state bench at the three corners, with and without the pull-down.
+     - Yes, on the schematic. ``benches/zero_state/zero_state.sp`` runs at tt, ss_cold and ff_hot in the sign-off, and the fault startup_pulldown_open is caught on startup_zero_time: 400, 400 and 211.4 us at tt, ss_cold and ff_hot, against 58.1, 75.0 and 40.2 us with the pull-down (``.ci/run`` at 770148c). Bench-deck tests on a stand-in core check the settle time, level and swing against hand values, a final level of 0.49 and 0.51 (the whole run against a settle time), and FOUT rising zero, one and two times. The extracted core is held by ``sensor_core:spec:startup_zero_time`` and ``sensor_core:spec:startup_zero_level``.
+   * - R3-2
+     - Started from the zero-current state, the loop does not regulate at tt and ss_cold. V(R1) swings from -9 to 198 mV at about 2.1 MHz for as long as the run lasts, with the start-up's kick node high, while its mean over each FOUT period is steady, so the time and level rows pass a core that never regulates.
+     - high
+     - A third binding row, startup_zero_swing, holds the peak-to-peak of V(R1) over the last FOUT period to at most 5 % of its mean. The start-up is mended (case R3-3), never the bench.
+     - The zero_state bench at the three corners prints the swing, against the figures of this case.
+     - Yes, on the schematic. On the schematic of 4e6b537 the bench reads a swing of 419.8 % at tt and 458.4 % at ss_cold (a scratch copy of the work tree). With the mended start-up it reads 0.144, 0.115 and 0.181 % at tt, ss_cold and ff_hot (``.ci/run`` at 770148c). Bench-deck tests compare the swing over the last period with a hand ripple of 4.9 % and 5.1 %. The extracted core is held by ``sensor_core:spec:startup_zero_swing``.
+   * - R3-3
+     - With kick high, the pull-down sank 16 to 18 uA at a gate of 1 V, while the op-amp can lift its output only through M7, which supplies about 0.1 uA at the start-up's threshold. The start-up won until kick was near ground, the current overshot, the sense copy fell and kick rose again. The threshold bench called the start-up released when kick crossed VDD/2.
+     - high
+     - The pull-down is one unit beside a kick diode of four, which takes what the comparator leaves of the pull-up chain's current, so it sinks at most a quarter of that current (41 to 54 nA) and nothing above the release. Release is judged by the pull-down's current, which the start-up, zero-current and threshold benches print. The start-up keeps no state but its present sense current.
+     - The zero-current bench at the three corners and at the corner crossings, with the pull-down's current printed, and the threshold bench's sweep of the sense current up and back down against M7's pull-up.
+     - Partly. The threshold bench gives a pull-down of 41.4 to 54.2 nA at zero sense current against M7's 85.7 to 118.5 nA at the release (81.3 to 107.5 nA of sense current), the same release on the way back down, and the same pull-down back at zero sense current (``make startup-threshold`` at 80c8ec5). The zero-current and start-up benches print the pull-down's current at the end of each run. A bench-deck test checks the threshold bench's figures on a stand-in start-up against hand values, both up and down. The corner crossings are not run yet (``release1:corner_crossings``).
+   * - R3-4
+     - If the .ic misses the gate net (in the top cell gate and amp_out are one net, and the extractor keeps one name for it), the run starts at the regulating point and every zero-current row passes with any start-up.
+     - medium
+     - The bench prints V(R1) and V(gate) at t = 0 and withholds its three figures unless V(R1) is below 1 % of (kT/q) ln 8 and the gate net is within 10 mV of VDD. The top cell labels the joined net gate only.
+     - The bench's t = 0 figures at every corner, on the schematic and on the extraction.
+     - Partly. On the schematic the bench prints V(R1) of 0.31 to 0.38 uV and the gate net at VDD at t = 0 at every corner (``.ci/run`` at 770148c). Bench-deck tests withhold the three figures with V(R1) at 1.01 % of (kT/q) ln 8 and the gate net 10.1 mV below VDD at t = 0, and print them at 0.99 % and 9.9 mV. The extraction and the top cell's label wait for the layout (``release1:core_layout``).

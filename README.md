@@ -65,7 +65,15 @@ nil-drift core designs/sensor_core/core.toml
 
 computes the core's parts from its spec file: R1 and R2 with their resistor mix from ngspice .op sweeps of the PTAT and reference branches in both views of res_xhigh_po, the mirror unit for the op-amp's beta range, the bias line, and C_T for the oscillator. It writes `build/core/sensor_core_parts.spice`, which `make cells` copies to `cells/`, a report and the passives file. At f4ead6d it gives R1 = 108.9 kOhm and R2 = 798.4 kOhm, both of res_high_po, a worst predicted residual of 0.029 °C, V_REF = 1.061 V and C_T = 11.79 pF.
 
-The schematic `cells/sensor_core.spice` holds the PTAT loop, its bias line, the reference branch, the start-up and the relaxation oscillator that drives FOUT. The sign-off runs the loop, start-up, supply, tempco, PSRR and offset benches of `benches/` on it at tt, ss_cold and ff_hot. In the sign-off inside `.ci/run` at 050f195 every binding row but the area is met on the schematic: supply current at most 8.94 uA (limit 12 uA), loop gain at least 76.8 dB, phase margin at least 100.4 deg, settle time at most 87.9 us after the 10 us ramp and 0 us past the 1 ms ramp, FOUT running at every corner, and a residual of at most 0.241 °C after the two-point fit (limit 1.5 °C). The core's layout is not built yet. The calculator, the schematic, the benches and their figures are described in [the core page](doc/core.md).
+The schematic `cells/sensor_core.spice` holds the PTAT loop, its bias line, the reference branch, the start-up and the relaxation oscillator that drives FOUT. The sign-off runs the loop, start-up, zero-current, supply, tempco, PSRR and offset benches of `benches/` on it at tt, ss_cold and ff_hot. In the sign-off inside `.ci/run` at 770148c every binding row but the area is met on the schematic: supply current at most 8.96 uA (limit 12 uA), loop gain at least 76.8 dB, phase margin at least 100.1 deg, settle time at most 90.2 us after the 10 us ramp and 0 us past the 1 ms ramp, FOUT running at every corner, a residual of at most 0.237 °C after the two-point fit (limit 1.5 °C), and the three zero-current rows below. The core's layout is not built yet. The calculator, the schematic, the benches and their figures are described in [the core page](doc/core.md).
+
+The zero-current rows start the core with the supply at VDD and the mirror gates held at VDD in the initial operating point, so that every branch starts at zero current. In the same run the bench saw V(R1) below 0.4 uV and the gate net at VDD at t = 0 at every corner, so every run started at zero current, and the start-up's pull-down carried 1.6e-6, 1.5e-10 and 0.0026 nA at the end of the run at tt, ss_cold and ff_hot.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---:|---:|---:|
+| startup_zero_time | zero_state.settle_us | at most 200 us | 58.1 | 75.0 | 40.2 |
+| startup_zero_level | zero_state.level_ratio | at least 0.5 | 1.0124 | 1.0137 | 1.0136 |
+| startup_zero_swing | zero_state.swing_pct | at most 5 % | 0.144 | 0.115 | 0.181 |
 
 | Command | What it does |
 |---|---|
@@ -75,7 +83,7 @@ The schematic `cells/sensor_core.spice` holds the PTAT loop, its bias line, the 
 | `make check-loop-reading` | compares the loop bench's gain at tt and 27 °C with the op-amp's DC gain times beta |
 | `make check-residual-card` | runs the tempco bench with the card's res_xhigh_po at every corner against the residual limit |
 | `make offset-long` | runs the offset bench with 300 mismatch samples |
-| `make startup-threshold` | runs the start-up's threshold bench |
+| `make startup-threshold` | sweeps the start-up's sense current up and back down and prints its pull-down current against the op-amp's pull-up |
 | `make core-charts` | draws the start-up waveform at tt and f_OUT against temperature from the last `make signoff` into `doc/charts/` |
 
 Every own ngspice run writes the kit's start-up file (`set ngbehavior=hsa`, the compatibility mode that the kit's `libs.tech/ngspice/spinit` and the sign-off set) into its run folder, so a `.spiceinit` in your HOME never reaches it.

@@ -12,7 +12,7 @@ The sensor core makes a current proportional to absolute temperature (I_PTAT) fr
 | Mirror | five equal pfet_g5v0d10v5 copies on the gate net, into Q1, into R1 and Q8, into R2 and Q3, into the bias line and into the start-up sense | `ptat_mirror` (core calculator) |
 | Bias line | RN, an nfet diode on bias_n fed by the mirror, an nfet copy into RP, a pfet diode on bias_p | `bias_line` (core calculator, sizes from the op-amp's predictions) |
 | Op-amp | two-stage Miller, positive input on the top of R1 (ptat_b), negative input on Q1's emitter (ptat_a), tail and second-stage load on bias_p | `opamp_miller` (sizer) |
-| Start-up | sense diode, comparator device, weak pull-up, pull-down of the gate net | `startup` (drawn in the schematic, not generated) |
+| Start-up | sense diode, comparator device, weak pull-up, kick diode, pull-down of the gate net | `startup` (drawn in the schematic, not generated) |
 | C_T | 64 equal square plates of cap_mim_m3_1, as the array `timing_cap` draws them | `timing_cap` (core calculator) |
 | Oscillator bias line | nfet copies of bias_n into pfet bias and cascode diodes, cascoded pfet copies into nfet bias and cascode diodes, MIM bypass of each net | `osc_bias` (drawn in the schematic, not generated) |
 | Oscillator | cascoded charge source, reset switch, comparator, one-shot, level-sensitive reset, toggle flip-flop, output buffer | `relax_osc`, `toggle_ff`, `nand2`, `nand3` (drawn in the schematic, not generated) |
@@ -25,8 +25,21 @@ The op-amp's tail and second-stage load take their gate from bias_p, so no devic
 
 ### Start-up
 
-The sense copy of the mirror flows into a long nfet diode. A second nfet of twice the diode's size pulls the node kick down against eight long pfets in series, whose gates sit on VSS and which are always on. While the sense current is below the threshold, kick is high and the pull-down nfet drags the gate net towards VSS, which turns the mirror on. Above it, kick falls and the pull-down is off. The start-up's own threshold bench (`make startup-threshold` at 3ed9c7f) gives 93 nA at tt, 81 nA at ss_cold and 99 nA at ff_hot (each at the corner's own temperature), against sense currents of 500 nA, 363 nA and 710 nA in the running core (the calculator's I_PTAT at the three corners), so the start-up lets go at 14 to 22 % of the nominal copy. With the gate net at 1 V the pull-down sinks 16 to 18 uA.
+The sense copy of the mirror flows into a long nfet diode (XMSN, W 1 um, L 8 um). A comparator nfet of twice the diode's size (XMSO) takes current from the node kick, which eight long pfets in series feed from VDD. Their gates sit on VSS, so they are always on and pass a small current, 193 nA at tt and 27 °C. What the comparator leaves of that current flows into the kick diode, four nfet units (W 0.42 um, L 4 um), and the pull-down, one unit of the same size with its drain on the gate net, copies a quarter of it. So the pull-down sinks at most a quarter of the pull-up current while the sense current is zero, less as the sense current rises, and nothing once twice the sense current exceeds the pull-up current.
 
+The pull-down's current is a function of the present sense current alone. The start-up has no latch and no hysteresis, so a supply step or dip that takes the sense current away re-arms it.
+
+The threshold bench (`make startup-threshold`) holds the gate net and the op-amp's output 1 V below VDD, sweeps the sense current up from zero to 300 nA and back down, and feeds the bias line an equal copy, as the mirror does in the core. It prints the pull-down's current at zero sense current, the sense current at which that falls to 1 % (the release), the current that the op-amp's second-stage source M7 supplies at the release, the sense current above which M7's current exceeds the pull-down's, and the release and the pull-down's current on the way back down. Release is judged by the pull-down's current, never by kick crossing a logic level.
+
+| Corner | Pull-down at zero sense (nA) | Release (nA) | M7 at the release (nA) | Op-amp wins above (nA) | Pull-down at 300 nA (nA) | Release on the way down (nA) | Pull-down back at zero sense (nA) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 48.83 | 95.91 | 104.42 | 30.38 | 0.0023 | 95.91 | 48.83 |
+| ss_cold | 41.37 | 81.25 | 85.73 | 26.38 | 0.0020 | 81.25 | 41.37 |
+| ff_hot | 54.21 | 107.49 | 118.49 | 34.47 | 0.0069 | 107.49 | 54.21 |
+
+The figures come from `make startup-threshold` at 80c8ec5, each at the corner's own temperature. The release and the pull-down's current come out the same on the way up and on the way down, to the printed digits. The sense currents in the running core are 500 nA, 363 nA and 710 nA (the calculator's I_PTAT at the three corners), so the start-up lets go at 15 to 22 % of the nominal copy. The pull-down's largest current is about half of what M7 supplies at the release, so a working op-amp always wins against the start-up.
+
+The first start-up drove kick to VDD and switched a pull-down that sank 16 to 18 uA at a gate of 1 V. Started from the zero-current state, it dragged the gate net far down, the current overshot to about four times its value, and the op-amp, whose M7 supplies about 0.1 uA at the threshold, slewed the gate net back past its operating point to near zero current, where the start-up fired again. V(R1) swung from -9 to 198 mV at about 2.1 MHz at tt and ss_cold for as long as the run lasted (see Zero-current start below).
 
 ### Oscillator
 
@@ -127,17 +140,18 @@ Since 1b52c82, C_T is 64 equal plates and Cc four, as their arrays draw them. Th
 | Bench | Deck | Prints |
 |---|---|---|
 | loop | `benches/loop/loop.sp` | loop gain at 1 Hz and phase margin at the crossover, Tian probe between amp_out and gate, with Middlebrook's separate voltage and current injection in the same wire beside it |
-| startup | `benches/startup/startup.sp` | after a 10 us and after a 1 ms supply ramp from 0 V, no .ic: V(R1) over (kT/q) ln 8, the settle time, the FOUT edges of the last 200 us, the ripple of V(R1) |
+| startup | `benches/startup/startup.sp` | after a 10 us and after a 1 ms supply ramp from 0 V, no .ic: V(R1) over (kT/q) ln 8, the settle time, the FOUT edges of the last 200 us, the ripple of V(R1), the pull-down's current at the end of each run |
+| zero_state | `benches/zero_state/zero_state.sp` | with the supply at VDD from the start and every branch at zero current: V(R1) and the gate net at t = 0, the settle time, the final level and the swing of V(R1) over the last FOUT period, the pull-down's current at the end |
 | supply | `benches/supply/supply.sp` | the mean supply current over the last whole FOUT period of a 200 us run from a 10 us ramp, and f_OUT |
 | tempco | `benches/tempco/tempco.sp` | f_OUT at 0, 25, 45, 65, 85 and 100 °C, the residual of the line through 25 and 65 °C at each, and the largest |
 | psrr | `benches/psrr/psrr.sp` | relative change of I_PTAT over relative change of VDD, the corner's VDD -5 % and +5 % |
 | offset | `benches/offset/offset.sp` | op-amp offset in unity gain at 0.65 V, one mismatch sample a run |
-| startup_threshold | `benches/startup_threshold/threshold.sp` | the sense current at which the start-up lets go; no row reads it, so it runs by `make startup-threshold` only |
+| startup_threshold | `benches/startup_threshold/threshold.sp` | the start-up's pull-down current against M7's pull-up, with the sense current swept up and back down; no row reads it, so it runs by `make startup-threshold` only |
 | waveform | `benches/waveform/waveform.sp` | the start-up waveform for the chart below; no row reads it, so it runs by `make core-charts` only |
 
 ### Loop
 
-The loop bench holds `ptat_loop` and `relax_osc`, connected as the core connects them, because the oscillator's bias copies load bias_n, which feeds the op-amp's bias. It prints its figures only where delta-VBE at the operating point lies within 0.8 to 1.2 times (kT/q) ln 8 and the two readings agree within 3 dB and 3 deg. It starts the operating point near the loop's own with .nodeset, because from a cold start ngspice found a point with 1e8 V across R1 before the resistors were res_high_po. The top cell's wiring is not in the bench.
+The loop bench holds `ptat_loop` and `relax_osc`, connected as the core connects them, because the oscillator's bias copies load bias_n, which feeds the op-amp's bias. It prints its figures only where delta-VBE at the operating point lies within 0.8 to 1.2 times (kT/q) ln 8 and the two readings agree within 3 dB and 3 deg. It starts the operating point near the loop's own with .nodeset, because from a cold start ngspice found a point with 1e8 V across R1 before the resistors were res_high_po. The .nodeset also holds bias_p. With the mended start-up and without bias_p in the .nodeset, ngspice fell back to its transient operating point, which stopped short of the loop's own (54.52 mV of delta-VBE against 54.44 mV, and 81.35 dB of loop gain against 82.00 dB at tt and 27 °C, `make signoff` in the work tree before 770148c). The top cell's wiring is not in the bench.
 
 | Corner | Temperature (°C) | Loop gain (dB) | Phase margin (deg) | Crossover (kHz) |
 |---|---:|---:|---:|---:|
@@ -165,7 +179,7 @@ The settle time runs from the start of the ramp to the end of the last FOUT peri
 | ss_cold | 1.0137 | 87.9 | 12.4 | 3 | 1.0137 | 965.6 | 0 |
 | ff_hot | 1.0136 | 31.9 | 11.4 | 7 | 1.0136 | 501.8 | 0 |
 
-The limits are at least 0.5 for both levels, at most 200 us for both settle figures and at least 2 FOUT edges. The loop itself settles about 12 us after the start of the ramp. The settle time is longer because the period windows are as long as FOUT's period, and at ss_cold FOUT's second rising edge comes at 88 us.
+The limits are at least 0.5 for both levels, at most 200 us for both settle figures and at least 2 FOUT edges. With the mended start-up the sign-off inside `.ci/run` at 770148c reads settle times of 56.9, 90.2 and 31.5 us, levels of 1.0124 to 1.0137 after both ramps, and a pull-down current below 0.003 nA at the end of every run. The loop itself settles about 12 us after the start of the ramp. The settle time is longer because the period windows are as long as FOUT's period, and at ss_cold FOUT's second rising edge comes at 88 us.
 
 The bench prints no level where the ratio is above 1.5, because a core latched into a high-current state would pass the lower limit, and none where V(R1) swings by 5 % or more over the last 20 us, because a core that chatters can sit at a mean above 0.5. Where the 10 us ramp leaves the loop unregulated, the 1 ms ramp is not run and its figures are withheld, because a chattering core already takes 4 to 8 minutes a corner for the 400 us run.
 
@@ -174,6 +188,41 @@ The peak-to-peak ripple of V(R1) over the last five FOUT periods is 0.144 % at t
 The start-up waveform at tt (chart of `make core-charts`; V(R1) as a ratio of (kT/q) ln 8, C_T's ramp and FOUT beside the supply):
 
 ![Start-up of sensor_core at tt](charts/core_startup_tt.svg)
+
+### Zero-current start
+
+A supply ramp from 0 V does not test the stuck state. The gate net lags the supply, so the mirror conducts while the supply rises and the core starts even without its pull-down. The zero_state bench starts the core from the stuck state itself. The supply is at VDD from t = 0, and `.ic v(xdut.gate)={vdd}` without uic holds the mirror gates at VDD in the initial operating point, so every other node solves around them with every branch at zero current. At t = 0 the gates are let go.
+
+The bench prints V(R1) and V(gate) at t = 0 and withholds all three figures unless V(R1) is below 1 % of (kT/q) ln 8 and the gate net is within 10 mV of VDD. If the .ic ever missed the gate net, the run would start at the regulating point and pass any start-up. The run is 400 us long in every form, which holds 200 us and two FOUT periods at the slowest corner (73 us at ss_cold and -40 °C), because a shorter run would pass a stuck core.
+
+| Figure | How it is read |
+|---|---|
+| settle_us | as in the start-up bench, on V(R1) averaged over each FOUT period; the whole run where the final level is below 0.5 or FOUT rose fewer than twice |
+| level_ratio | mean of V(R1) over the last whole FOUT period over (kT/q) ln 8, withheld above 1.5 (a core latched high) |
+| swing_pct | peak-to-peak of V(R1) over the last whole FOUT period over its mean |
+| pulldown_na | the start-up pull-down's drain current at the end of the run |
+
+Where FOUT rose fewer than twice, the level and the swing are read over the last 20 us. The start-up bench prints the pull-down's current at the end of each ramp run too. Both read it from the pull-down device of the schematic, so on an extracted core the benches need that device's extracted name.
+
+With the mended start-up the core regulates from the zero-current state at every corner (sign-off inside `.ci/run` at 770148c):
+
+| Corner | V(R1) at t = 0 (mV) | V(gate) at t = 0 (V) | Settle time (us) | Level | Swing (%) | Pull-down at the end (nA) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 0.00034 | 3.300 | 58.14 | 1.0124 | 0.144 | 1.6e-6 |
+| ss_cold | 0.00031 | 3.000 | 75.01 | 1.0137 | 0.115 | 1.5e-10 |
+| ff_hot | 0.00038 | 3.600 | 40.22 | 1.0136 | 0.181 | 0.0026 |
+
+The limits are at most 200 us, at least 0.5 and at most 5 %. In a scratch run of the same bench at tt with the waveform kept, the pull-down brought the gate net from 3.3 V to 2.3 V within 5 us, where the mirror conducts. The current then held at a few per cent of its value for about 35 us, with the pull-down and the op-amp's M7 in balance, while the op-amp's first stage, whose tail runs on the same few per cent, brought its Miller node up. From about 45 us the loop regulated without overshoot. The settle time falls on a FOUT edge, as in the start-up bench.
+
+The same bench on the schematic of 4e6b537, with the first start-up (a scratch copy of the work tree run by `signoff sim ... zero_state --schematic`), gives:
+
+| Corner | Settle time (us) | Level | Swing (%) | V(R1) over the last FOUT period (mV) | Pull-down at the end (nA) |
+|---|---:|---:|---:|---|---:|
+| tt | 1.53 | 0.919 | 419.8 | -9.33 to 198.1 | 4931.5 |
+| ss_cold | 2.53 | 1.062 | 458.4 | -9.17 to 194.3 | below 0.001 |
+| ff_hot | 28.76 | 1.0136 | 0.181 | 72.27 to 72.40 | 0.0026 |
+
+At tt and ss_cold the period means of V(R1) are steady, so the settle time and the level pass a core that never regulates. The swing row catches it.
 
 ### Supply current
 
@@ -213,23 +262,23 @@ Both rows are stretch rows. The PSRR bench does not compare two .op runs, becaus
 | Fault | Planted by | Must fail | Result |
 |---|---|---|---|
 | miller_cap_tenth | `tests/faults/miller_cap_tenth.patch`, Cc's four plates from 7.48 to 2.26 um square in the generated op-amp netlist | phase_margin on the schematic | caught, 27.7 to 36.7 deg |
-| pnp_ratio_one_startup | `tests/faults/pnp_ratio_one_startup.patch`, a 1:1 PNP array with R1 unchanged | startup_level on the schematic | caught, V(R1) swings by 381 to 464 % over the last 20 us, so no level is printed |
-| pnp_ratio_one_residual | `tests/faults/pnp_ratio_one_residual.patch`, the same array | residual on the schematic | caught, the loop does not regulate at 0 °C (V(R1) swings by over 400 %), so no residual is printed |
-| startup_pulldown_open | `tests/faults/startup_pulldown_open.patch`, the pull-down's drain cut from the gate net | startup_slow_level on the schematic | not caught, both levels 1.012 to 1.014 |
+| pnp_ratio_one_startup | `tests/faults/pnp_ratio_one_startup.patch`, a 1:1 PNP array with R1 unchanged | startup_level on the schematic | caught, levels of 0.063, 0.074 and 0.061 at tt, ss_cold and ff_hot |
+| pnp_ratio_one_residual | `tests/faults/pnp_ratio_one_residual.patch`, the same array | residual on the schematic | caught, V(R1) at 0.089 of (kT/q) ln 8 at 0 °C at tt, so the loop does not regulate and no residual is printed at any corner |
+| startup_pulldown_open | `tests/faults/startup_pulldown_open.patch`, the pull-down's drain cut from the gate net | startup_zero_time on the schematic | caught, 400, 400 and 211.4 us at tt, ss_cold and ff_hot |
 | array_unit_in_wrong_group | `tests/faults/array_unit_in_wrong_group.patch`, the tiler draws one Q8 unit of pnp_1x8 as a dummy | lvs of pnp_1x8 | caught |
 | array_unit_in_wrong_group_check | the same patch | `make check-array` | caught, "group Q8: holds 7 units, the spec asks for 8" |
 | array_without_guard_ring | `tests/faults/array_without_guard_ring.patch`, the tiler draws no guard ring around PNP, MOS and resistor arrays | `make check-array` | caught, "guard ring: missing" in each of the four MOS arrays (`.ci/run` at 43cf276, when the patch left out the MOS rings alone) |
 | array_without_dummies | `tests/faults/array_without_dummies.patch`, the MOS tiler leaves every dummy place empty | `make check-array` | caught, empty dummy places in each of the four MOS arrays |
 
-The results of the fault rows are those of the sign-off inside `.ci/run` at 43cf276.
+The results of the fault rows are those of the sign-off inside `.ci/run` at 770148c.
 
 The array compiler refuses one Q8 unit beside one Q1 unit, because their centroids cannot coincide, and joins only units that touch. The 1:1 array of the fault is therefore 24 Q1 units inside a ring of 24 Q8 units.
 
-With the 1:1 array the loop does not regulate. In a scratch run of the faulty core at tt, V(R1) swung from about -6 mV to 177 mV while the start-up and the op-amp fought over the gate net. The earlier start-up bench, with ngspice's default tolerances and its level read at 300 us, gave 0.31 to 0.42 for this fault (`make signoff` at f4ead6d). Scratch runs of the same faulty deck at tt gave 0.34 with the default tolerances and 0.63 to 0.69 with reltol = 1e-4, a mean that the level's lower limit alone would pass. The bench therefore also withholds the level of a loop whose V(R1) swings by 5 % or more.
+With the 1:1 array the loop has no operating point of its own, because equal PNPs give no delta-VBE, V(R1) exceeds it at any current, and the op-amp drives the current towards zero. With the first start-up, V(R1) swung from about -6 mV to 177 mV in a scratch run of the faulty core at tt while the start-up and the op-amp fought over the gate net, and the start-up bench withheld the level because V(R1) swung by 381 to 464 % (`.ci/run` at 43cf276). With the mended start-up the faulty core settles where the pull-down's current and M7's balance, at a few per cent of the nominal current, and the level itself fails. The start-up bench still withholds the level of a loop whose V(R1) swings by 5 % or more, because a chattering core can sit at a mean that the level's lower limit alone would pass.
 
-The two 1:1 faults are the slowest part of CI. A chattering core needs many small steps, so the start-up fault takes 4 to 8 minutes a corner for its 400 us run, and the residual fault takes 3 to 8 minutes a corner although only its first temperature gets a full run.
+The first start-up made the two 1:1 faults the slowest part of CI, because a chattering core needs many small steps (4 to 8 minutes a corner for the start-up fault's 400 us run). The mended start-up ends the chatter. In the sign-off inside `.ci/run` at 770148c on 2 cores, the start-up fault's folder spans 93 s and the residual fault's 58 s, and the whole fault stage took 342 s against 1268 s at 43cf276.
 
-The start-up fault startup_pulldown_open is a listed miss. On a supply ramp from 0 V the gate net lags the supply, so the mirror conducts and the loop starts without the pull-down at every corner on both ramps. The zero-current state the start-up guards against needs leakage or a disturbance that the bench does not hold.
+startup_pulldown_open is now judged on startup_zero_time. From the zero-current state without its pull-down the core leaves the stuck state only through leakage. At tt V(R1) is still 0.13 mV after 400 us (level 0.0024) and FOUT never rises. At ss_cold the loop regulates late and FOUT rises once in the run, so no period mean exists and the settle time is the whole run. At ff_hot it settles at 211.4 us. With the first start-up the same copy passed every ramp row at every corner (`.ci/run` at 43cf276), because on a ramp the gate net lags the supply.
 
 ## Own checks
 
