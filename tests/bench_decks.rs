@@ -1000,6 +1000,23 @@ fn zero_state_settle_is_the_whole_run_just_below_half_the_level() {
 }
 
 #[test]
+fn zero_state_swing_withheld_just_below_a_microvolt() {
+    println!("zero_state: a final V(R1) of 0.99 uV withholds the swing and 1.01 uV prints it, both with the whole run as settle time, at -40 C");
+    for (name, vr1_uv) in [("zero_state_vr1_0_99_uv", 0.99), ("zero_state_vr1_1_01_uv", 1.01)] {
+        let level = 1e-6 * vr1_uv / dvbe_ideal(ZERO_TEMP);
+        println!(" V(R1) {vr1_uv} uV, level {level:.4e}");
+        let run = zero_run(name, &levels(level, level));
+        run.clean().near("settle_us", 1e6 * ZERO_RUN, 0.01).near("level_ratio", level, 1e-4 * level).near("vr1_mv", 1e-3 * vr1_uv, 1e-7);
+        assert!(run.log.contains(BELOW_HALF));
+        if vr1_uv < 1.0 {
+            run.withheld("swing_pct", "too near zero for a swing; no swing figure");
+        } else {
+            run.near("swing_pct", 0.0, 1e-6);
+        }
+    }
+}
+
+#[test]
 fn zero_state_level_withheld_just_past_the_latch_limit() {
     println!("zero_state: a final level of 1.49 is printed and 1.51 withheld, with the settle time and swing printed in both, at -40 C");
     for (name, level) in [("zero_state_level_1_49", 1.49), ("zero_state_level_1_51", 1.51)] {
