@@ -16,7 +16,17 @@ CORE_ARRAYS := ptat_mirror ptat_resistors_high timing_cap
 TEST_ARRAYS := res_pair res_xhigh_pair mim_cross
 ARRAYS := $(DESIGN_ARRAYS) $(SIZE_ARRAYS) $(CORE_ARRAYS) $(TEST_ARRAYS)
 ARRAY_VIEWS := $(foreach cell,$(ARRAYS),build/arrays/$(cell).gds)
-SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
+# Sources of the binary's own dispatch and of each crate of the workspace
+MAIN_SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
+BASE_SOURCES := $(shell find crates/base -name '*.rs') crates/base/Cargo.toml
+ARRAY_SOURCES := $(shell find crates/array -name '*.rs') crates/array/Cargo.toml
+ANALOG_SOURCES := $(shell find crates/analog -name '*.rs') crates/analog/Cargo.toml
+SOURCES := $(MAIN_SOURCES) $(BASE_SOURCES) $(ARRAY_SOURCES) $(ANALOG_SOURCES)
+# Each output depends on the sources of the crates whose code writes it. The binary is only an
+# order-only prerequisite, to avoid rerunning the tables, the sizer and the core calculator when
+# only the array compiler changes.
+ARRAY_CODE := $(MAIN_SOURCES) $(BASE_SOURCES) $(ARRAY_SOURCES)
+ANALOG_CODE := $(MAIN_SOURCES) $(BASE_SOURCES) $(ANALOG_SOURCES)
 
 .PHONY: all arrays check-array size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold core-charts
 
@@ -27,22 +37,22 @@ $(NIL_DRIFT): $(SOURCES)
 
 arrays: $(ARRAY_VIEWS)
 
-$(DESIGN_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: designs/sensor_core/arrays/%.toml tech/sky130.toml $(NIL_DRIFT)
+$(DESIGN_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: designs/sensor_core/arrays/%.toml tech/sky130.toml $(ARRAY_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) array $<
 
-$(SIZE_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: build/size/opamp_miller.spice tech/sky130.toml $(NIL_DRIFT)
+$(SIZE_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: build/size/opamp_miller.spice tech/sky130.toml $(ARRAY_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) array build/size/arrays/$*.toml
 
-$(CORE_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: build/core/sensor_core_parts.spice tech/sky130.toml $(NIL_DRIFT)
+$(CORE_ARRAYS:%=build/arrays/%.gds): build/arrays/%.gds: build/core/sensor_core_parts.spice tech/sky130.toml $(ARRAY_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) array build/core/arrays/$*.toml
 
-build/arrays/res_pair.gds: tests/cases/array_resistor_pair.toml tech/sky130.toml $(NIL_DRIFT)
+build/arrays/res_pair.gds: tests/cases/array_resistor_pair.toml tech/sky130.toml $(ARRAY_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) array $<
 
-build/arrays/res_xhigh_pair.gds: tests/cases/array_resistor_xhigh.toml tech/sky130.toml $(NIL_DRIFT)
+build/arrays/res_xhigh_pair.gds: tests/cases/array_resistor_xhigh.toml tech/sky130.toml $(ARRAY_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) array $<
 
-build/arrays/mim_cross.gds: tests/cases/array_mim_cross.toml tech/sky130.toml $(NIL_DRIFT)
+build/arrays/mim_cross.gds: tests/cases/array_mim_cross.toml tech/sky130.toml $(ARRAY_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) array $<
 
 build/extracted/%.spice: build/arrays/%.gds $(CONFIG)
@@ -62,7 +72,7 @@ test:
 	$(MAKE) --no-print-directory pending
 
 unit-tests:
-	$(CARGO) test --release --locked
+	$(CARGO) test --release --locked --workspace
 
 # Own structural check of every compiled array against its spec
 # Test arrays name their spec here, and the others find theirs by the cell's name
@@ -116,7 +126,7 @@ study-loop-probe:
 
 tables: build/gmid/tt.csv
 
-build/gmid/tt.csv: designs/gmid/sweep.toml $(NIL_DRIFT)
+build/gmid/tt.csv: designs/gmid/sweep.toml $(ANALOG_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) char designs/gmid/sweep.toml
 
 small-table: $(NIL_DRIFT)
@@ -131,7 +141,7 @@ charts: build/gmid/tt.csv
 
 size: build/size/opamp_miller.spice
 
-build/size/opamp_miller.spice: designs/sensor_core/opamp_miller.toml tech/sky130.toml build/gmid/tt.csv $(NIL_DRIFT)
+build/size/opamp_miller.spice: designs/sensor_core/opamp_miller.toml tech/sky130.toml build/gmid/tt.csv $(ANALOG_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) size designs/sensor_core/opamp_miller.toml
 
 cells: size core
@@ -143,7 +153,7 @@ cells: size core
 
 core: build/core/sensor_core_parts.spice
 
-build/core/sensor_core_parts.spice: designs/sensor_core/core.toml designs/sensor_core/opamp_miller.toml build/size/opamp_miller.spice build/gmid/tt.csv models/res_xhigh_po_tc.spice $(wildcard benches/core/*.sp) tech/sky130.toml $(NIL_DRIFT)
+build/core/sensor_core_parts.spice: designs/sensor_core/core.toml designs/sensor_core/opamp_miller.toml build/size/opamp_miller.spice build/gmid/tt.csv models/res_xhigh_po_tc.spice $(wildcard benches/core/*.sp) tech/sky130.toml $(ANALOG_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) core designs/sensor_core/core.toml
 
 check-core-branches: core

@@ -1,24 +1,10 @@
 // nil-drift command line
 
-mod array;
-mod cli;
-mod core;
-mod dvbe;
-mod error;
-mod gmid;
-mod loop_reading;
-mod own_check;
-mod plot;
-mod signoff_values;
-mod res_views;
-mod size;
-mod spec_file;
-mod staged;
-mod tech;
-#[cfg(test)]
-mod testing;
-
 use std::process::ExitCode;
+
+use nil_drift_analog::{core, dvbe, gmid, loop_reading, plot, res_views, size};
+use nil_drift_array as array;
+use nil_drift_base::error;
 
 const USAGE: &str = "usage:
   nil-drift array SPEC [--out DIR]        compile an array spec into GDS, LEF and SPICE

@@ -1,0 +1,171 @@
+// Sizer tests
+
+use std::path::Path;
+
+use super::betas;
+use super::design::{fingers_for, furthest, keep_closer, nearest_counts, within_tolerance, Reached};
+use super::spec::{quantity, Kind, OpampSpec};
+use nil_drift_base::testing::root;
+
+fn spec_text() -> String {
+    std::fs::read_to_string(root().join("designs/sensor_core/opamp_miller.toml")).unwrap()
+}
+
+fn refused(text: &str, key: &str, words: &str) {
+    let err = OpampSpec::parse(Path::new("opamp.toml"), text).unwrap_err();
+    println!("  refused: {err}");
+    assert_eq!(err.key.as_deref(), Some(key), "{err}");
+    assert!(err.line.is_some(), "no line in {err}");
+    assert!(err.to_string().contains("opamp.toml") && err.to_string().contains(words), "{err}");
+}
+
+#[test]
+fn quantities_read_in_their_units() {
+    println!("units: 0.25 uA, 3.0 V, 1 pF, 60 deg, 75 dB and -40 degC read as SI values");
+    assert!((quantity("0.25 uA", Kind::Current).unwrap() - 0.25e-6).abs() < 1e-18);
+    assert_eq!(quantity("3.0 V", Kind::Voltage).unwrap(), 3.0);
+    assert!((quantity("650 mV", Kind::Voltage).unwrap() - 0.65).abs() < 1e-12);
+    assert!((quantity("1 pF", Kind::Capacitance).unwrap() - 1e-12).abs() < 1e-24);
+    assert_eq!(quantity("60 deg", Kind::Angle).unwrap(), 60.0);
+    assert_eq!(quantity("75 dB", Kind::Gain).unwrap(), 75.0);
+    assert_eq!(quantity("-40 degC", Kind::Temperature).unwrap(), -40.0);
+}
+
+#[test]
+fn quantities_without_or_with_a_wrong_unit_fail() {
+    println!("units: a bare number, a current for a voltage and a garbled number are refused");
+    assert!(quantity("3.0", Kind::Voltage).unwrap_err().contains("no unit"));
+    assert!(quantity("3.0 uA", Kind::Voltage).unwrap_err().contains("not a unit"));
+    assert!(quantity("3.0.1 V", Kind::Voltage).unwrap_err().contains("not a number"));
+}
+
+#[test]
+fn the_spec_reads() {
+    println!("spec: the op-amp spec reads with its corners and grid");
+    let spec = OpampSpec::parse(Path::new("opamp.toml"), &spec_text()).unwrap();
+    assert_eq!(spec.corners.len(), 3);
+    assert_eq!(spec.corners[1].name, "ss_cold");
+    assert!((spec.tail - 0.25e-6).abs() < 1e-18);
+    assert_eq!(spec.processes.len(), 5);
+}
+
+#[test]
+fn missing_key_fails() {
+    println!("spec: a missing supply minimum is refused with its key");
+    let text = spec_text().replace("min = \"3.0 V\"\n", "");
+    let err = OpampSpec::parse(Path::new("opamp.toml"), &text).unwrap_err();
+    println!("  refused: {err}");
+    assert_eq!(err.key.as_deref(), Some("supply.min"));
+}
+
+#[test]
+fn value_without_a_unit_fails() {
+    println!("spec: a supply written as a bare number is refused with its key and line");
+    refused(&spec_text().replace("min = \"3.0 V\"", "min = 3.0"), "supply.min", "has no unit");
+}
+
+#[test]
+fn value_in_a_wrong_unit_fails() {
+    println!("spec: a tail current written in volts is refused with its key and line");
+    refused(&spec_text().replace("tail = \"0.25 uA\"", "tail = \"0.25 V\""), "bias.tail", "not a unit");
+}
+
+#[test]
+fn unknown_key_fails() {
+    println!("spec: a misspelt key is refused, never ignored");
+    refused(&spec_text().replace("load = \"1 pF\"", "load = \"1 pF\"\nlaod = \"2 pF\""), "output.laod", "not known");
+}
+
+#[test]
+fn misspelt_key_is_unknown_not_missing() {
+    println!("spec: phase_margn in place of phase_margin is named as unknown, as is a misspelt key of a corner and a stray table");
+    refused(&spec_text().replace("phase_margin = ", "phase_margn = "), "loop.phase_margn", "not known");
+    refused(&spec_text().replacen("input_cm = ", "input_mc = ", 1), "corner.input_mc", "not known");
+    refused(&format!("{}\n[extra]\nvalue = 1\n", spec_text()), "extra.value", "not known");
+}
+
+#[test]
+fn gate_area_limit_reads_and_must_be_positive() {
+    println!("spec: sizing.gate_area_max reads in um2, and a zero or a missing one is refused");
+    let spec = OpampSpec::parse(Path::new("opamp.toml"), &spec_text()).unwrap();
+    assert_eq!(spec.gate_area_max, 600.0);
+    refused(&spec_text().replace("gate_area_max = \"600 um2\"", "gate_area_max = \"0 um2\""), "sizing.gate_area_max", "");
+    let err = OpampSpec::parse(Path::new("opamp.toml"), &spec_text().replace("gate_area_max = \"600 um2\"\n", "")).unwrap_err();
+    assert_eq!(err.key.as_deref(), Some("sizing.gate_area_max"), "{err}");
+}
+
+#[test]
+fn current_tolerance_edges() {
+    println!("tolerance: 4.999 % over or under passes, 5.001 % over or under fails, exactly 5 % passes");
+    let asked = 2.5e-7;
+    assert!(within_tolerance(asked, asked * 1.04999));
+    assert!(!within_tolerance(asked, asked * 1.05001));
+    assert!(within_tolerance(asked, asked * 0.95001));
+    assert!(!within_tolerance(asked, asked * 0.94999));
+    assert!(within_tolerance(1.0, 1.05) && within_tolerance(1.0, 0.95));
+
+    // The first case: 1.022 uA for 2 uA is -48.9 %; a factor of 2 either way fails
+    assert!(!within_tolerance(2e-6, 1.022e-6));
+    assert!(!within_tolerance(1e-6, 2e-6) && !within_tolerance(2e-6, 1e-6));
+    assert!(!within_tolerance(0.0, 0.0) && !within_tolerance(1e-6, f64::NAN));
+}
+
+fn current(device: &'static str, asked: f64, reached: f64) -> Reached {
+    Reached { key: "bias.tail", device, how: "", asked, reached }
+}
+
+#[test]
+fn furthest_current_in_either_order() {
+    println!("furthest: -8 % outranks +3 % in either order, and the first of equals is kept");
+    let (low, high) = (current("M5", 1.0, 0.92), current("M7", 2.0, 2.06));
+    assert_eq!(furthest(&[low.clone(), high.clone()]).unwrap().device, "M5");
+    assert_eq!(furthest(&[high.clone(), low.clone()]).unwrap().device, "M5");
+    let (one, two) = (current("M5", 1.0, 1.25), current("M7", 1.0, 0.75));
+    assert_eq!(furthest(&[one.clone(), two.clone()]).unwrap().device, "M5");
+    assert_eq!(furthest(&[two, one]).unwrap().device, "M7");
+    assert!(furthest(&[]).is_none());
+}
+
+#[test]
+fn closest_miss_in_either_order() {
+    println!("keep_closer: a miss of +6 % replaces one of -9 %, and one of -9 % does not replace one of +6 %");
+    let (near, far) = (current("M7", 1.0, 1.06), current("M5", 1.0, 0.91));
+    let mut closest = None;
+    keep_closer(&mut closest, far.clone());
+    keep_closer(&mut closest, near.clone());
+    assert_eq!(closest.as_ref().unwrap().device, "M7");
+    let mut closest = None;
+    keep_closer(&mut closest, near);
+    keep_closer(&mut closest, far);
+    assert_eq!(closest.unwrap().device, "M7");
+}
+
+#[test]
+fn finger_counts_by_ratio() {
+    println!("counts: nearest 4 by ratio first (5 before 3), the smaller on a tie (2 before 8), even counts only where the step is 2");
+    assert_eq!(nearest_counts(4, 8, 1), [4, 5, 3, 6, 7, 2, 8, 1]);
+    assert_eq!(nearest_counts(4, 10, 2), [4, 6, 2, 8, 10]);
+    assert_eq!(nearest_counts(0, 3, 1), [1, 2, 3]);
+    assert!(nearest_counts(4, 1, 2).is_empty());
+    assert_eq!(fingers_for(2.0e-6, 0.52e-6), 4);
+    assert_eq!(fingers_for(2.0e-6, 0.57e-6), 4);
+    assert_eq!(fingers_for(1.5e-6, 0.6e-6), 3);
+    assert_eq!(fingers_for(0.1e-6, 1e-6), 1);
+}
+
+#[test]
+fn one_phase_margin_column_where_the_betas_agree() {
+    println!("betas: beta 1.0 to 1.0 gives one value, 0.27 to 0.6 gives both");
+    let spec = OpampSpec::parse(Path::new("opamp.toml"), &spec_text()).unwrap();
+    assert_eq!(betas(&spec), [0.27, 0.6]);
+    let text = spec_text().replace("beta_min = 0.27", "beta_min = 1.0").replace("beta_max = 0.6", "beta_max = 1.0");
+    let spec = OpampSpec::parse(Path::new("opamp.toml"), &text).unwrap();
+    assert_eq!(betas(&spec), [1.0]);
+}
+
+#[test]
+fn impossible_ranges_fail() {
+    println!("spec: a beta above 1 and an output range above the supply are refused");
+    refused(&spec_text().replace("beta_max = 0.6", "beta_max = 1.6"), "loop.beta_max", "passive");
+    refused(&spec_text().replace("max = \"2.6 V\"", "max = \"3.2 V\""), "output.max", "below the lowest supply");
+}
