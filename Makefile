@@ -28,7 +28,7 @@ SOURCES := $(MAIN_SOURCES) $(BASE_SOURCES) $(ARRAY_SOURCES) $(ANALOG_SOURCES)
 ARRAY_CODE := $(MAIN_SOURCES) $(BASE_SOURCES) $(ARRAY_SOURCES)
 ANALOG_CODE := $(MAIN_SOURCES) $(BASE_SOURCES) $(ANALOG_SOURCES)
 
-.PHONY: all arrays check-array size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold core-charts
+.PHONY: all arrays check-array size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold startup-crossings disturbance core-charts
 
 all: arrays size core
 
@@ -100,6 +100,16 @@ offset-long: arrays size core
 
 startup-threshold: arrays size core
 	signoff sim $(CONFIG) startup_threshold --schematic
+
+# Studies outside CI, each with its run report under runs/
+startup-crossings: arrays size core
+	signoff sim signoff/crossings.toml zero_state --schematic
+	python3 scripts/study_report.py --title "Zero-current start at the corner crossings" --command "make startup-crossings" --run build/signoff/crossings.sim.zero_state/spec:zero_state --out runs/startup_crossings.md
+
+disturbance: arrays size core
+	signoff sim signoff/disturbance.toml disturbance --schematic
+	signoff sim $(CONFIG) startup_threshold --schematic
+	python3 scripts/study_report.py --title "Supply disturbances from the regulating state" --command "make disturbance" --run build/signoff/disturbance.sim.disturbance/spec:disturbance --run build/signoff/sensor_core.sim.startup_threshold/spec:startup_threshold --out runs/disturbance.md
 
 # Charts of the core page: the start-up waveform at tt, and FOUT against temperature from the
 # tempco logs of the last make signoff

@@ -102,9 +102,13 @@ fn run(case: &Case) -> Run {
     run_on(case, std::env::var_os("PATH").unwrap_or_default())
 }
 
-/// Run the deck unchanged after its title line, with the header and the stand-in put in as
-/// signoff puts in its own.
 fn run_on(case: &Case, search_path: std::ffi::OsString) -> Run {
+    run_at(case, search_path, VDD)
+}
+
+/// Run the deck unchanged after its title line, with the header and the stand-in put in as
+/// signoff puts in its own, and the supply parameter at `vdd`.
+fn run_at(case: &Case, search_path: std::ffi::OsString, vdd: f64) -> Run {
     let folder = std::env::temp_dir().join(format!("nil_drift_bench_decks_{}_{}", case.name, std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
@@ -114,7 +118,7 @@ fn run_on(case: &Case, search_path: std::ffi::OsString) -> Run {
     let (title, body) = deck.split_once('\n').unwrap_or_else(|| panic!("{} has no line after its title", case.deck));
 
     // Write the header, the stand-in and the deck
-    let mut header = format!(".temp {}\n.param vdd={VDD}\n", case.temp);
+    let mut header = format!(".temp {}\n.param vdd={vdd}\n", case.temp);
     for (name, value) in case.params {
         header += &format!(".param {name}={value:e}\n");
     }
@@ -1072,6 +1076,233 @@ fn zero_state_without_a_pulldown_device_is_an_error() {
     println!("zero_state: a core without the start-up's pull-down device gives an ngspice error, which voids the run");
     let params = [("level_ratio", 1.0), ("slow_level_ratio", 1.0), ("supply_slope", 1.0), ("supply_resistance", SUPPLY_RESISTANCE)];
     let run = run(&Case { name: "zero_state_no_pulldown", deck: ZERO_STATE_DECK, stand_in: CORE_STAND_IN, temp: ZERO_TEMP, params: &params });
+    let errors: Vec<&str> = run.log.lines().filter(|line| line.trim_start().to_lowercase().starts_with("error")).collect();
+    println!("  errors: {errors:?}");
+    assert!(!errors.is_empty(), "no ngspice error in {}", run.log_path().display());
+}
+
+// Disturbance bench
+
+const DISTURBANCE_DECK: &str = "benches/disturbance/disturbance.sp";
+const DISTURBANCE_VDD: f64 = 3.0;
+const DISTURBANCE_TEMP: f64 = -40.0;
+const DISTURBANCE_RUN: f64 = 460e-6;
+const DISTURBANCE_START: f64 = 40e-6;
+const NOT_REGULATING: &str = "so it did not start from the regulating state; no figures";
+const AFTER_BELOW_HALF: &str = "below 0.5, so the settle time is the whole run after the event";
+const AFTER_TOO_FEW: &str = "too few for a period mean, so the settle time is the whole run after the event";
+const AFTER_LATCHED: &str = "so the core has latched high; no level figure";
+
+/// The bench's three events: name, end of the event, and the least supply during it. The step
+/// ends 0.1 us after it starts, and each dip after two 1 us edges and 10 us held low.
+const EVENTS: [(&str, f64, f64); 3] = [("step", 40.1e-6, 3.0), ("dip", 52e-6, 2.0), ("brownout", 52e-6, 0.5)];
+
+/// One event's figures worked by hand on the stand-in, whose V(R1) does not follow the supply.
+struct EventFigures {
+    rises: usize,
+    before_level: f64,
+    level: f64,
+    swing_pct: f64,
+    settle_us: f64,
+    vr1_low_mv: f64,
+    window: f64,
+}
+
+/// Level and swing over the last whole FOUT period after the event, or the last 20 us where FOUT
+/// rose fewer than twice after it; the settle time from the end of the event over the FOUT
+/// periods after it, or the whole time after the event where the level is below 0.5 or FOUT rose
+/// fewer than twice.
+fn event_figures(core: &Oscillator, over: f64) -> EventFigures {
+    let temp = DISTURBANCE_TEMP;
+    let edges: Vec<f64> = core.rising_edges(temp, DISTURBANCE_RUN).into_iter().filter(|&edge| edge > over).collect();
+    let rises = edges.len();
+    let (from, to) = if rises >= 2 { (edges[rises - 2], edges[rises - 1]) } else { (DISTURBANCE_RUN - ZERO_FALLBACK_WINDOW, DISTURBANCE_RUN) };
+    let mean = core.mean_vr1(from, to, 0.0, temp);
+    let (top, bottom) = core.extremes_vr1(from, to, 0.0, temp);
+    let level = mean / dvbe_ideal(temp);
+    let settle = if level < 0.5 || rises < 2 {
+        DISTURBANCE_RUN
+    } else {
+        let windows = std::iter::once((over, edges[0])).chain(edges.windows(2).map(|pair| (pair[0], pair[1])));
+        let mut settle = over;
+        for (from, to) in windows {
+            if (core.mean_vr1(from, to, 0.0, temp) - mean).abs() > 0.01 * mean.abs() {
+                settle = to;
+            }
+        }
+        settle
+    };
+    let before = core.mean_vr1(DISTURBANCE_START - 10e-6, DISTURBANCE_START, 0.0, temp) / dvbe_ideal(temp);
+    let (_, low) = core.extremes_vr1(DISTURBANCE_START, DISTURBANCE_RUN, 0.0, temp);
+    EventFigures {
+        rises,
+        before_level: before,
+        level,
+        swing_pct: 100.0 * (top - bottom) / mean.abs(),
+        settle_us: 1e6 * (settle - over),
+        vr1_low_mv: 1e3 * low,
+        window: to - from,
+    }
+}
+
+/// The stand-in regulating from t = 0, its V(R1) apart from the supply.
+fn disturbance_params(core: &Oscillator) -> Vec<(&'static str, f64)> {
+    core.params().into_iter().map(|(name, value)| if name == "supply_slope" { (name, 0.0) } else { (name, value) }).collect()
+}
+
+fn disturbance_run(name: &str, core: &Oscillator) -> Run {
+    let params = disturbance_params(core);
+    let case = Case { name, deck: DISTURBANCE_DECK, stand_in: OSCILLATOR_STAND_IN, temp: DISTURBANCE_TEMP, params: &params };
+    run_at(&case, std::env::var_os("PATH").unwrap_or_default(), DISTURBANCE_VDD)
+}
+
+const REGULATING: Oscillator = Oscillator { start: 1.0, ..OSCILLATOR };
+
+impl Run {
+    /// Every event's figures against the hand ones.
+    fn event_figures_near(&self, core: &Oscillator) -> &Self {
+        for (event, over, low) in EVENTS {
+            let hand = event_figures(core, over);
+            println!(
+                "  {event} hand: {} rises, level {:.6}, swing {:.6} %, settle {:.4} us",
+                hand.rises, hand.level, hand.swing_pct, hand.settle_us
+            );
+            self.near(&format!("{event}_fout_rises"), hand.rises as f64, 0.0)
+                .near(&format!("{event}_before_level"), hand.before_level, 1e-3)
+                .near(&format!("{event}_vdd_low_v"), low, 1e-6)
+                .near(&format!("{event}_vr1_low_mv"), hand.vr1_low_mv, 1e-3 * hand.vr1_low_mv.abs() + 1e-6)
+                .near(&format!("{event}_pulldown_na"), core.pulldown_na(), 1e-4 * core.pulldown_na())
+                .near(&format!("{event}_pulldown_peak_na"), core.pulldown_na(), 1e-4 * core.pulldown_na())
+                .near(&format!("{event}_swing_pct"), hand.swing_pct, 0.01)
+                .near(&format!("{event}_settle_us"), hand.settle_us, 0.01);
+            if hand.level <= 1.5 {
+                self.near(&format!("{event}_level_ratio"), hand.level, level_tolerance(core, hand.window));
+            }
+        }
+        self
+    }
+}
+
+#[test]
+fn disturbance_figures_match_the_hand_waveform() {
+    println!("disturbance: V(R1) 5 % high decaying with 60 us and a 0.495 % ripple locked to FOUT at 20.1 kHz, regulating from t = 0, three events, at -40 C");
+    let core = Oscillator { tail: 0.05, tau: 60e-6, ripple: 0.00495, ..REGULATING };
+    let run = disturbance_run("disturbance_hand", &core);
+    run.clean().event_figures_near(&core);
+    for words in [NOT_REGULATING, AFTER_BELOW_HALF, AFTER_TOO_FEW, AFTER_LATCHED] {
+        assert!(!run.log.contains(words), "'{words}' in {}", run.log_path().display());
+    }
+    for (event, over, _) in EVENTS {
+        assert!(event_figures(&core, over).settle_us > 0.0, "{event}: the tail must reach past the end of the event");
+    }
+}
+
+#[test]
+fn disturbance_settle_counts_from_the_end_of_each_event() {
+    println!("disturbance: a 2 % step on V(R1) until 100 us settles at the FOUT edge after it, counted from 40.1 us after the step and from 52 us after each dip, at -40 C");
+    let core = Oscillator { step: 0.02, step_until: 100e-6, ..REGULATING };
+    let edge = core.rising_edges(DISTURBANCE_TEMP, DISTURBANCE_RUN).into_iter().find(|&edge| edge > 100e-6).unwrap();
+    let run = disturbance_run("disturbance_from_the_end", &core);
+    run.clean().event_figures_near(&core);
+    for (event, over, _) in EVENTS {
+        let hand = 1e6 * (edge - over);
+        assert!((event_figures(&core, over).settle_us - hand).abs() < 1e-9);
+        run.near(&format!("{event}_settle_us"), hand, 0.01);
+    }
+}
+
+#[test]
+fn disturbance_figures_withheld_just_past_the_regulating_start() {
+    println!("disturbance: V(R1) at 0.899 and 0.901 of its level at t = 0, then 1.099 and 1.101, at -40 C");
+    for (name, start) in [("disturbance_start_0_899", 0.899), ("disturbance_start_0_901", 0.901), ("disturbance_start_1_099", 1.099), ("disturbance_start_1_101", 1.101)] {
+        let core = Oscillator { start, ..REGULATING };
+        println!(" start at {start} of the level");
+        let run = disturbance_run(name, &core);
+        run.clean();
+        if (start - 1.0f64).abs() > 0.1 {
+            for (event, _, _) in EVENTS {
+                run.withheld(&format!("{event}_settle_us"), NOT_REGULATING)
+                    .withheld(&format!("{event}_level_ratio"), NOT_REGULATING)
+                    .withheld(&format!("{event}_swing_pct"), NOT_REGULATING);
+            }
+        } else {
+            run.event_figures_near(&core);
+            assert!(!run.log.contains(NOT_REGULATING));
+        }
+    }
+}
+
+#[test]
+fn disturbance_settle_is_the_whole_run_just_below_half_the_level() {
+    println!("disturbance: a level of 0.49 (started at 1/0.49 of it) reports the whole time after each event; 0.51 settles at once, at -40 C");
+    for (name, level) in [("disturbance_level_0_49", 0.49), ("disturbance_level_0_51", 0.51)] {
+        let core = Oscillator { level, slow_level: level, start: 1.0 / level, ..OSCILLATOR };
+        println!(" level {level}");
+        let run = disturbance_run(name, &core);
+        run.clean().event_figures_near(&core);
+        for (event, over, _) in EVENTS {
+            let whole = 1e6 * (DISTURBANCE_RUN - over);
+            if level < 0.5 {
+                run.near(&format!("{event}_settle_us"), whole, 0.01);
+                assert!(run.log.contains(&format!("after the {event} the final level is ")));
+            } else {
+                run.near(&format!("{event}_settle_us"), 0.0, 0.01);
+            }
+        }
+        assert_eq!(run.log.contains(AFTER_BELOW_HALF), level < 0.5);
+    }
+}
+
+#[test]
+fn disturbance_level_withheld_just_past_the_latch_limit() {
+    println!("disturbance: a level of 1.49 is printed and 1.51 withheld after each event, at -40 C");
+    for (name, level) in [("disturbance_level_1_49", 1.49), ("disturbance_level_1_51", 1.51)] {
+        let core = Oscillator { level, slow_level: level, start: 1.0 / level, ..OSCILLATOR };
+        println!(" level {level}");
+        let run = disturbance_run(name, &core);
+        run.clean().event_figures_near(&core);
+        for (event, _, _) in EVENTS {
+            if level > 1.5 {
+                run.withheld(&format!("{event}_level_ratio"), AFTER_LATCHED);
+            }
+        }
+        assert_eq!(run.log.contains(AFTER_LATCHED), level > 1.5);
+    }
+}
+
+#[test]
+fn disturbance_swing_follows_the_ripple_over_the_last_period() {
+    println!("disturbance: a ripple of 2.45 % and 2.55 % on V(R1), 4.9 % and 5.1 % peak to peak after each event, at -40 C");
+    for (name, ripple) in [("disturbance_swing_4_9", 0.0245), ("disturbance_swing_5_1", 0.0255)] {
+        let core = Oscillator { ripple, start: 1.0 / (1.0 - ripple), ..REGULATING };
+        for (_, over, _) in EVENTS {
+            assert!((event_figures(&core, over).swing_pct - 200.0 * ripple).abs() < 1e-3);
+        }
+        disturbance_run(name, &core).clean().event_figures_near(&core);
+    }
+}
+
+#[test]
+fn disturbance_settle_is_the_whole_run_below_two_rising_edges_after_the_event() {
+    println!("disturbance: FOUT at 2 kHz rises once after each event and reports the whole time after it; at 4 kHz it rises twice and settles by its periods, at -40 C");
+    for (name, fout_hz, rises) in [("disturbance_one_rise", 2e3, 1), ("disturbance_two_rises", 4e3, 2)] {
+        let core = Oscillator { fout_hz, ..REGULATING };
+        for (_, over, _) in EVENTS {
+            assert_eq!(event_figures(&core, over).rises, rises);
+        }
+        println!(" FOUT at {} kHz", fout_hz / 1e3);
+        let run = disturbance_run(name, &core);
+        run.clean().event_figures_near(&core);
+        assert_eq!(run.log.contains(AFTER_TOO_FEW), rises < 2);
+    }
+}
+
+#[test]
+fn disturbance_without_a_pulldown_device_is_an_error() {
+    println!("disturbance: a core without the start-up's pull-down device gives an ngspice error, which voids the run");
+    let params = [("level_ratio", 1.0), ("slow_level_ratio", 1.0), ("supply_slope", 0.0), ("supply_resistance", SUPPLY_RESISTANCE)];
+    let case = Case { name: "disturbance_no_pulldown", deck: DISTURBANCE_DECK, stand_in: CORE_STAND_IN, temp: DISTURBANCE_TEMP, params: &params };
+    let run = run_at(&case, std::env::var_os("PATH").unwrap_or_default(), DISTURBANCE_VDD);
     let errors: Vec<&str> = run.log.lines().filter(|line| line.trim_start().to_lowercase().starts_with("error")).collect();
     println!("  errors: {errors:?}");
     assert!(!errors.is_empty(), "no ngspice error in {}", run.log_path().display());

@@ -16,6 +16,12 @@ pub const BENCH: &str = "benches/tempco/tempco.sp";
 pub const CELLS: &str = "cells/sensor_core.spice";
 pub const LIMITS: &str = "signoff/sensor_core.limits.toml";
 pub const VALUES: &str = "build/signoff/sensor_core/spec/values.csv";
+/// The sign-off's tempco runs, a folder for each corner with its netlist and log.
+pub const SIGNOFF_RUNS: &str = "build/signoff/sensor_core/spec/tempco";
+/// The kit device whose card the card view swaps in.
+pub const CARD_DEVICE: &str = "res_xhigh_po";
+/// Includes deeper than this are refused, which also stops a file that includes itself.
+const INCLUDE_DEPTH: usize = 16;
 
 /// The figure the bench prints for the row, and the row's name in the values file.
 pub const FIGURE: &str = "tempco.residual_c";
@@ -26,7 +32,7 @@ pub const AT_PREFIX: &str = "residual_at_";
 /// The printed worst and the worst of the printed residuals agree within this (degC).
 pub const AGREEMENT: f64 = 1e-6;
 
-const USAGE: &str = "usage: nil-drift check-residual-card SPEC [--bench FILE] [--cells FILE] [--limits FILE] [--predictions FILE] [--values FILE] [--runs DIR] [--report FILE] [--commit HASH]";
+const USAGE: &str = "usage: nil-drift check-residual-card SPEC [--bench FILE] [--cells FILE] [--limits FILE] [--predictions FILE] [--values FILE] [--signoff-runs DIR] [--runs DIR] [--report FILE] [--commit HASH]";
 
 /// What one corner's run printed.
 #[derive(Debug, Clone, PartialEq)]
@@ -162,6 +168,108 @@ pub fn bench_body(path: &Path, text: &str) -> Result<String> {
     Ok(body.join("\n"))
 }
 
+/// Every instance of the card's device in a netlist and the files it includes, as
+/// 'file:line: text'. A file that cannot be read, an include without a file name, a .lib line or
+/// includes nested deeper than INCLUDE_DEPTH fail.
+pub fn card_instances(path: &Path) -> Result<Vec<String>> {
+    let mut found = Vec::new();
+    scan_netlist(path, 0, &mut found)?;
+    Ok(found)
+}
+
+fn scan_netlist(path: &Path, depth: usize, found: &mut Vec<String>) -> Result<()> {
+    if depth > INCLUDE_DEPTH {
+        return Err(Error::in_file(path, format!("includes nest deeper than {INCLUDE_DEPTH} files")));
+    }
+    let text = std::fs::read_to_string(path).map_err(|err| Error::in_file(path, format!("cannot read the netlist: {err}")))?;
+
+    // Join continuation lines to the line they continue
+    let mut lines: Vec<(usize, String)> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let trimmed = raw.trim();
+        if let Some(rest) = trimmed.strip_prefix('+') {
+            let Some(last) = lines.last_mut() else {
+                return Err(Error::in_file(path, format!("line {}: a continuation line with no line before it", index + 1)));
+            };
+            last.1.push(' ');
+            last.1.push_str(rest);
+            continue;
+        }
+        lines.push((index + 1, trimmed.to_string()));
+    }
+
+    for (number, line) in lines {
+        let code = line.split(';').next().unwrap_or_default().trim();
+        if code.is_empty() || code.starts_with('*') {
+            continue;
+        }
+        let lower = code.to_lowercase();
+        let mut tokens = lower.split_whitespace();
+        let first = tokens.next().unwrap_or_default();
+        if first == ".include" || first == ".inc" {
+            let name = code.split_whitespace().nth(1).map(|name| name.trim_matches(|c| c == '"' || c == '\'')).filter(|name| !name.is_empty());
+            let name = name.ok_or_else(|| Error::in_file(path, format!("line {number}: an include without a file name")))?;
+            let target = path.parent().unwrap_or(Path::new(".")).join(name);
+            scan_netlist(&target, depth + 1, found)?;
+        } else if first == ".lib" {
+            return Err(Error::in_file(path, format!("line {number}: cannot follow .lib in a netlist of cells")));
+        } else if !first.starts_with('.') && tokens.any(|token| !token.contains('=') && token.contains(CARD_DEVICE)) {
+            found.push(format!("{}:{number}: {code}", shown(path)));
+        }
+    }
+    Ok(())
+}
+
+/// Where the card view's figures come from.
+#[derive(Debug, Clone, PartialEq)]
+pub enum CardSource {
+    /// Simulated here, for the reason given.
+    Simulated(String),
+    /// Taken from the sign-off's own runs, whose netlists, like the core's, hold no instance of
+    /// the card's device, so that both views are the same circuit.
+    SignOff(Vec<PathBuf>),
+}
+
+/// Choose where the card view comes from: the sign-off's runs where neither the core's netlist
+/// nor the netlist of any corner's sign-off run holds the card's device, and every corner has
+/// its run; a simulation here otherwise.
+pub fn card_source(cells: &Path, signoff_runs: &Path, corners: &[Corner]) -> Result<CardSource> {
+    let in_cells = card_instances(cells)?;
+    if !in_cells.is_empty() {
+        return Ok(CardSource::Simulated(format!(
+            "{} holds {} {CARD_DEVICE} instance(s), the first at {}",
+            shown(cells),
+            in_cells.len(),
+            in_cells[0]
+        )));
+    }
+    let mut netlists = vec![cells.to_path_buf()];
+    for corner in corners {
+        let folder = signoff_runs.join(&corner.name);
+        let (netlist, log) = (folder.join("cells.spice"), folder.join("run.log"));
+        if !netlist.is_file() || !log.is_file() {
+            return Ok(CardSource::Simulated(format!(
+                "{} holds no {CARD_DEVICE}, but the sign-off's run at {} is not in this build ({} or {} is missing)",
+                shown(cells),
+                corner.name,
+                shown(&netlist),
+                shown(&log)
+            )));
+        }
+        let in_run = card_instances(&netlist)?;
+        if !in_run.is_empty() {
+            return Ok(CardSource::Simulated(format!(
+                "the sign-off's netlist {} holds {} {CARD_DEVICE} instance(s), the first at {}",
+                shown(&netlist),
+                in_run.len(),
+                in_run[0]
+            )));
+        }
+        netlists.push(netlist);
+    }
+    Ok(CardSource::SignOff(netlists))
+}
+
 /// The as-simulated residual of each corner from the sign-off values file, where it exists.
 pub fn as_simulated(path: &Path) -> Result<Option<Vec<(String, f64, String)>>> {
     if !path.is_file() {
@@ -183,7 +291,7 @@ pub fn as_simulated(path: &Path) -> Result<Option<Vec<(String, f64, String)>>> {
 }
 
 pub fn main(args: &[String]) -> Result<()> {
-    let flags = ["--bench", "--cells", "--limits", "--predictions", "--values", "--runs", "--report", "--commit"];
+    let flags = ["--bench", "--cells", "--limits", "--predictions", "--values", "--signoff-runs", "--runs", "--report", "--commit"];
     let mut arguments = nil_drift_base::cli::parse_arguments(args, &flags, "SPEC", USAGE)?;
     let spec_path = arguments.file.clone().ok_or_else(|| Error::new(USAGE))?;
     let spec = CoreSpec::load(&spec_path)?;
@@ -192,6 +300,7 @@ pub fn main(args: &[String]) -> Result<()> {
     let limits = arguments.path("--limits").unwrap_or_else(|| PathBuf::from(LIMITS));
     let predictions_path = arguments.path("--predictions").unwrap_or_else(|| PathBuf::from(format!("build/core/{}.predictions.toml", spec.cell)));
     let values = arguments.path("--values").unwrap_or_else(|| PathBuf::from(VALUES));
+    let signoff_runs = arguments.path("--signoff-runs").unwrap_or_else(|| PathBuf::from(SIGNOFF_RUNS));
     let runs = arguments.path("--runs").unwrap_or_else(|| PathBuf::from("build/runs/residual_card"));
     let report = arguments.path("--report");
     let commit = arguments.value("--commit");
@@ -206,33 +315,52 @@ pub fn main(args: &[String]) -> Result<()> {
     let bench_text = std::fs::read_to_string(&bench).map_err(|err| Error::in_file(&bench, format!("cannot read the bench deck: {err}")))?;
     let body = bench_body(&bench, &bench_text)?;
 
-    let base = template(TEMPLATE)?;
-    let card = sweep::card_model(&spec, View::Card)?;
-    let mut decks = Vec::new();
-    for corner in &spec.corners {
-        decks.push(fill(
-            &base,
-            TEMPLATE,
-            &[
-                ("corner", corner.name.clone()),
-                ("card_model", card.clone()),
-                ("models", models(&spec, corner)?),
-                ("temperature", sweep::number(corner.temp)),
-                ("vdd", sweep::number(corner.vdd)),
-                ("cells", own_check::absolute(&cells).display().to_string()),
-                ("bench", body.clone()),
-            ],
-        )?);
-    }
-    own_check::simulator_for_runs(own_check::SIMULATOR, &runs)?;
+    let source = card_source(&cells, &signoff_runs, &spec.corners)?;
     let temps = &spec.residual_temps;
-    let results = own_check::parallel(decks.len(), own_check::workers(decks.len()), |index| {
-        let corner = &spec.corners[index];
-        run_deck(own_check::SIMULATOR, &decks[index], &sweep::run_folder(&runs, View::Card, corner), |log, text| read(log, text, temps))
-    });
     let mut judgements = Vec::new();
-    for (corner, result) in spec.corners.iter().zip(results) {
-        judgements.push(judge(corner, result?, limit));
+    match &source {
+        CardSource::SignOff(netlists) => {
+            // Read the sign-off's own tempco runs, since the card view is the same circuit
+            println!(
+                "check-residual-card: {} hold no {CARD_DEVICE}, so the card view is the circuit the sign-off simulated; its tempco runs in {} are read, and nothing is simulated here",
+                netlists.iter().map(|path| shown(path)).collect::<Vec<_>>().join(", "),
+                shown(&signoff_runs)
+            );
+            for corner in &spec.corners {
+                let log = signoff_runs.join(&corner.name).join("run.log");
+                let text = std::fs::read_to_string(&log).map_err(|err| Error::in_file(&log, format!("cannot read the sign-off's tempco log: {err}")))?;
+                judgements.push(judge(corner, read(&log, &text, temps)?, limit));
+            }
+        }
+        CardSource::Simulated(reason) => {
+            println!("check-residual-card: the card view is simulated here, because {reason}");
+            let base = template(TEMPLATE)?;
+            let card = sweep::card_model(&spec, View::Card)?;
+            let mut decks = Vec::new();
+            for corner in &spec.corners {
+                decks.push(fill(
+                    &base,
+                    TEMPLATE,
+                    &[
+                        ("corner", corner.name.clone()),
+                        ("card_model", card.clone()),
+                        ("models", models(&spec, corner)?),
+                        ("temperature", sweep::number(corner.temp)),
+                        ("vdd", sweep::number(corner.vdd)),
+                        ("cells", own_check::absolute(&cells).display().to_string()),
+                        ("bench", body.clone()),
+                    ],
+                )?);
+            }
+            own_check::simulator_for_runs(own_check::SIMULATOR, &runs)?;
+            let results = own_check::parallel(decks.len(), own_check::workers(decks.len()), |index| {
+                let corner = &spec.corners[index];
+                run_deck(own_check::SIMULATOR, &decks[index], &sweep::run_folder(&runs, View::Card, corner), |log, text| read(log, text, temps))
+            });
+            for (corner, result) in spec.corners.iter().zip(results) {
+                judgements.push(judge(corner, result?, limit));
+            }
+        }
     }
     let simulated = as_simulated(&values)?;
 
@@ -249,7 +377,7 @@ pub fn main(args: &[String]) -> Result<()> {
         println!("check-residual-card: worst corner {}", judgements[index].corner);
     }
     if let Some(report) = &report {
-        let text = report_text(&spec, &predictions, &predictions_path, &values, simulated.as_deref(), &judgements, commit.as_deref());
+        let text = report_text(&spec, &predictions, &predictions_path, &values, simulated.as_deref(), &source, &judgements, commit.as_deref());
         own_check::write_replacing(report, &text, own_check::Folder::Make)?;
         println!("check-residual-card: report {}", report.display());
     }
@@ -271,6 +399,7 @@ pub fn report_text(
     predictions_path: &Path,
     values: &Path,
     simulated: Option<&[(String, f64, String)]>,
+    source: &CardSource,
     judgements: &[Judgement],
     commit: Option<&str>,
 ) -> String {
@@ -279,14 +408,27 @@ pub fn report_text(
     let _ = writeln!(text, "# Residual with the card's coefficients of res_xhigh_po\n");
     let _ = writeln!(
         text,
-        "The sign-off tempco bench runs on the core's schematic with the project's res_xhigh_po model (the card's TC1 and TC2 applied through temper) included ahead of the kit, at each corner with its own sheet resistance. FOUT is read at {} degC and fitted by a straight line through {} and {} degC; the largest absolute residual is held to the row's limit. The as-simulated view, the kit's models unchanged, is sign-off's own row and is read here from its values file, not simulated again.\n",
+        "The card view is the sign-off tempco bench on the core's schematic with the project's res_xhigh_po model (the card's TC1 and TC2 applied through temper) included ahead of the kit, at each corner with its own sheet resistance. Where no netlist of the core holds res_xhigh_po, that model changes nothing, so the card view is the circuit the sign-off simulated and its tempco logs are read instead of a second run. FOUT is read at {} degC and fitted by a straight line through {} and {} degC; the largest absolute residual is held to the row's limit. The as-simulated view, the kit's models unchanged, is sign-off's own row and is read here from its values file, not simulated again.\n",
         spec.residual_temps.iter().map(|temp| temp.to_string()).collect::<Vec<_>>().join(", "),
         spec.fit.0,
         spec.fit.1
     );
     let _ = writeln!(text, "| Item | Value |\n|---|---|");
     let _ = writeln!(text, "| Spec | {} |", spec.path.display());
-    let _ = writeln!(text, "| Bench | {BENCH}, filled into {TEMPLATE} |");
+    match source {
+        CardSource::Simulated(reason) => {
+            let _ = writeln!(text, "| Bench | {BENCH}, filled into {TEMPLATE} |");
+            let _ = writeln!(text, "| Card view | simulated by this check, because {reason} |");
+        }
+        CardSource::SignOff(netlists) => {
+            let _ = writeln!(text, "| Bench | {BENCH}, as the sign-off ran it |");
+            let _ = writeln!(
+                text,
+                "| Card view | not simulated by this check: {} hold no {CARD_DEVICE}, so the card view is the circuit the sign-off simulated, and its tempco logs are read |",
+                netlists.iter().map(|path| shown(path)).collect::<Vec<_>>().join(", ")
+            );
+        }
+    }
     let _ = writeln!(text, "| Card model | {} |", spec.card_model.display());
     let _ = writeln!(text, "| Predictions | {} |", shown(predictions_path));
     let _ = writeln!(text, "| Limit | {} degC ({FIGURE}, {LIMITS}) |", judgements.first().map(|item| item.limit).unwrap_or(f64::NAN));
@@ -294,7 +436,11 @@ pub fn report_text(
     let _ = writeln!(text, "| Verdict | {} |\n", if pass { "pass" } else { "FAIL" });
 
     let _ = writeln!(text, "## Worst residual in each view\n");
-    let _ = writeln!(text, "| Corner | Sheet resistance | Card view, this run (degC) | Card view, predicted (degC) | As simulated, sign-off (degC) | As simulated, predicted (degC) | Verdict |");
+    let card_head = match source {
+        CardSource::Simulated(_) => "Card view, this run (degC)",
+        CardSource::SignOff(_) => "Card view, the sign-off's run (degC)",
+    };
+    let _ = writeln!(text, "| Corner | Sheet resistance | {card_head} | Card view, predicted (degC) | As simulated, sign-off (degC) | As simulated, predicted (degC) | Verdict |");
     let _ = writeln!(text, "|---|---|---:|---:|---:|---:|---|");
     for judgement in judgements {
         let card = judgement.reading.worst.map_or("withheld".to_string(), |value| format!("{value:.4}"));
@@ -489,5 +635,100 @@ mod tests {
         assert!(message.contains("not a number"));
         std::fs::remove_file(&path).unwrap();
         assert_eq!(as_simulated(&path).unwrap(), None);
+    }
+
+    fn write(folder: &Path, name: &str, text: &str) -> PathBuf {
+        let path = folder.join(name);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    const PARTS_WITHOUT: &str = "* R1 with res_xhigh_po share 0.000\n.subckt parts a b vss\nXR1 a b vss sky130_fd_pr__res_high_po_0p35 l=17.27 ; not res_xhigh_po\n.ends parts\n";
+    const PARTS_WITH: &str = ".subckt parts a b vss\nXR1 a m vss sky130_fd_pr__res_high_po_0p35 l=17.27\nXR1X m b vss\n+ sky130_fd_pr__res_xhigh_po_0p35 l=4.1\n.ends parts\n";
+
+    #[test]
+    fn card_instances_found_through_includes_and_continuations() {
+        println!("card view: an instance on a continuation line in an included file is found; comments and a parameter are not instances");
+        let folder = nil_drift_base::testing::scratch_folder("residual-card-scan-with");
+        write(&folder, "parts/parts.spice", PARTS_WITH);
+        let top = write(&folder, "top.spice", "* core\n.include \"parts/parts.spice\"\nxcore a b 0 parts\n");
+        let found = card_instances(&top).unwrap();
+        println!("  {found:?}");
+        assert_eq!(found.len(), 1);
+        assert!(found[0].contains("parts.spice:3:") && found[0].contains("XR1X m b vss"), "{found:?}");
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn card_instances_none_in_comments() {
+        println!("card view: res_xhigh_po in a comment line or after a semicolon is no instance");
+        let folder = nil_drift_base::testing::scratch_folder("residual-card-scan-without");
+        write(&folder, "parts.spice", PARTS_WITHOUT);
+        let top = write(&folder, "top.spice", ".include parts.spice\n.param card=res_xhigh_po\nxcore a b 0 parts\n");
+        assert_eq!(card_instances(&top).unwrap(), Vec::<String>::new());
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn card_instances_fail_on_what_cannot_be_followed() {
+        println!("card view: a missing netlist or include, an include without a name, a .lib line, a file that includes itself and a stray continuation fail");
+        let folder = nil_drift_base::testing::scratch_folder("residual-card-scan-broken");
+        let cases = [
+            ("missing_include.spice", ".include nothing_here.spice\n", "cannot read the netlist"),
+            ("no_name.spice", ".include\n", "an include without a file name"),
+            ("lib.spice", ".lib /some/models.spice tt\n", "cannot follow .lib"),
+            ("itself.spice", ".include itself.spice\n", "includes nest deeper than"),
+            ("stray.spice", "+ sky130_fd_pr__res_xhigh_po_0p35\n", "a continuation line with no line before it"),
+        ];
+        for (name, text, words) in cases {
+            let path = write(&folder, name, text);
+            let message = card_instances(&path).unwrap_err().message;
+            println!("  {name}: {message}");
+            assert!(message.contains(words), "{name}: {message}");
+        }
+        let message = card_instances(&folder.join("absent.spice")).unwrap_err().message;
+        assert!(message.contains("cannot read the netlist"));
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    /// A sign-off tempco folder with a netlist and a log at each corner.
+    fn signoff_runs(folder: &Path, corners: &[Corner], netlist: &str) -> PathBuf {
+        let runs = folder.join("tempco");
+        for corner in corners {
+            write(&runs, &format!("{}/cells.spice", corner.name), netlist);
+            write(&runs, &format!("{}/run.log", corner.name), &log(&[0.1, 0.0, -0.02, 0.0, 0.08, 0.2], Some(0.2)));
+        }
+        runs
+    }
+
+    #[test]
+    fn card_source_takes_the_signoff_runs_only_where_no_netlist_holds_the_device() {
+        println!("card view: taken from the sign-off where no netlist holds res_xhigh_po; simulated where the core's, or one run's, netlist holds one, or a run is missing");
+        let folder = nil_drift_base::testing::scratch_folder("residual-card-source");
+        let corners = [corner("tt", "nominal"), corner("ss_cold", "high"), corner("ff_hot", "low")];
+        let without = write(&folder, "without.spice", PARTS_WITHOUT);
+        let with = write(&folder, "with.spice", PARTS_WITH);
+        let runs = signoff_runs(&folder, &corners, PARTS_WITHOUT);
+
+        let source = card_source(&without, &runs, &corners).unwrap();
+        println!("  without: {source:?}");
+        assert_eq!(source, CardSource::SignOff(vec![without.clone(), runs.join("tt/cells.spice"), runs.join("ss_cold/cells.spice"), runs.join("ff_hot/cells.spice")]));
+
+        let source = card_source(&with, &runs, &corners).unwrap();
+        println!("  with: {source:?}");
+        assert!(matches!(&source, CardSource::Simulated(reason) if reason.contains("with.spice holds 1 res_xhigh_po instance(s)")));
+
+        write(&runs, "ss_cold/cells.spice", PARTS_WITH);
+        let source = card_source(&without, &runs, &corners).unwrap();
+        println!("  one run with: {source:?}");
+        assert!(matches!(&source, CardSource::Simulated(reason) if reason.contains("ss_cold/cells.spice holds 1")));
+
+        write(&runs, "ss_cold/cells.spice", PARTS_WITHOUT);
+        std::fs::remove_file(runs.join("ff_hot/run.log")).unwrap();
+        let source = card_source(&without, &runs, &corners).unwrap();
+        println!("  one run missing: {source:?}");
+        assert!(matches!(&source, CardSource::Simulated(reason) if reason.contains("run at ff_hot is not in this build")));
+        let _ = std::fs::remove_dir_all(&folder);
     }
 }
