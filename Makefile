@@ -92,8 +92,11 @@ check-dvbe: $(NIL_DRIFT) build/extracted/pnp_1x8.spice
 check-point: $(NIL_DRIFT) build/gmid/tt.csv
 	$(NIL_DRIFT) check-point designs/gmid/sweep.toml --report build/runs/gmid_point/report.md --commit $$(git rev-parse --short HEAD 2> /dev/null || echo none)
 
+# Entries of the configuration's [vars], such as -D tolerance=ci for the CI form of the benches
+SIGNOFF_VARS ?=
+
 signoff: arrays size core build/models/res_xhigh_po_tc.spice
-	scripts/signoff.sh $(CONFIG)
+	scripts/signoff.sh $(CONFIG) $(SIGNOFF_VARS)
 
 offset-long: arrays size core
 	signoff sim $(CONFIG) offset --schematic --samples 300

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds the ten findings of "Design review of the sensor core plan", case R2-1 of the second review of the plan, and cases R3-1 to R3-4 of the review of the zero-current start, with the fix, the test that covers each, and whether that test exists yet.
+This table holds the ten findings of "Design review of the sensor core plan", case R2-1 of the second review of the plan, and cases R3-1 to R3-5 and R3-7 of the review of the zero-current start and the layout steps, with the fix, the test that covers each, and whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -96,10 +96,16 @@ This table holds the ten findings of "Design review of the sensor core plan", ca
      - high
      - The pull-down is one unit beside a kick diode of four, which takes what the comparator leaves of the pull-up chain's current, so it sinks at most a quarter of that current (41 to 54 nA) and nothing above the release. Release is judged by the pull-down's current, which the start-up, zero-current and threshold benches print. The start-up keeps no state but its present sense current.
      - The zero-current bench at the three corners and at the corner crossings, with the pull-down's current printed, and the threshold bench's sweep of the sense current up and back down against M7's pull-up.
-     - Partly. The threshold bench gives a pull-down of 41.4 to 54.2 nA at zero sense current against M7's 85.7 to 118.5 nA at the release (81.3 to 107.5 nA of sense current), the same release on the way back down, and the same pull-down back at zero sense current (``make startup-threshold`` at 80c8ec5). The zero-current and start-up benches print the pull-down's current at the end of each run. A bench-deck test checks the threshold bench's figures on a stand-in start-up against hand values, both up and down. The corner crossings are not run yet (``release1:corner_crossings``).
+     - Yes, on the schematic. The threshold bench gives a pull-down of 41.4 to 54.2 nA at zero sense current against M7's 85.7 to 118.5 nA at the release (81.3 to 107.5 nA of sense current), the same release on the way back down, and the same pull-down back at zero sense current (``make startup-threshold`` at 80c8ec5, and again in ``make disturbance`` at a2a86d9). The zero-current and start-up benches print the pull-down's current at the end of each run. A bench-deck test checks the threshold bench's figures on a stand-in start-up against hand values, both up and down. ``make startup-crossings`` runs the zero-current bench at the three corners and 18 crossings (ss and ff at both supply ends, ff against high and ss against low resistors and capacitors, sf and fs, each at -40 and 125 °C), judged against the locked rows: every run meets the three limits, with settle times of 37.1 to 98.3 us, levels of 1.0116 to 1.0142 and swings of at most 0.181 % (run report "Zero-current start at the corner crossings", at a2a86d9). A test holds the crossings within the supply and temperature span of the locked corners and the configuration on the locked limits file. The extracted core is held by ``release1:core_layout``, and the other benches at the crossings by ``release1:corner_crossings``.
    * - R3-4
      - If the .ic misses the gate net (in the top cell gate and amp_out are one net, and the extractor keeps one name for it), the run starts at the regulating point and every zero-current row passes with any start-up.
      - medium
      - The bench prints V(R1) and V(gate) at t = 0 and withholds its three figures unless V(R1) is below 1 % of (kT/q) ln 8 and the gate net is within 10 mV of VDD. The top cell labels the joined net gate only.
      - The bench's t = 0 figures at every corner, on the schematic and on the extraction.
      - Partly. On the schematic the bench prints V(R1) of 0.31 to 0.38 uV and the gate net at VDD at t = 0 at every corner (``.ci/run`` at 770148c). Bench-deck tests withhold the three figures with V(R1) at 1.01 % of (kT/q) ln 8 and the gate net 10.1 mV below VDD at t = 0, and print them at 0.99 % and 9.9 mV. The extraction and the top cell's label wait for the layout (``release1:core_layout``).
+   * - R3-5
+     - A step from 3.6 to 3.0 V, or a dip to 2.0 V or 0.5 V for 10 us, leaves the gate net's charge behind while the bias collapses, and the start-up re-arms against a partly biased op-amp. A start-up with hysteresis or a latch can stay released at near-zero current. No bench builds this state.
+     - high
+     - A disturbance bench starts the core from the regulating state and applies the step (3.6 to 3.0 V in 0.1 us), the dip to 2.0 V and the brown-out to 0.5 V (10 us, 1 us edges), each at the three corners and judged against the three zero-current limits, with settling counted from the end of the event. It runs by a make target outside CI. The start-up keeps no state but its present sense current, shown by a DC sweep of the sense current up and back down.
+     - The disturbance bench's run report, and the threshold bench's sweep in both directions.
+     - Yes, on the schematic. ``benches/disturbance/disturbance.sp`` runs under ``signoff/disturbance.toml``, whose nine rows carry the bounds of the locked zero-current rows (a test holds them equal, and fails at 0.001 past each bound either way). Every event takes the core to near zero current (V(R1) down to 0.18 mV after the step at ss_cold), the pull-down brings it back, and every row is met: settle times of at most 104.9, 27.3 and 39.8 us after the step, dip and brown-out, levels of 1.0122 to 1.0137 and swings of at most 0.181 % (``make disturbance`` at a2a86d9, run report "Supply disturbances from the regulating state"). In the same run the threshold bench gives the same release and pull-down up and down. Bench-deck tests on a stand-in core check each event's figures against hand values, settling counted from 40.1 us and from 52 us, a start at 0.899 and 0.901 of the level, final levels of 0.49, 0.51, 1.49 and 1.51, swings of 4.9 and 5.1 %, and one and two FOUT edges after the event. The extracted core is not run yet (``release1:core_layout``).

@@ -3,11 +3,12 @@
 set -uo pipefail
 
 config="$1"
+shift
 out="build/signoff_$(basename "$config" .toml).txt"
 mkdir -p build
 command -v signoff > /dev/null || { echo "signoff: the signoff command is not on PATH" >&2; exit 1; }
 
-signoff run "$config" 2>&1 | tee "$out"
+signoff run "$config" "$@" 2>&1 | tee "$out"
 status=${PIPESTATUS[0]}
 verdict=$(tail -n 1 "$out")
 

@@ -19,6 +19,9 @@ const OSCILLATOR_STAND_IN: &str = "tests/cases/bench_oscillator.spice";
 
 const VDD: f64 = 1.8;
 
+/// The oscillator benches' charge tolerance, which the sign-off includes from its configuration.
+const TOLERANCE: &str = "benches/tolerance/long.spice";
+
 /// Boltzmann's constant over the electron charge, in V/K
 const K_OVER_Q: f64 = 8.617333262e-5;
 
@@ -106,9 +109,14 @@ fn run_on(case: &Case, search_path: std::ffi::OsString) -> Run {
     run_at(case, search_path, VDD)
 }
 
-/// Run the deck unchanged after its title line, with the header and the stand-in put in as
-/// signoff puts in its own, and the supply parameter at `vdd`.
 fn run_at(case: &Case, search_path: std::ffi::OsString, vdd: f64) -> Run {
+    run_with(case, search_path, vdd, Some(TOLERANCE))
+}
+
+/// Run the deck unchanged after its title line, with the header and the stand-in put in as
+/// signoff puts in its own, the supply parameter at `vdd`, and the configuration's include of
+/// the charge tolerance where `tolerance` names one.
+fn run_with(case: &Case, search_path: std::ffi::OsString, vdd: f64, tolerance: Option<&str>) -> Run {
     let folder = std::env::temp_dir().join(format!("nil_drift_bench_decks_{}_{}", case.name, std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
@@ -119,6 +127,9 @@ fn run_at(case: &Case, search_path: std::ffi::OsString, vdd: f64) -> Run {
 
     // Write the header, the stand-in and the deck
     let mut header = format!(".temp {}\n.param vdd={vdd}\n", case.temp);
+    if let Some(tolerance) = tolerance {
+        header += &format!(".include \"{}\"\n", root().join(tolerance).display());
+    }
     for (name, value) in case.params {
         header += &format!(".param {name}={value:e}\n");
     }
@@ -1306,6 +1317,35 @@ fn disturbance_without_a_pulldown_device_is_an_error() {
     let errors: Vec<&str> = run.log.lines().filter(|line| line.trim_start().to_lowercase().starts_with("error")).collect();
     println!("  errors: {errors:?}");
     assert!(!errors.is_empty(), "no ngspice error in {}", run.log_path().display());
+}
+
+// Charge tolerance of the oscillator benches
+
+#[test]
+fn oscillator_benches_fail_without_the_charge_tolerance() {
+    println!("tolerance: each oscillator bench without the configuration's oscillator_chgtol gives an ngspice error, which voids the run");
+    let core = Oscillator { start: 1.0, ..OSCILLATOR };
+    let params = core.params();
+    for (name, deck) in [("tolerance_startup", STARTUP_DECK), ("tolerance_zero_state", ZERO_STATE_DECK), ("tolerance_supply", SUPPLY_DECK), ("tolerance_tempco", TEMPCO_DECK), ("tolerance_disturbance", DISTURBANCE_DECK)] {
+        let case = Case { name, deck, stand_in: OSCILLATOR_STAND_IN, temp: 27.0, params: &params };
+        let run = run_with(&case, std::env::var_os("PATH").unwrap_or_default(), VDD, None);
+        let errors: Vec<&str> = run.log.lines().filter(|line| line.trim_start().to_lowercase().starts_with("error")).collect();
+        println!("  {deck}: {} error line(s), the first {:?}", errors.len(), errors.first());
+        assert!(!errors.is_empty(), "no ngspice error in {}", run.log_path().display());
+    }
+}
+
+#[test]
+fn both_tolerance_forms_set_the_charge_tolerance() {
+    println!("tolerance: the long form gives 1e-16 and the CI form 1e-15, no looser than the 1e-15 whose figures the long form matched");
+    for (file, value) in [("benches/tolerance/long.spice", 1e-16), ("benches/tolerance/ci.spice", 1e-15)] {
+        let text = std::fs::read_to_string(root().join(file)).unwrap();
+        let line = text.lines().find(|line| line.starts_with(".param oscillator_chgtol=")).unwrap_or_else(|| panic!("{file} sets no oscillator_chgtol"));
+        let read: f64 = line.trim_start_matches(".param oscillator_chgtol=").trim().parse().unwrap();
+        println!("  {file}: {read:e}");
+        assert_eq!(read, value);
+        assert!(text.contains(".csparam oscillator_chgtol={oscillator_chgtol}"));
+    }
 }
 
 // Supply rejection bench

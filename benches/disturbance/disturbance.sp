@@ -26,8 +26,9 @@ bover event_over 0 v={t_over}
 * points, so that the operating point does not settle at another solution
 .nodeset v(xdut.gate)={v_before - 1.2} v(xdut.bias_p)={v_before - 1.1}
 
-* The toggle flip-flop's nodes hold a few fF; these tolerances resolve every edge of FOUT
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
+* The toggle flip-flop's nodes hold a few fF; these tolerances and a charge tolerance of 1e-15
+* or less (oscillator_chgtol, set before each run because reset clears it) resolve every edge
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
@@ -45,6 +46,7 @@ foreach event 1 2 3
   end
   alterparam event=$event
   reset
+  option chgtol=$&oscillator_chgtol
   save all @m.xdut.xloop.xsu.xmpd.msky130_fd_pr__nfet_g5v0d10v5[id]
   tran 0.5u 460u
 

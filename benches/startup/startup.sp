@@ -21,9 +21,11 @@ bsupply supply 0 v={vdd}
 * the last window whose mean lies outside +/-1 % of the final value.
 *
 * The toggle flip-flop's nodes hold a few fF; with ngspice's default tolerances a time step
-* can pass over a clock edge and leave the latch in its other state. These tolerances resolve
-* every edge (they stay set through the reset between runs).
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
+* can pass over a clock edge and leave the latch in its other state. These tolerances and a
+* charge tolerance of 1e-15 or less resolve every edge. The charge tolerance is the
+* configuration's oscillator_chgtol, set in the control block before each run because reset
+* clears it.
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
@@ -41,6 +43,7 @@ foreach ramp 10u 1m
   end
   alterparam tramp=$ramp
   reset
+  option chgtol=$&oscillator_chgtol
 
   * Keep the start-up's pull-down current, printed at the end of each run; reset clears the list
   save all @m.xdut.xloop.xsu.xmpd.msky130_fd_pr__nfet_g5v0d10v5[id]

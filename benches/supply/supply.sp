@@ -8,13 +8,16 @@ cfout fout 0 1p
 bsupply supply 0 v={vdd}
 
 * The toggle flip-flop's nodes hold a few fF; with ngspice's default tolerances a time step
-* can pass over a clock edge and leave the latch in its other state. These tolerances resolve
-* every edge.
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
+* can pass over a clock edge and leave the latch in its other state. These tolerances and a
+* charge tolerance of 1e-15 or less resolve every edge. The charge tolerance is the
+* configuration's oscillator_chgtol, set in the control block before each run because reset
+* clears it.
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
 * FOUT's third rising edge comes at about 170 us at ss_cold and -40 degC, the slowest case
+option chgtol=$&oscillator_chgtol
 tran 0.5u 200u
 let half = v(supply)[0]/2
 

@@ -7,6 +7,9 @@ FOUT residual with the card's coefficients of res_xhigh_po at {corner}, a deck t
 * Kit models of the corner, with its resistor and capacitor corner swapped in
 {models}
 
+* Charge tolerance of the oscillator benches, long form
+.include {tolerance}
+
 .temp {temperature}
 .param vdd={vdd}
 

@@ -11,9 +11,11 @@ bsupply supply 0 v={vdd}
 btemp temp_c 0 v=temper
 
 * The toggle flip-flop's nodes hold a few fF; with ngspice's default tolerances a time step
-* can pass over a clock edge and leave the latch in its other state. These tolerances resolve
-* every edge (they stay set through the reset between runs).
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
+* can pass over a clock edge and leave the latch in its other state. These tolerances and a
+* charge tolerance of 1e-15 or less resolve every edge. The charge tolerance is the
+* configuration's oscillator_chgtol, set in the control block before each run because reset
+* clears it.
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
@@ -31,6 +33,7 @@ let index = 0
 let clean = 1
 foreach celsius 0 25 45 65 85 100
   option temp=$celsius
+  option chgtol=$&oscillator_chgtol
 
   * Once a temperature has failed, the later ones get a 40 us look at the loop alone: no
   * residual will be printed, and a core that does not regulate takes many minutes of small

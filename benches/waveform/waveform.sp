@@ -8,11 +8,15 @@ cfout fout 0 1p
 btemp temp_c 0 v=temper
 
 * The toggle flip-flop's nodes hold a few fF; with ngspice's default tolerances a time step
-* can pass over a clock edge and leave the latch in its other state.
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
+* can pass over a clock edge and leave the latch in its other state. These tolerances and a
+* charge tolerance of 1e-15 or less resolve every edge. The charge tolerance is the
+* configuration's oscillator_chgtol, set in the control block before each run because reset
+* clears it.
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
+option chgtol=$&oscillator_chgtol
 tran 0.5u 300u
 
 * V(R1) as a ratio of (kT/q) ln 8, beside the supply, C_T's ramp and FOUT

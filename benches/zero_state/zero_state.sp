@@ -13,8 +13,9 @@ bsupply supply 0 v={vdd}
 * solves around them, so every branch starts at zero current, and the gates are let go at t = 0.
 .ic v(xdut.gate)={vdd}
 
-* The toggle flip-flop's nodes hold a few fF; these tolerances resolve every edge of FOUT
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
+* The toggle flip-flop's nodes hold a few fF; these tolerances and a charge tolerance of 1e-15
+* or less (oscillator_chgtol, set before each run because reset clears it) resolve every edge
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
@@ -22,6 +23,7 @@ set num_threads=1
 * One length in every form: 200 us and two FOUT periods at the slowest corner fit in 400 us,
 * and a stuck core reports the whole run as its settle time
 save all @m.xdut.xloop.xsu.xmpd.msky130_fd_pr__nfet_g5v0d10v5[id]
+option chgtol=$&oscillator_chgtol
 tran 0.5u 400u
 let vr1 = v(xdut.xloop.ptat_b) - v(xdut.xloop.ptat_c)
 let pulldown = @m.xdut.xloop.xsu.xmpd.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -14,6 +14,8 @@ use crate::signoff_values;
 pub const TEMPLATE: &str = "benches/tempco/card_run.sp";
 pub const BENCH: &str = "benches/tempco/tempco.sp";
 pub const CELLS: &str = "cells/sensor_core.spice";
+/// The oscillator benches' charge tolerance in its long form.
+pub const TOLERANCE: &str = "benches/tolerance/long.spice";
 pub const LIMITS: &str = "signoff/sensor_core.limits.toml";
 pub const VALUES: &str = "build/signoff/sensor_core/spec/values.csv";
 /// The sign-off's tempco runs, a folder for each corner with its netlist and log.
@@ -347,6 +349,7 @@ pub fn main(args: &[String]) -> Result<()> {
                         ("models", models(&spec, corner)?),
                         ("temperature", sweep::number(corner.temp)),
                         ("vdd", sweep::number(corner.vdd)),
+                        ("tolerance", own_check::absolute(Path::new(TOLERANCE)).display().to_string()),
                         ("cells", own_check::absolute(&cells).display().to_string()),
                         ("bench", body.clone()),
                     ],

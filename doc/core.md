@@ -57,7 +57,18 @@ The comparator and the one-shot see the slow ramps on C_T and C_OS, so each of t
 
 The flip-flop is the positive-edge D flip-flop of six NAND gates with D taken from qb through two inverters, which gives it the hold time against its own output. Two inverters sharpen its clock. It has one clock phase, so no two latches are ever open together.
 
-The benches that run the oscillator set `.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16`. With ngspice's default tolerances a time step can pass over a clock edge of the flip-flop, and the latch then lands in its other state. The scratch runs that showed it gave FOUT edges on both edges of rst at every corner, and the flip-flop alone on an ideal clock toggled on both edges as well. These tolerances settle every edge, and the tempco bench withholds its figure where FOUT is not an even divide by two. They make each reset cost about 2 s of simulation.
+The benches that run the oscillator set `.option method=gear reltol=1e-4 trtol=1` and a charge tolerance (chgtol) of 1e-16, or 1e-15 in CI. With ngspice's default tolerances a time step can pass over a clock edge of the flip-flop, and the latch then lands in its other state. The scratch runs that showed it gave FOUT edges on both edges of rst at every corner, and the flip-flop alone on an ideal clock toggled on both edges as well. These tolerances settle every edge, and the tempco bench withholds its figure where FOUT is not an even divide by two. They make each reset cost about 2 s of simulation.
+
+The charge tolerance is the parameter oscillator_chgtol of `benches/tolerance/long.spice` (1e-16), which the sign-off configuration includes by default, or of `benches/tolerance/ci.spice` (1e-15), which `.ci/run` selects with `-D tolerance=ci`. Each oscillator bench sets it in its control block before each run, and a bench run without either file stops with an ngspice error. At the default chgtol of 1e-14 the tempco bench read f_OUT at twice its frequency at every corner (FOUT toggling on both edges of rst), so 1e-15 is the loosest value that was tried and kept. Scratch copies of the work tree at a2a86d9, each run on its own cores by `signoff sim ... --schematic`, compared the two forms:
+
+| Bench | Figures at 1e-15 against 1e-16 | Time at tt / ss_cold / ff_hot, 1e-16 (s) | Same at 1e-15 (s) |
+|---|---|---|---|
+| tempco (one core) | f_OUT within 0.2 Hz (8 ppm) at all 18 points, residual within 0.0013 °C | 242 / 110 / 299 | 175 / 77 / 212 |
+| startup (three cores) | every FOUT edge count the same, settle times within 0.001 us, levels the same, swings within 0.0002 % | 108 / 67 / 225 | 75 / 51 / 146 |
+| zero_state (three cores) | FOUT edge counts the same, settle times within 0.002 us, swings within 0.0001 % | 40 / 24 / 61 | 26 / 16 / 37 |
+| supply (three cores, three temperatures summed) | FOUT edge counts and f_OUT the same at all nine points, supply current within 0.28 % | 67 / 56 / 107 | 42 / 37 / 61 |
+
+`make signoff` and every make target outside CI run the long form.
 
 ## Core calculator
 
@@ -148,6 +159,7 @@ Since 1b52c82, C_T is 64 equal plates and Cc four, as their arrays draw them. Th
 | offset | `benches/offset/offset.sp` | op-amp offset in unity gain at 0.65 V, one mismatch sample a run |
 | startup_threshold | `benches/startup_threshold/threshold.sp` | the start-up's pull-down current against M7's pull-up, with the sense current swept up and back down; no row reads it, so it runs by `make startup-threshold` only |
 | waveform | `benches/waveform/waveform.sp` | the start-up waveform for the chart below; no row reads it, so it runs by `make core-charts` only |
+| disturbance | `benches/disturbance/disturbance.sp` | from the regulating state, a supply step, a dip and a brown-out, each followed by the zero-current bench's settle time, level and swing; it runs by `make disturbance` only, under `signoff/disturbance.toml` |
 
 ### Loop
 
@@ -224,6 +236,35 @@ The same bench on the schematic of 4e6b537, with the first start-up (a scratch c
 
 At tt and ss_cold the period means of V(R1) are steady, so the settle time and the level pass a core that never regulates. The swing row catches it.
 
+### Corner crossings and supply disturbances
+
+The sign-off judges the zero-current start at tt, ss_cold and ff_hot only. Two studies outside CI hold it where the specification's ranges cross and where the supply moves while the core runs. Each is run by a make target that writes its run report under `runs/`.
+
+| Target | Configuration | What runs | Run report |
+|---|---|---|---|
+| `make startup-crossings` | `signoff/crossings.toml` | the zero_state bench at the three sign-off corners and 18 crossings, judged against the rows of the locked limits file, which the configuration includes | "Zero-current start at the corner crossings" |
+| `make disturbance` | `signoff/disturbance.toml` | the disturbance bench at the three sign-off corners, judged by nine rows with the bounds of the three zero-current rows, then the threshold bench | "Supply disturbances from the regulating state" |
+
+The crossings are ss with high resistors and capacitors at -40 °C and 3.6 V, ff with low ones at 125 °C and 3.0 V, ff with high resistors and capacitors and ss with low ones at -40 and 125 °C and at 3.0 and 3.6 V each, and the kit's sf and fs sections with typical resistors and capacitors at the same four points. `make startup-crossings` at a2a86d9 met the three limits at all 21 corners. The longest settle time was 98.3 us (fs at -40 °C and 3.0 V), the levels lay between 1.0116 and 1.0142 and the largest swing was 0.181 % (ff_hot). Every run started at zero current, with V(R1) below 0.51 uV at t = 0.
+
+The disturbance bench starts the core at the regulating point (a .nodeset on the gate net and bias_p, and no .ic), checks that V(R1) at t = 0 lies within 10 % of (kT/q) ln 8 and withholds its figures otherwise, and applies one event at 40 us in each of three runs of 460 us:
+
+| Event | Supply | End of the event |
+|---|---|---|
+| step | 3.6 V, then 3.0 V in 0.1 us | 40.1 us |
+| dip | the corner's VDD, 2.0 V for 10 us between 1 us edges, the corner's VDD | 52 us |
+| brown-out | the corner's VDD, 0.5 V for 10 us between 1 us edges, the corner's VDD | 52 us |
+
+After each event it reads the zero-current bench's three figures, with settling counted from the end of the event over the FOUT periods that follow it, and prints the lowest V(R1) and the pull-down's largest current after the event began. `make disturbance` at a2a86d9 met every row at every corner:
+
+| Event | Settle time after the event, tt / ss_cold / ff_hot (us) | Level | Swing (%) | Lowest V(R1) (mV) | Largest pull-down (nA) |
+|---|---|---|---|---|---|
+| step | 67.4 / 104.9 / 20.8 | 1.0122 to 1.0137 | 0.115 to 0.176 | 0.18 to 1.01 | 29.5 to 42.3 |
+| dip | 24.2 / 0 / 27.3 | 1.0124 to 1.0137 | 0.115 to 0.181 | -0.34 to -0.06 | 23.9 to 29.1 |
+| brown-out | 24.5 / 39.8 / 26.4 | 1.0124 to 1.0137 | 0.115 to 0.181 | -2.58 to -1.80 | 20.9 to 27.6 |
+
+Every event takes the core to near zero current. On the step the gate net keeps its charge while VDD falls by 0.6 V, so the mirror's pfets lose their overdrive and V(R1) falls to 0.18 mV at ss_cold, and the start-up's pull-down (42.3 nA at its largest) brings the loop back. At ss_cold after the dip the means of V(R1) over every FOUT period after the dip lie within 1 % of the final one, so the settle time is 0, although V(R1) fell to -0.30 mV during the dip itself. The same target runs the threshold bench, whose sweep of the sense current up to 300 nA and back down gives the same release and the same pull-down at zero sense current in both directions (48.83, 41.37 and 54.21 nA), so the start-up keeps no state but its present sense current.
+
 ### Supply current
 
 | Corner | -40 °C (uA) | 27 °C (uA) | 125 °C (uA) | f_OUT at -40, 27, 125 °C (kHz) |
@@ -251,7 +292,7 @@ The limit is 1.5 °C. The core calculator predicts 0.016, 0.029 and 0.015 °C fo
 
 ![f_OUT against temperature](charts/core_fout_temperature.svg)
 
-The card view of res_xhigh_po is run by `make check-residual-card` (see Own checks). The core holds no res_xhigh_po, so the card view must give the kit's figures, and the run shows that it does.
+The card view of res_xhigh_po is judged by `make check-residual-card` (see Own checks). The core holds no res_xhigh_po, so the card view is the circuit that the sign-off simulates, and the check reads the sign-off's own tempco runs.
 
 ### PSRR and offset
 
@@ -287,7 +328,7 @@ startup_pulldown_open is now judged on startup_zero_time. From the zero-current 
 | `make check-res-views` | res_xhigh_po in both views with the card's coefficients by hand, and the kit view's flatness | "Resistor views" |
 | `make check-core-branches` | .op sweeps of the generated R1 and R2 with the real reference branch against the calculator's predicted residual in every view and corner, within 0.01 °C plus 10 % | "R1 and R2 in the PTAT and reference branches" |
 | `make check-loop-reading` | the loop gain at tt and 27 °C against the sizer check's DC gain times beta, within 3 dB | "Loop gain reading of sensor_core" |
-| `make check-residual-card` | the tempco bench with the card's coefficients of res_xhigh_po at every corner, each with its own sheet resistance, against the residual row's limit read from the limits file, beside the calculator's prediction and sign-off's figure | "Residual with the card's coefficients of res_xhigh_po" |
+| `make check-residual-card` | the tempco bench with the card's coefficients of res_xhigh_po at every corner, each with its own sheet resistance, against the residual row's limit read from the limits file, beside the calculator's prediction and sign-off's figure; where no netlist of the core holds res_xhigh_po, the sign-off's own tempco runs stand for the card view | "Residual with the card's coefficients of res_xhigh_po" |
 
 At 050f195 (inside `.ci/run`) the card view gives the sign-off's own figures exactly, as it must with no res_xhigh_po in the core:
 
@@ -298,6 +339,8 @@ At 050f195 (inside `.ci/run`) the card view gives the sign-off's own figures exa
 | ff_hot | low | 0.2407 | 0.2407 | 0.0153 |
 
 The run reads the residual row's limit from `signoff/sensor_core.limits.toml` and fails at a corner whose figure is over it, missing, or not the largest of the six residuals the bench printed. The kit's models, with the card's model included ahead of them, are filled into `benches/tempco/card_run.sp` together with the sign-off's own tempco deck below its title line, so the two runs share one bench.
+
+The card's model replaces only res_xhigh_po, so on a core without it the card view is the same circuit as the sign-off's and a second simulation adds nothing. Before it simulates, the check therefore reads the core's netlist (`cells/sensor_core.spice` and the files it includes, comments left out) and the netlist of each corner's sign-off tempco run (`build/signoff/sensor_core/spec/tempco/CORNER/cells.spice`). Where none holds a res_xhigh_po instance and every corner's run is there, it says so, names the netlists, and judges the residuals of the sign-off's own tempco logs. Where any netlist holds one, or a corner's sign-off run is missing, it simulates the card view as above and names the reason. Unit tests give it a netlist with a res_xhigh_po instance on a continuation line in an included file, netlists with the name only in comments and parameters, a sign-off run whose netlist holds one, a missing run, and netlists that cannot be followed (a missing include, a .lib line, a file that includes itself). In `make test` the check runs after the sign-off, and in CI at 75841e3 it took the sign-off's figures.
 
 Every own ngspice run writes the kit's start-up file (`set ngbehavior=hsa`, as the kit's `libs.tech/ngspice/spinit` and the sign-off set it) into its run folder and points ngspice's user start-up folder there. Runs before 3ab11bf had no start-up file. At tt the tables and branch sweeps came out the same within 0.35 %, but at ss and ff the gm/ID tables moved by up to 7 % in drain current, and a tempco run at ss_cold read f_OUT 5 % lower than the sign-off's. The sizer's and the calculator's outputs did not change.
 
