@@ -1,6 +1,6 @@
 # nil-drift
 
-nil-drift sizes low-power op-amps by gm/ID on sky130 and proves each sizing on a real block, the sensor core of a dual-oscillator temperature sensor (3.3 V, -40 to 125 °C). It is one Rust program. Its array compiler turns finger counts into common-centroid arrays with dummies and guard rings, and writes GDS, LEF and the SPICE netlist that LVS compares against.
+nil-drift sizes low-power op-amps by gm/ID on sky130 and proves each sizing on a real block, the sensor core of a dual-oscillator temperature sensor (3.3 V, -40 to 125 °C). It is one Rust program, built from a Cargo workspace: the command line in `src/`, shared code in `crates/base`, the array compiler in `crates/array` and the tables, sizer and core calculator in `crates/analog`. Its array compiler turns finger counts into common-centroid arrays with dummies and guard rings, and writes GDS, LEF and the SPICE netlist that LVS compares against.
 
 nil-drift builds gm/ID, gm/gds and fT tables of `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` with ngspice, one model load for each process corner. The first cell built is `pnp_1x8`, the 1:8 array of `sky130_fd_pr__pnp_05v5_W3p40L3p40` units that makes the core's delta-VBE.
 
@@ -18,7 +18,7 @@ and run the unit tests, the project's own checks and the sign-off with
 make test
 ```
 
-`make test` prints the open rows of `signoff/pending` at the end.
+`make test` prints the open rows of `signoff/pending` at the end. `.ci/run` runs `make test SIGNOFF_VARS="-D tolerance=ci"`, which gives the oscillator benches a charge tolerance of 1e-15 in place of 1e-16 (see the core page, section Oscillator).
 
 ## What you need
 
@@ -84,6 +84,8 @@ The zero-current rows start the core with the supply at VDD and the mirror gates
 | `make check-residual-card` | runs the tempco bench with the card's res_xhigh_po at every corner against the residual limit |
 | `make offset-long` | runs the offset bench with 300 mismatch samples |
 | `make startup-threshold` | sweeps the start-up's sense current up and back down and prints its pull-down current against the op-amp's pull-up |
+| `make startup-crossings` | runs the zero-current bench at the three corners and 18 corner crossings, judged against the locked rows, and writes `runs/startup_crossings.md` |
+| `make disturbance` | runs a supply step, a dip and a brown-out from the regulating state at the three corners, judged against the zero-current limits, then the threshold bench, and writes `runs/disturbance.md` |
 | `make core-charts` | draws the start-up waveform at tt and f_OUT against temperature from the last `make signoff` into `doc/charts/` |
 
 Every own ngspice run writes the kit's start-up file (`set ngbehavior=hsa`, the compatibility mode that the kit's `libs.tech/ngspice/spinit` and the sign-off set) into its run folder, so a `.spiceinit` in your HOME never reaches it.
