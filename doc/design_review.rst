@@ -72,7 +72,7 @@ This table holds the ten findings of "Design review of the sensor core plan", ca
      - medium
      - The plan holds a CI time table of 50 minutes on 2 cores (the plan, section Verification > CI). The start-up rows run at each corner's own temperature, benches are bounded by counts of periods and of simulated time, and the slow-ramp bench is timed on the extracted core before it joins CI.
      - .ci/run under ``taskset -c 0,1`` with an empty HOME, printing each stage's time.
-     - Partly. .ci/run prints each stage's time. Its run at 050f195 under ``taskset -c 0,1`` with an empty HOME took 1997 s, with 534 s for the benches and 1057 s for the faults, and the run report "CI time on 2 cores" gives the start-up, slow-ramp and tempco benches' times at each corner. At 050f195 the faults were over their 10 minute budget, because the two 1:1 PNP faults left a chattering core that ngspice followed in small steps. With the mended start-up of case R3-3 the run at 770148c took 1438 s, with 608 s for the benches and 342 s for the faults (run report "CI time on 2 cores"). The slow-ramp bench is not timed on the extracted core, which does not exist yet.
+     - Partly. .ci/run prints each stage's time. Its run at 050f195 under ``taskset -c 0,1`` with an empty HOME took 1997 s, with 534 s for the benches and 1057 s for the faults, and the run report "CI time on 2 cores" gives the start-up, slow-ramp and tempco benches' times at each corner. At 050f195 the faults were over their 10 minute budget, because the two 1:1 PNP faults left a chattering core that ngspice followed in small steps. With the mended start-up of case R3-3 the run at 770148c took 1438 s, with 608 s for the benches and 342 s for the faults, and with the cuts of case R3-7 the run at 03aefee took 852 s, with 486 s for the benches and 165 s for the faults (run report "CI time on 2 cores"). The slow-ramp bench is not timed on the extracted core, which does not exist yet.
    * - R2-1
      - The second probe of the loop bench sits at the op-amp's positive input, where the path from the mirror through Q1's emitter to the negative input stays closed as positive feedback. The probe then reads about -(R1 + re)/re, near 9.8 dB with inverted sign, whatever the op-amp's gain, so a sound core fails the 3 dB agreement and the check says nothing about loop_gain or phase_margin (the plan, section Verification > Sign-off, loop bench paragraph).
      - high
@@ -109,3 +109,9 @@ This table holds the ten findings of "Design review of the sensor core plan", ca
      - A disturbance bench starts the core from the regulating state and applies the step (3.6 to 3.0 V in 0.1 us), the dip to 2.0 V and the brown-out to 0.5 V (10 us, 1 us edges), each at the three corners and judged against the three zero-current limits, with settling counted from the end of the event. It runs by a make target outside CI. The start-up keeps no state but its present sense current, shown by a DC sweep of the sense current up and back down.
      - The disturbance bench's run report, and the threshold bench's sweep in both directions.
      - Yes, on the schematic. ``benches/disturbance/disturbance.sp`` runs under ``signoff/disturbance.toml``, whose nine rows carry the bounds of the locked zero-current rows (a test holds them equal, and fails at 0.001 past each bound either way). Every event takes the core to near zero current (V(R1) down to 0.18 mV after the step at ss_cold), the pull-down brings it back, and every row is met: settle times of at most 104.9, 27.3 and 39.8 us after the step, dip and brown-out, levels of 1.0122 to 1.0137 and swings of at most 0.181 % (``make disturbance`` at a2a86d9, run report "Supply disturbances from the regulating state"). In the same run the threshold bench gives the same release and pull-down up and down. Bench-deck tests on a stand-in core check each event's figures against hand values, settling counted from 40.1 us and from 52 us, a start at 0.899 and 0.901 of the level, final levels of 0.49, 0.51, 1.49 and 1.51, swings of 4.9 and 5.1 %, and one and two FOUT edges after the event. The extracted core is not run yet (``release1:core_layout``).
+   * - R3-7
+     - A clean clone at 4e6b537 took 71.2 minutes on a slower 2-core machine (sign-off 3,264 s, of which faults 2,194 s, and the card-view residual run 693 s), the fault stage alone two to four times its 10 minute budget, and every transient will move onto the extraction. Shortening the zero-current run would pass a stuck core, because a stuck run reports its whole length.
+     - high
+     - The zero-current run keeps one length, 400 us, in every form. The card-view residual run reads the sign-off's own tempco runs where no netlist of the core holds res_xhigh_po, says so and names the netlists. The array compiler is a crate of its own, so a patch to it rebuilds and reruns only the arrays. The oscillator's chgtol is 1e-15 in CI and 1e-16 in the long form, where the long form gave the same f_OUT and FOUT edge counts. The mended start-up ends the chatter of the 1:1 faults. One extracted transient is timed in the PTAT loop step, and the run report "CI time on 2 cores" holds the forecast for the layout steps.
+     - .ci/run on a clean clone under ``taskset`` on 2 cores with an empty HOME, every stage timed, within 60 minutes.
+     - Yes, on the schematic. ``.ci/run`` at 03aefee took 852 s on 2 cores of this machine, against 1558 s at 2620eac: the card-view residual run 0 s instead of 290 s (it read the sign-off's runs), each array fault's build 17 to 22 s instead of 103 to 109 s, and the benches 486 s instead of 655 s in the CI form (run report "CI time on 2 cores", which gives every stage, each fault's steps, each bench's corners and the forecast). Unit tests give the card-view check a netlist with res_xhigh_po in an included file, a sign-off run whose netlist holds one and a missing run, each of which makes it simulate. A bench-deck test stops each oscillator bench that runs without the configuration's charge tolerance. Scratch runs of both forms gave the same FOUT edge counts, f_OUT within 8 ppm and residuals within 0.0013 °C (the core page, section Oscillator). The forecast puts the layout steps at 29 to 53 minutes on this machine, an estimate until the extracted transient is timed.

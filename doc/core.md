@@ -311,13 +311,13 @@ Both rows are stretch rows. The PSRR bench does not compare two .op runs, becaus
 | array_without_guard_ring | `tests/faults/array_without_guard_ring.patch`, the tiler draws no guard ring around PNP, MOS and resistor arrays | `make check-array` | caught, "guard ring: missing" in each of the four MOS arrays (`.ci/run` at 43cf276, when the patch left out the MOS rings alone) |
 | array_without_dummies | `tests/faults/array_without_dummies.patch`, the MOS tiler leaves every dummy place empty | `make check-array` | caught, empty dummy places in each of the four MOS arrays |
 
-The results of the fault rows are those of the sign-off inside `.ci/run` at 770148c.
+The results of the fault rows are those of the sign-off inside `.ci/run` at 770148c, and the CI form of the benches at 03aefee gave the same ones.
 
 The array compiler refuses one Q8 unit beside one Q1 unit, because their centroids cannot coincide, and joins only units that touch. The 1:1 array of the fault is therefore 24 Q1 units inside a ring of 24 Q8 units.
 
 With the 1:1 array the loop has no operating point of its own, because equal PNPs give no delta-VBE, V(R1) exceeds it at any current, and the op-amp drives the current towards zero. With the first start-up, V(R1) swung from about -6 mV to 177 mV in a scratch run of the faulty core at tt while the start-up and the op-amp fought over the gate net, and the start-up bench withheld the level because V(R1) swung by 381 to 464 % (`.ci/run` at 43cf276). With the mended start-up the faulty core settles where the pull-down's current and M7's balance, at a few per cent of the nominal current, and the level itself fails. The start-up bench still withholds the level of a loop whose V(R1) swings by 5 % or more, because a chattering core can sit at a mean that the level's lower limit alone would pass.
 
-The first start-up made the two 1:1 faults the slowest part of CI, because a chattering core needs many small steps (4 to 8 minutes a corner for the start-up fault's 400 us run). The mended start-up ends the chatter. In the sign-off inside `.ci/run` at 770148c on 2 cores, the start-up fault's folder spans 93 s and the residual fault's 58 s, and the whole fault stage took 342 s against 1268 s at 43cf276.
+The first start-up made the two 1:1 faults the slowest part of CI, because a chattering core needs many small steps (4 to 8 minutes a corner for the start-up fault's 400 us run). The mended start-up ends the chatter. In the sign-off inside `.ci/run` at 770148c on 2 cores, the start-up fault's folder spans 93 s and the residual fault's 58 s, and the whole fault stage took 342 s against 1268 s at 43cf276. At 03aefee it took 165 s, because the array faults no longer rebuild the whole program (run report "CI time on 2 cores").
 
 startup_pulldown_open is now judged on startup_zero_time. From the zero-current state without its pull-down the core leaves the stuck state only through leakage. At tt V(R1) is still 0.13 mV after 400 us (level 0.0024) and FOUT never rises. At ss_cold the loop regulates late and FOUT rises once in the run, so no period mean exists and the settle time is the whole run. At ff_hot it settles at 211.4 us. With the first start-up the same copy passed every ramp row at every corner (`.ci/run` at 43cf276), because on a ramp the gate net lags the supply.
 

@@ -1,58 +1,90 @@
 # CI time on 2 cores
 
-`.ci/run` ran on a fresh clone of commit 770148c with a read-only copy of the shared folder beside it, under `taskset -c 0,1`, with an empty HOME and CI=true:
+`.ci/run` ran on a fresh clone of commit 03aefee with a read-only copy of the shared folder beside it, under `taskset -c 2,3`, with an empty HOME and CI=true:
 
 ```
-env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY_FOLDER PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 0,1 bash .ci/run
+env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY_FOLDER PDK_ROOT=/opt/pdk PDK=sky130A CI=true taskset -c 2,3 bash .ci/run
 ```
 
-It exited 0 with the verdict SIGNOFF OPEN, and the sign-off's lock check passed. The machine had 8 cores, of which the run was given two.
+It exited 0 with the verdict SIGNOFF OPEN (lock, rebuilt, drc, lvs, pex, lef and faults pass, spec open on listed rows only) in 852 s, or 14.2 minutes. The machine had 8 cores, of which the run was given two. The same kind of run was made at two earlier commits on the same machine, under `taskset -c 0,1`:
 
-| Stage | Time (s) | Budget in the plan (min) |
-|---|---:|---|
-| install (tool checks) | 0 | 6 for install and build |
-| fetch crates | 1 | |
-| build nil-drift (release) | 70 | |
-| arrays, with the gm/ID tables, the sizing and the core calculator they need | 27 | 3 for tables, sizing, arrays and layout |
-| gm/ID tables, sizing, core calculator and the res_xhigh_po model (already built) | 0 | |
-| unit tests (cargo test, release) | 68 | 8 for tests and own checks, the card-view residual run included |
-| own checks (check-array on twelve arrays, delta-VBE, table point, sizer, resistor views, core branches against ngspice) | 45 | |
-| signoff (DRC, LVS, extraction and LEF of twelve arrays, rebuilt, the core's benches on its schematic, eight faults) | 951 | 8 for DRC, LVS and extraction, 15 for benches, 10 for faults |
-| loop reading against the sizer check and beta | 0 | |
-| card-view residual run (tempco bench with the card's res_xhigh_po at three corners) | 275 | (in the 8 above) |
-| total | 1438 | 50 |
+| Stage | 2620eac (s) | 75841e3 (s) | 03aefee (s) | Budget in the plan (min) |
+|---|---:|---:|---:|---|
+| install (tool checks) | 0 | 0 | 0 | 6 for install and build |
+| fetch crates | 2 | 1 | 1 | |
+| build nil-drift (release; the whole workspace from 72e0c24 on) | 70 | 67 | 69 | |
+| arrays, with the gm/ID tables, the sizing and the core calculator they need | 27 | 27 | 29 | 3 for tables, sizing, arrays and layout |
+| gm/ID tables, sizing, core calculator, res_xhigh_po model (already built) | 0 | 0 | 0 | |
+| unit tests (cargo test, release) | 73 | 62 | 62 | 8 for tests and own checks, the card-view residual run included |
+| own checks (check-array on twelve arrays, delta-VBE, table point, sizer, resistor views, core branches against ngspice) | 47 | 40 | 40 | |
+| signoff | 1049 | 838 | 651 | 8 for DRC, LVS and extraction, 15 for benches, 10 for faults |
+| loop reading against the sizer check and beta | 0 | 0 | 0 | |
+| card-view residual run | 290 | 0 | 0 | (in the 8 above) |
+| total | 1558 | 1035 | 852 | 50 |
 
-Inside the signoff stage, the sign-off printed 27 s for DRC, 59 s for LVS, 59 s for extraction and 1 s for LEF of the twelve arrays, 608 s for the spec check against the plan's 15 minutes for benches, and 342 s for its eight faults against 10 minutes. The whole run took 24.0 minutes.
+Inside the signoff stage at 03aefee the sign-off printed 22 s for DRC, 43 s for LVS, 43 s for extraction and 1 s for LEF of the twelve arrays, 486 s for the spec check (the benches) and 165 s for its eight faults. At 75841e3 the spec check took 655 s and the faults 181 s, and at 2620eac 690 s and 359 s.
 
-At 43cf276 the faults took 1268 s. The two faults with a 1:1 PNP array then left a core whose loop chattered between the first start-up and the op-amp, which ngspice followed with many small steps (4 to 8 minutes a corner). The mended start-up of 770148c pulls the gate net down with at most a quarter of its pull-up current, so the 1:1 core settles at a few per cent of its current without chatter. The fault startup_pulldown_open now runs the 400 us zero-current bench instead of both ramps of the start-up bench. Each fault's run folder, from its first file to its last, spans:
+What changed between the three commits:
 
-| Fault | Span (s) |
-|---|---:|
-| array_unit_in_wrong_group | 98 |
-| array_unit_in_wrong_group_check | 99 |
-| array_without_dummies | 92 |
-| array_without_guard_ring | 94 |
-| miller_cap_tenth | 40 |
-| pnp_ratio_one_startup | 93 |
-| pnp_ratio_one_residual | 58 |
-| startup_pulldown_open | 40 |
+| Commit | Change | Time it saved |
+|---|---|---|
+| 72e0c24 (in 75841e3) | the program is a Cargo workspace, and the arrays, tables, sizer and core calculator depend on the sources of the crates that write them | each array fault's build from 103 to 109 s down to 17 to 21 s |
+| a2a86d9 (in 75841e3) | the card-view residual run reads the sign-off's own tempco runs where no netlist of the core holds res_xhigh_po | 290 s |
+| c6d2f85 (in 03aefee) | the oscillator benches run with a charge tolerance of 1e-15 in CI, 1e-16 in the long form | 169 s of benches, 16 s of faults |
 
-The sign-off runs two faults at a time, so the spans overlap. The four array faults each rebuild nil-drift and every array in their copy before `make check-array` or LVS runs, and are now the longest.
+The figures at 75841e3 and at 03aefee differ only by the charge tolerance. The supply current moved by at most 0.28 % (7.162 against 7.182 uA at ff_hot and 27 °C), the settle times by at most 0.002 us, the swings by at most 0.0001 %, the levels by at most 0.00001 and the residual by at most 0.0013 °C (0.2025 against 0.2038 °C at tt). Every FOUT edge count and every fault's result is the same. At ngspice's default chgtol of 1e-14 the tempco bench read FOUT toggling on both edges of rst at every corner, so 1e-15 is the loosest value kept (the core page, section Oscillator, with the scratch runs that compared the forms).
+
+## Where the faults spend their time
+
+Each fault's folder holds the patch, its build (where it has one), and either the sign-off run of its row or its own command. From each step's command file to its log's last write, in the run at 03aefee, and in the run at 2620eac before the workspace:
+
+| Fault | Build at 2620eac (s) | Build at 03aefee (s) | Run or command at 03aefee (s) | Runs at tt / ss_cold / ff_hot at 03aefee (s) |
+|---|---:|---:|---:|---|
+| array_unit_in_wrong_group | 109 | 21 | 7 (LVS of pnp_1x8) | |
+| array_unit_in_wrong_group_check | 104 | 18 | 0 (`make check-array`) | |
+| array_without_dummies | 105 | 17 | 1 (`make check-array`) | |
+| array_without_guard_ring | 103 | 22 | 0 (`make check-array`) | |
+| miller_cap_tenth | none | none | 44 | nine loop runs of 4 to 17 s |
+| pnp_ratio_one_startup | 0 | 0 | 68 | 16 / 28 / 51 (start-up bench) |
+| pnp_ratio_one_residual | 0 | 0 | 48 | 31 / 15 / 32 (tempco bench) |
+| startup_pulldown_open | none | none | 35 | 10 / 8 / 27 (zero_state bench) |
+
+The sign-off runs two faults at a time, and the fault folders spanned 354 s at 2620eac, 177 s at 75841e3 and 159 s at 03aefee. At 2620eac the four array faults spent most of it building. Each recompiled the whole single crate in its copy (52 to 66 s with two copies building at once) and then, because the tables, the sizer and the core calculator depended on the binary, reran the 105 gm/ID sweeps, the sizer and the calculator before the arrays. Now a patch to the array compiler recompiles the array crate and the binary only (17.5 to 21.0 s in the four build logs) and reruns the twelve array commands alone.
+
+The fault stage now goes mostly to the simulated faults: the 1:1 PNP core's start-up run (68 s) and its tempco run (48 s), the nine loop runs of miller_cap_tenth (44 s) and the zero-current run without the pull-down (35 s).
+
+At 43cf276 the two 1:1 PNP faults took 4 to 8 minutes a corner, because the first start-up and the op-amp fought over the gate net and V(R1) chattered between -6 and 177 mV, which ngspice followed with many small steps. The mended start-up of 770148c pulls the gate net down with at most a quarter of its pull-up current, so the 1:1 core settles at a few per cent of its current (levels of 0.061 to 0.074) without chatter, and its start-up run takes 16 to 51 s a corner.
 
 ## The benches on 2 cores
 
-Each bench's folder at 770148c, from its first file to its last (the sign-off runs the corners of a bench two at a time):
+Each run's time from its deck to its log's last write, the sign-off running two corners at a time. The long form is the run at 75841e3 (chgtol = 1e-16), the CI form the run at 03aefee (chgtol = 1e-15):
 
-| Bench | Span (s) | tt (s) | ss_cold (s) | ff_hot (s) |
-|---|---:|---:|---:|---:|
-| startup (400 us after a 10 us ramp, then 1.3 ms with a 1 ms ramp) | 255 | 92 | 61 | 194 |
-| zero_state (400 us from the zero-current state) | 99 | 30 | 20 | 48 |
-| tempco (six temperatures, 240 us each) | 296 | | | |
-| supply (-40, 27 and 125 °C, 200 us each) | 110 | | | |
-| loop (nine operating points) | 28 | | | |
-| psrr | 28 | | | |
-| offset (30 samples) | 8 | | | |
+| Bench | Span, long (s) | Span, CI (s) | tt, long / CI (s) | ss_cold, long / CI (s) | ff_hot, long / CI (s) |
+|---|---:|---:|---|---|---|
+| startup (400 us after a 10 us ramp, then 1.3 ms after a 1 ms ramp) | 300 | 223 | 119 / 85 | 78 / 55 | 219 / 168 |
+| zero_state (400 us from the zero-current state) | 103 | 89 | 28 / 29 | 22 / 21 | 52 / 39 |
+| tempco (six temperatures, 240 us each) | 300 | 216 | 128 / 99 | 107 / 79 | 172 / 117 |
+| supply (-40, 27 and 125 °C, 200 us each, summed) | 122 | 82 | 82 / 48 | 55 / 43 | 83 / 58 |
+| loop (nine operating points) | 34 | 29 | | | |
+| psrr | 32 | 29 | 10 / 9 | 8 / 7 | 13 / 13 |
 
-The per-corner times of the start-up and zero-current benches run from the deck's file to its log's last write. The benches that run the oscillator set `.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16` (see the core page, section Oscillator). The slow-ramp bench has not been timed on the extracted core, which does not exist yet. No bench has a shorter form in CI than its own; every figure above is the full bench.
+The offset bench's 30 samples take 0 to 1 s each. No bench has a shorter run in CI than in the long form, and the zero-current run is 400 us in both.
 
-At 4e6b537 a clean clone on a slower 2-core machine took 71.2 minutes, with the build and the unit tests about twice as long as on this one (the plan, section Verification > CI). Doubled, the run above would take about 48 minutes, which is an estimate and not a run.
+The zero-current bench took about 6 minutes a corner at 4e6b537, while the loop oscillated at 2.1 MHz from the zero-current state. On the mended core it takes 29, 21 and 39 s at tt, ss_cold and ff_hot in the CI form (28, 22 and 52 s in the long form). Without the pull-down (the fault startup_pulldown_open) it takes 10, 8 and 27 s in the CI form (2, 9 and 36 s in the long form at 75841e3). At tt the stuck core barely moves, so ngspice takes long steps, and at ff_hot it regulates late and then runs as fast as the clean core.
+
+## A slower machine
+
+At 4e6b537 a clean clone on a slower 2-core machine took 71.2 minutes, with the build and the unit tests about twice as long as on this one. Doubled, the run at 03aefee would take about 1700 s (28 minutes), which is an estimate and not a run.
+
+## Forecast for the layout steps
+
+The next steps lay out the start-up, the bias line and the op-amp, then the PTAT loop, the oscillator and the top cell, and move every row and fault onto the extraction. This forecast is an estimate for this machine on 2 cores. No extracted transient of the core has been run yet, and the first one will be timed in the PTAT loop step before the oscillator is laid out.
+
+| Part after the layout steps | Basis | Estimate of the part (s) |
+|---|---|---:|
+| DRC, LVS, extraction and LEF of six more cells, the top cell the largest | the twelve arrays take 109 s for all four checks, about 9 s each | 150 to 300 |
+| layout assembly scripts in the build | KLayout Python placing built cells | 30 |
+| benches on the extracted core | 486 s on the schematic today; an extracted core has several times as many nodes, and its transients are assumed to take 2 to 4 times as long | 970 to 1950 |
+| faults on the extraction, and LVS of each rebuilt copy | 165 s today; the same factor on the simulated faults, and about 40 s of LVS for each layout fault | 400 to 700 |
+
+With the benches and faults in place of today's 486 s and 165 s, the run would take about 1750 to 3200 s on this machine (29 to 53 minutes), and twice that on the slower one, which reaches or passes the 60 minute limit. The extracted transient's real factor decides which part of this holds, so it is measured first. The limit, the rows, the corners, the fault list and the zero-current run's length do not change with it.
