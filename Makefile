@@ -28,9 +28,9 @@ SOURCES := $(MAIN_SOURCES) $(BASE_SOURCES) $(ARRAY_SOURCES) $(ANALOG_SOURCES)
 ARRAY_CODE := $(MAIN_SOURCES) $(BASE_SOURCES) $(ARRAY_SOURCES)
 ANALOG_CODE := $(MAIN_SOURCES) $(BASE_SOURCES) $(ANALOG_SOURCES)
 
-.PHONY: all arrays check-array size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold startup-crossings disturbance core-charts
+.PHONY: all arrays layout check-array size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold startup-crossings disturbance core-charts
 
-all: arrays size core
+all: arrays size core layout
 
 $(NIL_DRIFT): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -55,6 +55,21 @@ build/arrays/res_xhigh_pair.gds: tests/cases/array_resistor_xhigh.toml tech/sky1
 build/arrays/mim_cross.gds: tests/cases/array_mim_cross.toml tech/sky130.toml $(ARRAY_CODE) | $(NIL_DRIFT)
 	$(NIL_DRIFT) array $<
 
+# Cells assembled from the arrays by KLayout Python scripts, each signed off before the next
+# cell up places it
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_LIBRARY := scripts/layout/assembly.py tech/sky130.toml
+LAID_CELLS := startup bias_line opamp_miller
+arrays_startup := startup_kick startup_sense startup_pull_up
+arrays_bias_line := bias_line_n bias_line_p
+arrays_opamp_miller := opamp_miller_pair opamp_miller_load opamp_miller_sources opamp_miller_cc opamp_miller_rz
+
+layout: $(LAID_CELLS:%=build/cells/%.gds)
+
+.SECONDEXPANSION:
+$(LAID_CELLS:%=build/cells/%.gds): build/cells/%.gds: scripts/layout/%.py $(LAYOUT_LIBRARY) $$(foreach cell,$$(arrays_$$*),build/arrays/$$(cell).gds)
+	$(LAYOUT_PYTHON) $< --arrays build/arrays --out build/cells
+
 build/extracted/%.spice: build/arrays/%.gds $(CONFIG)
 	signoff extract $(CONFIG) $*
 
@@ -64,6 +79,7 @@ test:
 	$(STAGE) tables $(MAKE) --no-print-directory tables
 	$(STAGE) size $(MAKE) --no-print-directory size
 	$(STAGE) core $(MAKE) --no-print-directory core build/models/res_xhigh_po_tc.spice
+	$(STAGE) layout $(MAKE) --no-print-directory layout
 	$(STAGE) unit-tests $(MAKE) --no-print-directory unit-tests
 	$(STAGE) own-checks $(MAKE) --no-print-directory check-array check-dvbe check-point check-sizer check-res-views check-core-branches
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
@@ -95,7 +111,7 @@ check-point: $(NIL_DRIFT) build/gmid/tt.csv
 # Entries of the configuration's [vars], such as -D tolerance=ci for the CI form of the benches
 SIGNOFF_VARS ?=
 
-signoff: arrays size core build/models/res_xhigh_po_tc.spice
+signoff: arrays size core layout build/models/res_xhigh_po_tc.spice
 	scripts/signoff.sh $(CONFIG) $(SIGNOFF_VARS)
 
 offset-long: arrays size core

@@ -1,0 +1,157 @@
+# opamp_miller assembly
+#
+# Two columns of arrays face a channel of vertical met3 trunks, one a net: the pair and the
+# sources on the left, mirrored so that their pins face the channel, and the load and Cc on the
+# right, with Rz beside the load. Pins reach their trunks on met2. The ports leave at the bottom edge.
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import assembly  # noqa: E402
+from assembly import Assembly, AssemblyError, Tech, TRUNK_PITCH  # noqa: E402
+
+NAME = "opamp_miller"
+PORTS = ["inp", "inn", "out", "bias_p", "bias_n", "vdd", "vss"]
+GAP = 3000
+STRIP = 3000
+EDGE = 1500
+
+# Trunks from the left column to the right. inn sits 1.56 um past inp, the spacing of the two
+# input pins, so that both input routes are equally long. x lies between x1 and vss, away from out.
+TRUNKS = ["inp", "inn", "tail", "bias_p", "vdd", "bias_n", "x1", "x", "vss", "out"]
+
+
+def trunk_positions(left_edge, input_offset):
+    positions = {}
+    x = left_edge + EDGE
+    for net in TRUNKS:
+        positions[net] = x
+        x += input_offset if net == "inp" else TRUNK_PITCH
+    return positions, x - TRUNK_PITCH + EDGE - left_edge
+
+
+def build(args):
+    tech = Tech(args.tech)
+    asm = Assembly(NAME, tech)
+    arrays = Path(args.arrays)
+    pair = asm.load(arrays / "opamp_miller_pair.gds", "opamp_miller_pair")
+    load = asm.load(arrays / "opamp_miller_load.gds", "opamp_miller_load")
+    sources = asm.load(arrays / "opamp_miller_sources.gds", "opamp_miller_sources")
+    cc = asm.load(arrays / "opamp_miller_cc.gds", "opamp_miller_cc")
+    rz = asm.load(arrays / "opamp_miller_rz.gds", "opamp_miller_rz")
+
+    # Input pins set the spacing of the two input trunks
+    inn_y = pair.pins["inn"][0][1].center().y
+    inp_y = pair.pins["inp"][0][1].center().y
+    input_offset = tech.snap(abs(inp_y - inn_y))
+    if input_offset < TRUNK_PITCH:
+        raise AssemblyError(f"opamp_miller_pair: inp and inn pins only {input_offset} nm apart, the input trunks need {TRUNK_PITCH}")
+
+    # Columns
+    left_width = max(pair.box.width(), sources.box.width())
+    channel_left = left_width
+    trunks, channel_width = trunk_positions(channel_left, input_offset)
+    channel_right = channel_left + channel_width
+    placed_pair = asm.place(pair, channel_left - pair.box.width(), STRIP, mirror_x=True)
+    sources_y = STRIP + pair.box.height() + GAP
+    placed_sources = asm.place(sources, channel_left - sources.box.width(), sources_y, mirror_x=True, mirror_y=True)
+    placed_load = asm.place(load, channel_right, STRIP)
+    placed_rz = asm.place(rz, placed_load.box.right + GAP, STRIP)
+    placed_cc = asm.place(cc, channel_right, STRIP + load.box.height() + GAP, mirror_y=True)
+
+    reach = {net: [] for net in TRUNKS}
+
+    # Pins on met2 run straight into the channel
+    def to_trunk(placed, net, layer="met2"):
+        box = placed.pin_box(net, layer)
+        y = box.center().y
+        asm.horizontal("met2", box.center().x, trunks[net], y, net, width=box.height())
+        asm.via("met2", trunks[net], y, net)
+        reach[net].append(y)
+
+    for net in ["x1", "inn", "x", "inp"]:
+        to_trunk(placed_pair, net)
+    for net in ["x1", "x", "out"]:
+        to_trunk(placed_load, net)
+    for net in ["tail", "bias_p", "out"]:
+        to_trunk(placed_sources, net)
+
+    # Rz's out crosses the load on met3 to the out trunk, the channel's last
+    out_pin = placed_rz.pin_box("out", "met2")
+    out_y = out_pin.center().y
+    asm.via("met2", out_pin.center().x, out_y, "out")
+    asm.horizontal("met3", out_pin.center().x, trunks["out"], out_y, "out")
+    reach["out"].append(out_y)
+
+    # Rz's mid climbs beside it and runs below Cc to Cc's mid spine
+    mid_pin = placed_rz.pin_box("mid", "met2")
+    mid_spine = placed_cc.pin_box("mid", "met3")
+    around_x = placed_rz.box.right + GAP // 2
+    gap_y = placed_load.box.top + GAP // 2
+    asm.horizontal("met2", mid_pin.center().x, around_x, mid_pin.center().y, "mid", width=mid_pin.height())
+    asm.vertical("met2", around_x, mid_pin.center().y, gap_y, "mid")
+    asm.horizontal("met2", around_x, mid_spine.center().x, gap_y, "mid")
+    asm.via("met2", mid_spine.center().x, gap_y, "mid")
+    asm.vertical("met3", mid_spine.center().x, gap_y, placed_cc.box.bottom + 500, "mid")
+
+    # Cc's met3 spines drop to met2 below its plates, one height a net
+    for step, net in enumerate(["x", "vss"]):
+        spine = placed_cc.pin_box(net, "met3")
+        y = placed_cc.box.bottom + 500 + step * 1500
+        asm.via("met2", spine.center().x, y, net)
+        asm.horizontal("met2", spine.center().x, trunks[net], y, net)
+        asm.via("met2", trunks[net], y, net)
+        reach[net].append(y)
+
+    # Rings tie to their trunks at the corner away from the pins
+    for placed, net in [(placed_pair, "tail"), (placed_sources, "vdd"), (placed_load, "vss")]:
+        sides = [box for layer, box in placed.pin(net, "met1") if box.height() > box.width()]
+        if not sides:
+            raise AssemblyError(f"{placed.part.name} has no side of its {net} ring on met1")
+        side = min(sides, key=lambda box: abs(box.center().x - trunks[net]))
+        pins_y = [box.center().y for pin_net, shapes in placed.part.pins.items() if pin_net != net
+                  for layer, box in placed.pin(pin_net) if layer == "met2"]
+        ring_width = side.width()
+        if pins_y and sum(pins_y) / len(pins_y) > placed.box.center().y:
+            y = side.bottom - ring_width // 2
+        else:
+            y = side.top + ring_width // 2
+        x = side.center().x
+        asm.via("met1", x, y, net)
+        asm.horizontal("met2", x, trunks[net], y, net)
+        asm.via("met2", trunks[net], y, net)
+        reach[net].append(y)
+
+    # Trunks, with the ports down to the bottom edge
+    for net in TRUNKS:
+        heights = reach[net]
+        if net in PORTS:
+            heights = heights + [0]
+        if len(heights) < 2 and net not in PORTS:
+            raise AssemblyError(f"{NAME}: net {net} reaches only {len(heights)} pin")
+        low, high = min(heights), max(heights) if heights else 0
+        half = assembly.WIRE["met3"] // 2
+        asm.rect("met3", trunks[net] - half, low, trunks[net] + half, max(high + half, low + 1000), net)
+        if net in PORTS:
+            asm.port(net, "met3", asm_box(trunks[net] - half, 0, trunks[net] + half, 1000))
+
+    # Rz's ring ties to the load's across the gap between them
+    rz_ring = min((box for layer, box in placed_rz.pin("vss", "met1") if box.height() > box.width()), key=lambda box: box.left)
+    load_ring = max((box for layer, box in placed_load.pin("vss", "met1") if box.height() > box.width()), key=lambda box: box.right)
+    strap_y = rz_ring.bottom + rz_ring.width() // 2
+    asm.horizontal("met1", load_ring.center().x, rz_ring.center().x, strap_y, "vss", width=rz_ring.width())
+
+    right = max(placed_cc.box.right, around_x + 1000)
+    top = max(placed_cc.box.top, placed_sources.box.top)
+    asm.write(args.out or args.cells, asm_box(0, 0, right, top))
+
+
+def asm_box(x0, y0, x1, y1):
+    import klayout.db as db
+    return db.Box(x0, y0, x1, y1)
+
+
+if __name__ == "__main__":
+    options = assembly.arguments("Assemble opamp_miller from its compiled arrays.")
+    assembly.run(NAME, lambda: build(options))
