@@ -5,9 +5,11 @@ use std::path::Path;
 use super::check::Comparison;
 use super::linearity::{chain, largest, residuals, Candidate, Counts, Kind};
 use super::mirror::{self, Point, Reading, Refusal, Unit};
-use super::parts::{beta_entries, interleave, BranchPredictions, Predicted};
+use super::mirror::{NFET, PFET};
+use super::parts::{beta_entries, bias_line_specs, interleave, BiasLine, BranchPredictions, Predicted, BIAS_ROW_MAX};
 use super::spec::CoreSpec;
 use super::sweep::{self, read_blocks};
+use crate::size::predict::Reference;
 use crate::size::spec::OpampSpec;
 use nil_drift_base::testing::{case, root};
 
@@ -146,6 +148,112 @@ fn resistor_rows_centre_each_group() {
     println!("  R1 at {places:?}");
     assert!((centre - 24.5).abs() < 1e-9);
     assert_eq!(interleave(&["A", "B", "C"], &[2, 2, 2]), ["A", "B", "C", "A", "B", "C"]);
+}
+
+// Bias line arrays
+
+fn bias_line(diode_fingers: usize, copy_fingers: usize) -> BiasLine {
+    let diode = |model: &str, polarity: &str, l_um: f64, fingers: usize| Reference {
+        model: model.into(),
+        polarity: polarity.into(),
+        w_um: 5.0,
+        l_um,
+        fingers,
+        current_ua: 0.5,
+    };
+    BiasLine { diode_n: diode(NFET, "nmos", 1.0, diode_fingers), diode_p: diode(PFET, "pmos", 4.0, 2), copy_fingers }
+}
+
+/// A written array spec, its map's rows split into tokens.
+fn array_spec(files: &[(String, String)], name: &str) -> (toml::Value, Vec<Vec<String>>) {
+    let text = &files.iter().find(|(file, _)| file == name).unwrap_or_else(|| panic!("no {name}")).1;
+    let value: toml::Value = toml::from_str(text).unwrap_or_else(|err| panic!("{name}: {err}\n{text}"));
+    let rows = value["pattern"]["rows"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|row| row.as_str().unwrap().split_whitespace().map(str::to_string).collect())
+        .collect();
+    (value, rows)
+}
+
+/// Units, then drain, gate and source of a group.
+fn mos_group(value: &toml::Value, name: &str) -> (i64, [String; 3]) {
+    let group = &value["groups"][name];
+    let net = |key: &str| group[key].as_str().unwrap().to_string();
+    (group["units"].as_integer().unwrap(), [net("drain"), net("gate"), net("source")])
+}
+
+fn map_centroid(rows: &[Vec<String>], name: &str) -> (f64, f64) {
+    let places: Vec<(usize, usize)> = rows
+        .iter()
+        .enumerate()
+        .flat_map(|(row, tokens)| tokens.iter().enumerate().filter(|(_, token)| *token == name).map(move |(column, _)| (column, row)))
+        .collect();
+    let count = places.len() as f64;
+    (places.iter().map(|p| p.0 as f64).sum::<f64>() / count, places.iter().map(|p| p.1 as f64).sum::<f64>() / count)
+}
+
+#[test]
+fn bias_line_arrays_hold_the_netlist_groups() {
+    println!("bias line: RN and MNP of 16 fingers each on bias_n and bias_p over a ptap ring on vss, RP of 2 fingers over an ntap ring on vdd");
+    let files = bias_line_specs(&spec(), &bias_line(16, 16));
+    let names: Vec<&str> = files.iter().map(|(name, _)| name.as_str()).collect();
+    assert_eq!(names, ["bias_line_n.toml", "bias_line_p.toml"]);
+
+    let (n, rows) = array_spec(&files, "bias_line_n.toml");
+    assert_eq!(n["device"].as_str(), Some(NFET));
+    assert_eq!((n["finger_w_um"].as_integer(), n["l_um"].as_integer()), (Some(5), Some(1)));
+    assert_eq!(mos_group(&n, "RN"), (16, ["bias_n".into(), "bias_n".into(), "vss".into()]));
+    assert_eq!(mos_group(&n, "MNP"), (16, ["bias_p".into(), "bias_n".into(), "vss".into()]));
+    for name in ["RN", "MNP"] {
+        assert_eq!(rows.iter().flatten().filter(|token| *token == name).count(), 16, "{name}");
+    }
+    assert_eq!(n["dummies"]["rings"].as_integer(), Some(1));
+    assert_eq!((n["guard_ring"]["kind"].as_str(), n["guard_ring"]["port"].as_str()), (Some("ptap"), Some("vss")));
+
+    let (p, rows) = array_spec(&files, "bias_line_p.toml");
+    assert_eq!(p["device"].as_str(), Some(PFET));
+    assert_eq!(mos_group(&p, "RP"), (2, ["bias_p".into(), "bias_p".into(), "vdd".into()]));
+    assert_eq!(rows, [["RP", "RP"]]);
+    assert_eq!(p["dummies"]["rings"].as_integer(), Some(1));
+    assert_eq!((p["guard_ring"]["kind"].as_str(), p["guard_ring"]["port"].as_str()), (Some("ntap"), Some("vdd")));
+}
+
+#[test]
+fn bias_line_n_centres_rn_and_mnp_together() {
+    println!("bias line: 16 RN and 16 MNP share a centroid in four mirrored rows of eight");
+    let files = bias_line_specs(&spec(), &bias_line(16, 16));
+    let (n, rows) = array_spec(&files, "bias_line_n.toml");
+    let (rn, mnp) = (map_centroid(&rows, "RN"), map_centroid(&rows, "MNP"));
+    println!("  RN at {rn:?}, MNP at {mnp:?} in map places");
+    assert_eq!(rows.len(), 4);
+    for pair in rows.windows(2) {
+        assert_eq!(pair[1], pair[0].iter().rev().cloned().collect::<Vec<_>>());
+    }
+    assert!(rows.iter().all(|row| row.len() == BIAS_ROW_MAX));
+    assert!((rn.0 - mnp.0).abs() < 1e-12 && (rn.1 - mnp.1).abs() < 1e-12);
+    let listed: Vec<&str> = n["centroid"]["groups"].as_array().unwrap().iter().map(|name| name.as_str().unwrap()).collect();
+    assert_eq!(listed, ["RN", "MNP"]);
+}
+
+#[test]
+fn bias_line_n_rows_stay_short_at_uneven_counts() {
+    println!("bias line: 3 and 5 fingers take one row and no [centroid] table; 9 and 11 take rows of 7 with one dummy");
+    let files = bias_line_specs(&spec(), &bias_line(3, 5));
+    let (n, rows) = array_spec(&files, "bias_line_n.toml");
+    println!("  3 and 5: {rows:?}");
+    assert_eq!(rows.len(), 1);
+    assert_eq!((mos_group(&n, "RN").0, mos_group(&n, "MNP").0), (3, 5));
+    assert!(n.get("centroid").is_none());
+
+    let files = bias_line_specs(&spec(), &bias_line(9, 11));
+    let (_, rows) = array_spec(&files, "bias_line_n.toml");
+    println!("  9 and 11: {rows:?}");
+    assert_eq!(rows.len(), 3);
+    assert!(rows.iter().all(|row| row.len() == 7));
+    let count = |name: &str| rows.iter().flatten().filter(|token| *token == name).count();
+    assert_eq!((count("RN"), count("MNP"), count("D")), (9, 11, 1));
 }
 
 // Mirror
