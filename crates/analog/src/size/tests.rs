@@ -5,6 +5,8 @@ use std::path::Path;
 use super::betas;
 use super::design::{fingers_for, furthest, keep_closer, nearest_counts, within_tolerance, Reached};
 use super::spec::{quantity, Kind, OpampSpec};
+use super::{passives, rz_array_spec, rz_segments, RZ_SEGMENT_MAX_UM};
+use nil_drift_base::tech::Tech;
 use nil_drift_base::testing::root;
 
 fn spec_text() -> String {
@@ -168,4 +170,53 @@ fn impossible_ranges_fail() {
     println!("spec: a beta above 1 and an output range above the supply are refused");
     refused(&spec_text().replace("beta_max = 0.6", "beta_max = 1.6"), "loop.beta_max", "passive");
     refused(&spec_text().replace("max = \"2.6 V\"", "max = \"3.2 V\""), "output.max", "below the lowest supply");
+}
+
+// Rz array
+
+#[test]
+fn rz_segments_stay_within_the_longest() {
+    println!("rz: 114.33 um takes 6 segments of 19.055 um; 20 um takes one, 20.005 um two on the 5 nm grid");
+    assert_eq!(RZ_SEGMENT_MAX_UM, 20.0);
+    assert_eq!(rz_segments(114.33, 20.0, 5), (6, 19.055));
+    assert_eq!(rz_segments(20.0, 20.0, 5), (1, 20.0));
+    for length in [20.005, 20.01, 39.995, 40.005, 100.001] {
+        let (count, segment) = rz_segments(length, 20.0, 5);
+        let total = count as f64 * segment;
+        println!("  {length} um: {count} x {segment} um = {total:.3} um");
+        assert!(segment <= 20.0, "{length}: {segment}");
+        assert_eq!(count, (length / 20.0_f64).ceil() as usize, "{length}");
+        assert!(((segment * 1000.0).round() as i64) % 5 == 0, "{length}: {segment}");
+        assert!((total - length).abs() <= 1e-3 * length, "{length}: {total}");
+    }
+}
+
+#[test]
+fn rz_array_adds_up_to_rz() {
+    println!("rz: the array's segments from out to mid add up to Rz within 0.1 %, one dummy at each end, ptap ring on vss");
+    let spec = OpampSpec::parse(Path::new("designs/sensor_core/opamp_miller.toml"), &spec_text()).unwrap();
+    let tech = Tech::for_kit(&root(), "sky130").unwrap();
+    let ohm_per_um = tech.value("res_high_po_0p35.ohm_per_um").unwrap();
+
+    // The design's Rz, then one just short of and one just past a single segment's 20 um
+    for rz in [113_747.0, 19_898.0, 19_908.0] {
+        let parts = passives(&tech, 1e-12, rz).unwrap();
+        let (name, text) = rz_array_spec(&spec, &parts);
+        assert_eq!(name, "opamp_miller_rz.toml");
+        let value: toml::Value = toml::from_str(&text).unwrap_or_else(|err| panic!("{err}\n{text}"));
+        let group = &value["groups"]["RZ"];
+        let units = group["units"].as_integer().unwrap() as usize;
+        let segment = value["l_um"].as_float().or(value["l_um"].as_integer().map(|whole| whole as f64)).unwrap();
+        let total = units as f64 * segment * ohm_per_um;
+        println!("  Rz {rz} Ohm: {units} x {segment} um, {total:.1} Ohm ({:+.4} %)", 100.0 * (total / rz - 1.0));
+        assert!((total / rz - 1.0).abs() <= 1e-3, "{rz}: {total}");
+        assert!(segment <= RZ_SEGMENT_MAX_UM);
+        assert_eq!((group["from"].as_str(), group["to"].as_str()), (Some("out"), Some("mid")));
+        let row = value["pattern"]["rows"][0].as_str().unwrap().to_string();
+        assert_eq!(row, format!("D {} D", vec!["RZ"; units].join(" ")));
+        assert_eq!(value["dummies"]["rings"].as_integer(), Some(0));
+        assert_eq!((value["guard_ring"]["kind"].as_str(), value["guard_ring"]["port"].as_str()), (Some("ptap"), Some("vss")));
+    }
+    assert_eq!(passives(&tech, 1e-12, 19_898.0).unwrap().rz_segments, 1);
+    assert_eq!(passives(&tech, 1e-12, 19_908.0).unwrap().rz_segments, 2);
 }
