@@ -9,7 +9,7 @@ NIL_DRIFT := target/release/nil-drift
 STAGE := scripts/stage.sh
 CONFIG := signoff/sensor_core.toml
 # Arrays from the design's own specs, from the sizer's and from the core calculator's
-DESIGN_ARRAYS := pnp_1x8 pnp_ref
+DESIGN_ARRAYS := pnp_1x8 pnp_ref startup_sense startup_kick startup_pull_up
 SIZE_ARRAYS := opamp_miller_pair opamp_miller_load opamp_miller_sources opamp_miller_cc opamp_miller_rz
 CORE_ARRAYS := ptat_mirror ptat_resistors_high timing_cap bias_line_n bias_line_p
 # Test arrays of the resistor and MIM drawers, signed off beside the core's
