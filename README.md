@@ -114,11 +114,11 @@ The compiler draws every unit itself from the layer and rule table `tech/sky130.
 | `res_high_po_0p35`, `res_xhigh_po_0p35` | a poly segment of `segment_w_um` and `l_um` with slotted contacts in its heads | `from`, `to`: the group's segments in series in map order | ptap, also the body |
 | `cap_mim_m3_1` | a square capm plate of `unit_um` on its own met3 plate | `top`, `bottom` | none needed |
 
-Each group is routed to its own pins whatever its units' places, so a cross-coupled map such as `M1 M2` over `M2 M1` is drawn. In MOS arrays every row has a channel above it with one met2 track for each net, the source, gate and drain of each finger rise on met1 to their nets' tracks, and a met1 spine for each net on the left joins its tracks; each net leaves on met2 through the ring's left side, and the ring's net is pinned on the ring's met1. A dummy has every terminal on the dummies' net (`dummies.port`, by default the ring's). The sizer writes the specs of the op-amp's arrays into `build/size/arrays/`, and the core calculator writes those of the PTAT mirror, R1 and R2 and C_T into `build/core/arrays/`, so the arrays are drawn with the sizes the schematic uses. C_T and Cc are split into equal plates in the schematic as in their arrays.
+Each group is routed to its own pins whatever its units' places, so a cross-coupled map such as `M1 M2` over `M2 M1` is drawn. In MOS arrays every row has a channel above it with one met2 track for each net, the source, gate and drain of each finger rise on met1 to their nets' tracks, and a met1 spine for each net on the left joins its tracks; each net leaves on met2 through the ring's left side, and the ring's net is pinned on the ring's met1. A dummy has every terminal on the dummies' net (`dummies.port`, by default the ring's). The sizer writes the specs of the op-amp's arrays into `build/size/arrays/`, and the core calculator writes those of the PTAT mirror, R1 and R2, C_T and the bias line into `build/core/arrays/`, so the arrays are drawn with the sizes the schematic uses. C_T and Cc are split into equal plates in the schematic as in their arrays. Rz stays one device of its whole length in the op-amp's netlist, and its array draws it as equal series segments of at most 20 um, whose lengths add up to it; the sign-off's LVS merges series resistors. The start-up's specs are written by hand in `designs/sensor_core/arrays/`.
 
 ### Arrays of the core
 
-Each array below is a cell of the sign-off configuration and passes DRC (the KLayout deck and Magic's full rules), LVS with ports and device sizes, extraction and LEF. The sizes are those of the LEF that `make arrays` wrote at 2969c77 (the R1 and R2 array at the commit after it), and the units count the dummies.
+Each array below is a cell of the sign-off configuration and passes DRC (the KLayout deck and Magic's full rules), LVS with ports and device sizes, extraction and LEF. The sizes are those of the LEF that `make arrays` wrote at 2969c77 (the R1 and R2 array at the commit after it, and the bias line, Rz and start-up arrays at the commit that adds them to this table), and the units count the dummies.
 
 | Cell | Device | Groups | Ports | Units | Size (um) |
 |---|---|---|---|---|---|
@@ -131,10 +131,16 @@ Each array below is a cell of the sign-off configuration and passes DRC (the KLa
 | `ptat_mirror` | pfet, W 5, L 8 | Q1, Q8, REF, BIAS, SENSE, 1 each, one column | d_bias gate vdd d_q1 d_q8 d_ref d_sense | 21 | 34.25 x 76.915 |
 | `ptat_resistors_high` | res_high_po_0p35, l 17.27 | R1 6, R2 44, interleaved in one row | ptat_b ptat_c vref ref_e vss | 52 | 40.26 x 26.80 |
 | `timing_cap` | cap_mim_m3_1, 9.45 um | CT 64 | top bot | 100 | 114.585 x 112.95 |
+| `bias_line_n` | nfet, W 5, L 1 | RN 16, MNP 16, common centroid in four rows of eight | bias_p bias_n vss | 60 | 24.16 x 53.73 |
+| `bias_line_p` | pfet, W 5, L 4 | RP 2 | bias_p vdd | 12 | 24.77 x 27.495 |
+| `opamp_miller_rz` | res_high_po_0p35, l 19.055 | RZ 6 in series, a dummy segment at each end | out mid vss | 8 | 9.46 x 27.665 |
+| `startup_sense` | nfet, W 1, L 8 | SN 1, SO 2, common centroid | sense vss kick | 15 | 49.81 x 16.755 |
+| `startup_kick` | nfet, W 0.42, L 4 | KD 4, PD 1, common centroid, no dummies | kick vss gate | 5 | 29.81 x 7.525 |
+| `startup_pull_up` | pfet, W 0.42, L 20 | KU1 to KU8, 1 each in series, four rows of two, no dummies | vdd vss ku1 ku2 ku3 ku4 ku5 ku6 ku7 kick | 8 | 50.79 x 33.62 |
 
 Three test arrays are signed off beside them: `res_pair` and `res_xhigh_pair` (two interleaved strings on high_po and xhigh_po) and `mim_cross` (two cross-coupled MIM groups).
 
-The groups with an odd finger count (M5, M6 and every PTAT mirror copy) have no centroid shared with the others; their surplus place holds a dummy. Fingers do not share diffusion.
+The groups with an odd finger count (M5, M6 and every PTAT mirror copy) have no centroid shared with the others; their surplus place holds a dummy. SN and PD, of one finger each, sit in the middle of SO and KD and share their centroids. The rows of `bias_line_n` hold at most eight fingers, because two rows of sixteen put the middle fingers more than 15 um from the ptap ring, which Magic's LU.2 rule refuses. Fingers do not share diffusion.
 
 ### pnp_1x8
 
