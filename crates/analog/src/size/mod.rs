@@ -13,7 +13,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use design::{evaluate, furthest, keep_closer, reached, size, worst, Choice, Evaluation, Point, Reached, Refusal, Sizing, CURRENT_TOLERANCE};
-use predict::{Asked, CornerPrediction, DeviceSize, Figure, Predictions, Reference};
+use predict::{Asked, CornerPrediction, DeviceSize, Figure, Predictions, Reference, Unity, UnityCorner};
 use spec::OpampSpec;
 
 use nil_drift_base::error::{Error, Result};
@@ -34,6 +34,8 @@ pub struct Outcome {
     pub grid: Vec<Evaluation>,
     pub margins: Vec<(usize, f64, f64, f64)>,
     pub corners: Vec<Evaluation>,
+    /// Each check corner as a follower, output at the common mode, with its crossing (Hz) and margin (deg) at beta 1.
+    pub followers: Vec<(Evaluation, f64, f64)>,
     /// gm/ID of the bias_p and bias_n diodes at the nominal corner.
     pub reference_gm_id: (f64, f64),
     /// Every spec current beside the current delivered at the nominal corner.
@@ -225,13 +227,24 @@ pub fn run(spec: &OpampSpec, tables: &Tables, refuse: &dyn Fn(&str, &str) -> Err
         let point = Point { process: corner.process.clone(), temp: corner.temp, vdd: corner.vdd, cm: corner.cm, out: middle_out(spec) };
         corners.push(evaluate(spec, tables, &sizing, &point, cc, rz).map_err(Error::new)?);
     }
+
+    // The follower of the unity-gain bench, whose output sits at the common mode
+    let mut followers = Vec::new();
+    for corner in &spec.corners {
+        let point = Point { process: corner.process.clone(), temp: corner.temp, vdd: corner.vdd, cm: corner.cm, out: corner.cm };
+        let evaluation = evaluate(spec, tables, &sizing, &point, cc, rz).map_err(Error::new)?;
+        let Some((crossing, margin)) = model::phase_margin(&evaluation.stage, 1.0) else {
+            return Err(Error::new(format!("the loop gain at beta 1 never crosses 0 dB at {}", point.label())));
+        };
+        followers.push((evaluation, crossing, margin));
+    }
     let reference_gm_id = (
         design::diode_gm_id(tables, &sizing.reference_p, &nominal).map_err(Error::new)?,
         design::diode_gm_id(tables, &sizing.reference_n, &nominal).map_err(Error::new)?,
     );
     let at_nominal = evaluate(spec, tables, &sizing, &nominal, cc, rz).map_err(Error::new)?;
     let currents = reached(spec, tables, &sizing, &at_nominal).map_err(Error::new)?;
-    Ok(Outcome { sizing, cc, rz, grid: grid_evaluations, margins, corners, reference_gm_id, currents })
+    Ok(Outcome { sizing, cc, rz, grid: grid_evaluations, margins, corners, followers, reference_gm_id, currents })
 }
 
 /// Why no sizing delivers a current within the tolerance, with the closest current found.
@@ -395,6 +408,25 @@ pub fn predictions(spec: &OpampSpec, result: &Outcome, netlist_path: &Path) -> P
                 unit: "A".into(),
             })
             .collect(),
+        unity: Some(Unity {
+            beta: 1.0,
+            load_pf: spec.load * 1e12,
+            cc_pf: result.cc * 1e12,
+            corner: spec
+                .corners
+                .iter()
+                .zip(&result.followers)
+                .map(|(corner, (evaluation, crossing, margin))| UnityCorner {
+                    name: corner.name.clone(),
+                    cm_v: corner.cm,
+                    out_v: evaluation.point.out,
+                    gm1_us: evaluation.stage.gm1 * 1e6,
+                    gain_db: db(evaluation.stage.gain()),
+                    gbw_hz: *crossing,
+                    pm_deg: *margin,
+                })
+                .collect(),
+        }),
     }
 }
 
@@ -523,6 +555,26 @@ pub fn report(spec: &OpampSpec, result: &Outcome, parts: &Passives) -> String {
             engineering(evaluation.bias("M5").terminal(), "A"),
             engineering(evaluation.bias("M7").terminal(), "A"),
             branches.join(", ")
+        );
+    }
+
+    let _ = writeln!(text, "\n## Predictions in unity gain\n");
+    let _ = writeln!(
+        text,
+        "The op-amp as a follower, its output on inn at the corner's common mode and the spec's {} on it: the loop gain at beta 1, its unity-gain frequency and the phase margin there.\n",
+        engineering(spec.load, "F")
+    );
+    let _ = writeln!(text, "| Corner | Point | DC gain (dB) | Unity-gain frequency | gm1/(2 pi Cc) | Phase margin (deg) |");
+    let _ = writeln!(text, "|---|---|---:|---:|---:|---:|");
+    for (corner, (evaluation, crossing, margin)) in spec.corners.iter().zip(&result.followers) {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {:.1} | {} | {} | {margin:.1} |",
+            corner.name,
+            evaluation.point.label(),
+            db(evaluation.stage.gain()),
+            engineering(*crossing, "Hz"),
+            engineering(evaluation.stage.gbw_hand(), "Hz")
         );
     }
 
@@ -699,6 +751,15 @@ pub fn main(args: &[String]) -> Result<()> {
         "size: worst DC gain {:.1} dB, asked at least {} dB; worst phase margin {:.1} deg, asked at least {} deg",
         gains[low_gain], spec.gain_min_db, margins[low].3, spec.phase_margin
     );
+    for (corner, (evaluation, crossing, margin)) in spec.corners.iter().zip(&result.followers) {
+        println!(
+            "size: {} in unity gain at {} V: {:.1} dB, unity-gain frequency {}, phase margin {margin:.1} deg",
+            corner.name,
+            evaluation.point.out,
+            db(evaluation.stage.gain()),
+            engineering(*crossing, "Hz")
+        );
+    }
     println!("size: gate area {:.1} um2, asked at most {} um2", result.sizing.area(), spec.gate_area_max);
     for item in &result.currents {
         println!(

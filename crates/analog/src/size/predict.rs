@@ -24,6 +24,34 @@ pub struct Predictions {
     pub corner: Vec<CornerPrediction>,
     /// Currents of the spec file that the check compares with the simulation at one corner.
     pub asked: Vec<Asked>,
+    /// The loop of the op-amp as a follower, which the unity-gain bench measures.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub unity: Option<Unity>,
+}
+
+/// The model's loop gain at beta 1 with the spec's load, each corner at its own common mode.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Unity {
+    pub beta: f64,
+    pub load_pf: f64,
+    pub cc_pf: f64,
+    pub corner: Vec<UnityCorner>,
+}
+
+/// One corner of the follower; its output sits at the input common mode.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct UnityCorner {
+    pub name: String,
+    pub cm_v: f64,
+    pub out_v: f64,
+    /// Input-pair transconductance, for the hand formula gm1 / (2 pi Cc).
+    pub gm1_us: f64,
+    pub gain_db: f64,
+    /// Unity-gain frequency of the loop gain.
+    pub gbw_hz: f64,
+    pub pm_deg: f64,
 }
 
 /// A spec file's current, which a device's simulated figure must meet within the sizer's tolerance.

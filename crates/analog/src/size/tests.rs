@@ -169,3 +169,17 @@ fn impossible_ranges_fail() {
     refused(&spec_text().replace("beta_max = 0.6", "beta_max = 1.6"), "loop.beta_max", "passive");
     refused(&spec_text().replace("max = \"2.6 V\"", "max = \"3.2 V\""), "output.max", "below the lowest supply");
 }
+
+#[test]
+fn unity_predictions_read_back_and_stay_optional() {
+    println!("predictions: the unity-gain table reads back as written, and predictions without one still load");
+    use super::predict::{Predictions, Unity, UnityCorner};
+    let mut predictions = Predictions::load(&nil_drift_base::testing::case("sizer_check_standin.toml")).unwrap();
+    assert!(predictions.unity.is_none());
+    let corner = UnityCorner { name: "tt".into(), cm_v: 0.65, out_v: 0.65, gm1_us: 2.5, gain_db: 85.0, gbw_hz: 7e5, pm_deg: 50.0 };
+    predictions.unity = Some(Unity { beta: 1.0, load_pf: 1.0, cc_pf: 0.465, corner: vec![corner] });
+    let text = predictions.to_text().unwrap();
+    assert!(text.contains("[[unity.corner]]"), "{text}");
+    let again: Predictions = toml::from_str(&text).unwrap();
+    assert_eq!(again, predictions);
+}
