@@ -28,7 +28,9 @@ SOURCES := $(MAIN_SOURCES) $(BASE_SOURCES) $(ARRAY_SOURCES) $(ANALOG_SOURCES)
 ARRAY_CODE := $(MAIN_SOURCES) $(BASE_SOURCES) $(ARRAY_SOURCES)
 ANALOG_CODE := $(MAIN_SOURCES) $(BASE_SOURCES) $(ANALOG_SOURCES)
 
-.PHONY: all arrays check-array size cells check-sizer test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold startup-crossings disturbance core-charts
+OPAMP_RUNS := build/runs/opamp_extracted
+
+.PHONY: all arrays check-array size cells check-sizer opamp-extracted test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold startup-crossings disturbance core-charts
 
 all: arrays size core
 
@@ -177,6 +179,24 @@ check-residual-card: core models/res_xhigh_po_tc.spice
 
 check-sizer: size
 	$(NIL_DRIFT) check-sizer build/size/opamp_miller.predictions.toml --report build/runs/sizer_check/report.md --commit $$(git rev-parse --short HEAD 2> /dev/null || echo none)
+
+# The op-amp in unity gain at each corner of the sizer's predictions, at its common mode, on the
+# schematic and on the sign-off's netlists, then the own comparison; signoff's output and exit
+# status go beside each run's folder, which signoff keeps to its own files
+opamp-extracted: $(NIL_DRIFT) arrays size core
+	rm -rf $(OPAMP_RUNS)
+	mkdir -p $(OPAMP_RUNS)/schematic $(OPAMP_RUNS)/extraction
+	$(NIL_DRIFT) check-opamp-extracted build/size/opamp_miller.predictions.toml --corners > $(OPAMP_RUNS)/corners.txt
+	while read -r corner common_mode; do \
+	  for column in schematic extraction; do \
+	    flag=$$([ $$column = schematic ] && echo --schematic || true); \
+	    echo "opamp-extracted: $$corner on the $$column column, common mode $$common_mode V"; \
+	    status=0; \
+	    signoff sim $(CONFIG) opamp_unity $$flag --corner $$corner --at vcm=$$common_mode --out $(OPAMP_RUNS)/$$column/$$corner > $(OPAMP_RUNS)/$$column/$$corner.txt 2>&1 || status=$$?; \
+	    echo "signoff sim exit status $$status" >> $(OPAMP_RUNS)/$$column/$$corner.txt; \
+	  done; \
+	done < $(OPAMP_RUNS)/corners.txt
+	$(NIL_DRIFT) check-opamp-extracted build/size/opamp_miller.predictions.toml --runs $(OPAMP_RUNS) --report $(OPAMP_RUNS)/report.md --commit $(COMMIT)
 
 .PHONY: models check-res-views
 

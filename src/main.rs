@@ -2,7 +2,7 @@
 
 use std::process::ExitCode;
 
-use nil_drift_analog::{core, dvbe, gmid, loop_reading, plot, res_views, size};
+use nil_drift_analog::{core, dvbe, gmid, loop_reading, opamp_extracted, plot, res_views, size};
 use nil_drift_array as array;
 use nil_drift_base::error;
 
@@ -32,7 +32,10 @@ const USAGE: &str = "usage:
   nil-drift check-res-views [DECK] [--model FILE] [--runs DIR] [--report FILE] [--commit HASH]
                                           compare res_xhigh_po of the kit and the project's model over temperature
   nil-drift check-loop-reading [--sizer FILE] [--predictions FILE] [--values FILE] [--report FILE] [--commit HASH]
-                                          compare the sign-off loop gain at tt, 27 °C with the op-amp's gain times beta";
+                                          compare the sign-off loop gain at tt, 27 °C with the op-amp's gain times beta
+  nil-drift check-opamp-extracted [PREDICTIONS] [--runs DIR] [--report FILE] [--commit HASH] [--corners]
+                                          compare the op-amp's unity-gain runs on the schematic and the extraction;
+                                          --corners prints each corner with its common mode";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -51,6 +54,7 @@ fn main() -> ExitCode {
         Some("check-sizer") => size::check::main(&args[1..]),
         Some("check-res-views") => res_views::main(&args[1..]),
         Some("check-loop-reading") => loop_reading::main(&args[1..]),
+        Some("check-opamp-extracted") => opamp_extracted::main(&args[1..]),
         Some("-h") | Some("--help") | Some("help") => {
             println!("{USAGE}");
             Ok(())

@@ -4,6 +4,7 @@ pub mod core;
 pub mod dvbe;
 pub mod gmid;
 pub mod loop_reading;
+pub mod opamp_extracted;
 pub mod plot;
 pub mod res_views;
 pub mod signoff_values;
