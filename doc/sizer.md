@@ -86,8 +86,8 @@ The predicted GBW is the DC gain times the -3 dB frequency, A0 / (2π a), where 
 | File | Contents |
 |---|---|
 | `build/size/opamp_miller.spice` | the subcircuit, committed as `cells/opamp_miller.spice` by `make cells` |
-| `build/size/opamp_miller.predictions.toml` | sizes and predicted figures at each `[[corner]]`, read by the ngspice check |
-| `build/size/opamp_miller.md` | the sizing report: each device's W, fingers, L, gm/ID, ID, gm and gds; every spec current asked and reached; at each corner the DC gain, GBW, poles, zero, phase margin and branch currents; then the worst case over the grid beside the gain and margin asked for |
+| `build/size/opamp_miller.predictions.toml` | sizes and predicted figures at each `[[corner]]`, read by the ngspice check, and the `[unity]` table of the follower, read by the extraction comparison |
+| `build/size/opamp_miller.md` | the sizing report: each device's W, fingers, L, gm/ID, ID, gm and gds; every spec current asked and reached; at each corner the DC gain, GBW, poles, zero, phase margin and branch currents; the same op-amp as a follower; then the worst case over the grid beside the gain and margin asked for |
 | `build/size/arrays/*.toml` | array specs of the input pair, the nfet group, the pfet sources and the Miller capacitor, which `make arrays` compiles |
 
 The sign-off's rebuilt check holds `cells/opamp_miller.spice` equal to a fresh run. Cc is written as four equal plates, as its array `opamp_miller_cc` draws them, each of the side that gives a quarter of Cc (7.48 um for 465.1 fF in `make size` at 1b52c82).
@@ -97,3 +97,61 @@ The sign-off's rebuilt check holds `cells/opamp_miller.spice` equal to a fresh r
 `make check-sizer` runs ngspice .op and .ac of the generated netlist in an open-loop testbench with the spec's load at each `[[corner]]`, and compares each device's gm, the DC gain, the GBW and every branch current with the predictions. Each must agree within 25 %. It also compares the simulated drain currents of M5 and M7 at the first corner with `bias.tail` and `bias.second_stage` of the spec file, within the current tolerance, so that a netlist whose sources miss the spec fails even where it matches its own predictions. The check also prints, for information, the phase margin of the open-loop response at unity gain. The report's column "PM open loop (beta 1)" is the model's value of the same figure, so the two can be set side by side. For the committed netlist, `make size` at 08ccbbb gives 50.0, 53.0 and 47.9 deg at tt, ss_cold and ff_hot, and the sizer check at 08ccbbb (the same netlist, with Rz on res_high_po) printed 45.8, 47.8 and 44.9 deg, so the model's phase margins are 3 to 5 deg too high.
 
 At 08ccbbb the core's op-amp delivers 254.7 nA for a `bias.tail` of 250 nA (+1.87 %) and 501.6 nA for a `bias.second_stage` of 500 nA (+0.32 %) in the sizing report of `make size`, and the sizer check's ngspice run at tt gives 254.6 nA (+1.85 %) and 501.6 nA (+0.33 %). Its gate area is 315 um2 of 600 um2: M3 and M4 have 4 fingers and M6 has 15, where the fingers counted from the tail had given 2 and 8, because M6 at the output's drain voltage carries more per finger than M3 at its diode voltage. The first-stage output holds only Cgg of M6 in the model, because the tables carry no drain capacitances.
+
+## Unity gain and the extraction
+
+Once the op-amp is laid out, its extraction must hold its loop: it may lose at most 5 deg of phase margin against the schematic at any corner of the sign-off. You compare the two in a unity-gain bench with `make opamp-extracted`. The comparison runs on the schematic now, and the same target compares the extraction as soon as the layout lands.
+
+### The bench
+
+The bench `opamp_unity` closes the op-amp as a follower. The bias line is fed with 0.5 uA into bias_n, as in the offset bench, and the output carries the spec's load of 1 pF. A Tian probe sits in the wire from out to inn: its 0 V source closes the loop at DC in place of a large inductor, and inn's own gate stays on out, so the loop gain read is the follower's with the real input capacitance. The bench combines a voltage and a current injection into the loop gain and prints:
+
+| Figure | Meaning |
+|---|---|
+| `gain_db` | loop gain at 1 mHz, far below the dominant pole |
+| `gbw_hz` | unity-gain frequency of the loop gain |
+| `pm_deg` | phase margin at that frequency |
+| `out_v` | output level at the operating point |
+| `input_cm_v` | common mode that the run used |
+| `dc_phase_deg` | loop phase at 1 mHz; near 0, so that the margin is not a turn off |
+
+The input common mode follows each corner of the spec file: 0.65 V at tt, 0.82 V at ss_cold and 0.45 V at ff_hot. The sign-off's corners carry the same names, temperatures and supplies, but no common mode, and the sign-off lets a configuration add only `lib`, `extra_lib` and `rcx` to a corner of the locked specification that it includes, not `params`. The deck therefore takes the common mode as the parameter `vcm`, and `make opamp-extracted` gives each corner its value from the sizer's predictions with `--at vcm=...`. The deck's default is tt's, so that you can run it by hand at tt:
+
+```
+signoff sim signoff/sensor_core.toml opamp_unity --schematic --corner tt
+```
+
+At ss_cold and ff_hot, add `--at vcm=` with the corner's common mode. A follower's output sits at its input, so M6 works at a drain voltage equal to the common mode, below the output range of the PTAT loop; the DC gain of the follower is that of this bias point.
+
+### The sizer's prediction
+
+The sizer writes the same loop from its model into the `[unity]` table of its predictions and into the sizing report's table "Predictions in unity gain": the DC gain, the unity-gain frequency and the phase margin at beta = 1 with the spec's load, each corner with its output at the common mode. The ngspice check of the sizer does not read this table.
+
+### The comparison
+
+`make opamp-extracted` runs the bench at the three corners twice, each run in its own folder under `build/runs/opamp_extracted`: in `schematic/CORNER` with `--schematic`, and in `extraction/CORNER` on the sign-off's netlists, which are the extraction of every cell that has a layout. signoff's output and exit status go to `CORNER.txt` beside each folder. Then `nil-drift check-opamp-extracted` reads the six runs and the sizer's predictions and writes `build/runs/opamp_extracted/report.md`: the netlist of each cell in each run, read from the cells.spice that signoff leaves in the run's folder, and for each corner a table of the sizer's, the schematic's and the extraction's figures with the extraction's difference from the schematic.
+
+The check fails when:
+
+- a run is missing: no run folder, log, deck or signoff output;
+- a run is garbled: a figure that does not read, is printed twice or is absent, or a loop phase at 1 mHz past ±1 deg;
+- a run failed: signoff's exit status is not 0, or the log reports an error or a failed measure, an analysis at another temperature, or a common mode more than 1 mV from the sizer's corner;
+- a run of the schematic column simulated an extracted cell;
+- the extraction loses more than 5 deg of phase margin against the schematic at any corner;
+- the schematic's unity-gain frequency at tt lies more than 30 % from gm1 / (2π Cc) of the sizing, which a bench reading twice or half the crossing would.
+
+Until `opamp_miller` has a layout in the sign-off, the extraction column simulates its schematic. The report and the check's last line then say that the check passed on the schematic only and that no extraction was compared.
+
+The six runs take about 7 s on two cores. The target is not part of `make test` yet.
+
+### Figures on the schematic
+
+`make opamp-extracted` at 5c28030, beside the sizer's predictions of the same commit:
+
+| Corner | DC gain, sizer (dB) | DC gain, schematic (dB) | Unity-gain frequency, sizer (kHz) | Unity-gain frequency, schematic (kHz) | Phase margin, sizer (deg) | Phase margin, schematic (deg) | Output, schematic (V) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 85.40 | 85.70 | 710.9 | 723.7 | 51.41 | 47.96 | 0.6500 |
+| ss_cold | 89.71 | 90.22 | 883.3 | 808.9 | 54.57 | 56.09 | 0.8200 |
+| ff_hot | 75.12 | 77.45 | 549.1 | 623.7 | 49.49 | 41.76 | 0.4501 |
+
+The extraction's column is filled when the op-amp's layout exists. The model's margin lies 3.4 deg above the schematic's at tt and 7.7 deg above it at ff_hot, and 1.5 deg below it at ss_cold. At tt the schematic crosses 15.9 % under gm1 / (2π Cc) = 860.8 kHz, where the second pole takes its share. The follower's margin lies under the 60 deg of the spec file, which asks for it up to a beta of 0.6 only.
