@@ -87,6 +87,7 @@ test:
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	$(STAGE) loop-reading $(MAKE) --no-print-directory check-loop-reading
 	$(STAGE) residual-card $(MAKE) --no-print-directory check-residual-card
+	$(STAGE) opamp-extracted scripts/listed_miss.sh opamp-extracted $(OPAMP_RUNS)/report.md 'the extraction loses [0-9.]+ deg of phase margin against the schematic, past 5 deg' -- $(MAKE) --no-print-directory opamp-extracted
 	$(MAKE) --no-print-directory pending
 
 unit-tests:
@@ -199,7 +200,7 @@ check-sizer: size
 # The op-amp in unity gain at each corner of the sizer's predictions, at its common mode, on the
 # schematic and on the sign-off's netlists, then the own comparison; signoff's output and exit
 # status go beside each run's folder, which signoff keeps to its own files
-opamp-extracted: $(NIL_DRIFT) arrays size core
+opamp-extracted: $(NIL_DRIFT) arrays size core layout
 	rm -rf $(OPAMP_RUNS)
 	mkdir -p $(OPAMP_RUNS)/schematic $(OPAMP_RUNS)/extraction
 	$(NIL_DRIFT) check-opamp-extracted build/size/opamp_miller.predictions.toml --corners > $(OPAMP_RUNS)/corners.txt

@@ -321,8 +321,16 @@ class Channel:
         self.tap(net, y)
 
     def tap(self, net, y):
-        self.asm.via("met2", self.x[net], y, net)
-        self.reach[net].append(self.asm.tech.nearest(y))
+        """A via up to the trunk; one close to an earlier via of the net joins it on met2 instead."""
+        y = self.asm.tech.nearest(y)
+        pitch = self.asm.tech.rule("via2.1a") + self.asm.tech.rule("via2.2")
+        near = [other for other in self.reach[net] if abs(other - y) < pitch]
+        if near:
+            pad = self.asm.tech.rule("via2.1a") // 2 + self.asm.tech.rule("via2.5")
+            self.asm.rect("met2", self.x[net] - pad, min(y, near[0]) - pad, self.x[net] + pad, max(y, near[0]) + pad, net)
+        else:
+            self.asm.via("met2", self.x[net], y, net)
+        self.reach[net].append(y)
 
     def ring(self, placed, net):
         """Tie an array's met1 ring from its side nearest the trunk, at the corner away from its pins."""

@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import klayout.db as db  # noqa: E402
+
 import assembly  # noqa: E402
 from assembly import Assembly, AssemblyError, Tech, TRUNK_PITCH  # noqa: E402
 
@@ -60,29 +62,20 @@ def build(args):
     placed_rz = asm.place(rz, placed_load.box.right + GAP, STRIP)
     placed_cc = asm.place(cc, channel_right, STRIP + load.box.height() + GAP, mirror_y=True)
 
-    reach = {net: [] for net in TRUNKS}
-
-    # Pins on met2 run straight into the channel
-    def to_trunk(placed, net, layer="met2"):
-        box = placed.pin_box(net, layer)
-        y = box.center().y
-        asm.horizontal("met2", box.center().x, trunks[net], y, net, width=box.height())
-        asm.via("met2", trunks[net], y, net)
-        reach[net].append(y)
-
+    channel = assembly.Channel(asm, trunks, PORTS)
     for net in ["x1", "inn", "x", "inp"]:
-        to_trunk(placed_pair, net)
+        channel.pin(placed_pair, net)
     for net in ["x1", "x", "out"]:
-        to_trunk(placed_load, net)
+        channel.pin(placed_load, net)
     for net in ["tail", "bias_p", "out"]:
-        to_trunk(placed_sources, net)
+        channel.pin(placed_sources, net)
 
     # Rz's out crosses the load on met3 to the out trunk, the channel's last
     out_pin = placed_rz.pin_box("out", "met2")
     out_y = out_pin.center().y
     asm.via("met2", out_pin.center().x, out_y, "out")
     asm.horizontal("met3", out_pin.center().x, trunks["out"], out_y, "out")
-    reach["out"].append(out_y)
+    channel.reach["out"].append(asm.tech.nearest(out_y))
 
     # Rz's mid climbs beside it and runs below Cc to Cc's mid spine
     mid_pin = placed_rz.pin_box("mid", "met2")
@@ -101,40 +94,12 @@ def build(args):
         y = placed_cc.box.bottom + 500 + step * 1500
         asm.via("met2", spine.center().x, y, net)
         asm.horizontal("met2", spine.center().x, trunks[net], y, net)
-        asm.via("met2", trunks[net], y, net)
-        reach[net].append(y)
+        channel.tap(net, y)
 
     # Rings tie to their trunks at the corner away from the pins
     for placed, net in [(placed_pair, "tail"), (placed_sources, "vdd"), (placed_load, "vss")]:
-        sides = [box for layer, box in placed.pin(net, "met1") if box.height() > box.width()]
-        if not sides:
-            raise AssemblyError(f"{placed.part.name} has no side of its {net} ring on met1")
-        side = min(sides, key=lambda box: abs(box.center().x - trunks[net]))
-        pins_y = [box.center().y for pin_net, shapes in placed.part.pins.items() if pin_net != net
-                  for layer, box in placed.pin(pin_net) if layer == "met2"]
-        ring_width = side.width()
-        if pins_y and sum(pins_y) / len(pins_y) > placed.box.center().y:
-            y = side.bottom - ring_width // 2
-        else:
-            y = side.top + ring_width // 2
-        x = side.center().x
-        asm.via("met1", x, y, net)
-        asm.horizontal("met2", x, trunks[net], y, net)
-        asm.via("met2", trunks[net], y, net)
-        reach[net].append(y)
-
-    # Trunks, with the ports down to the bottom edge
-    for net in TRUNKS:
-        heights = reach[net]
-        if net in PORTS:
-            heights = heights + [0]
-        if len(heights) < 2 and net not in PORTS:
-            raise AssemblyError(f"{NAME}: net {net} reaches only {len(heights)} pin")
-        low, high = min(heights), max(heights) if heights else 0
-        half = assembly.WIRE["met3"] // 2
-        asm.rect("met3", trunks[net] - half, low, trunks[net] + half, max(high + half, low + 1000), net)
-        if net in PORTS:
-            asm.port(net, "met3", asm_box(trunks[net] - half, 0, trunks[net] + half, 1000))
+        channel.ring(placed, net)
+    channel.draw()
 
     # Rz's ring ties to the load's across the gap between them
     rz_ring = min((box for layer, box in placed_rz.pin("vss", "met1") if box.height() > box.width()), key=lambda box: box.left)
@@ -144,12 +109,7 @@ def build(args):
 
     right = max(placed_cc.box.right, around_x + 1000)
     top = max(placed_cc.box.top, placed_sources.box.top)
-    asm.write(args.out or args.cells, asm_box(0, 0, right, top))
-
-
-def asm_box(x0, y0, x1, y1):
-    import klayout.db as db
-    return db.Box(x0, y0, x1, y1)
+    asm.write(args.out or args.cells, db.Box(0, 0, right, top))
 
 
 if __name__ == "__main__":

@@ -190,18 +190,46 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
         drawing.rect("hvntm", grow(fingers, tech.rule("hvntm.3")?));
     }
 
-    // Spines on the left join each net's tracks
+    // Nets that each row's units and dummies reach, with the last column that needs each
+    let mut row_nets: Vec<Vec<(&str, usize)>> = vec![Vec::new(); placement.rows];
+    for (column, row, slot) in placement.positions() {
+        for net in unit_nets(spec, slot)? {
+            match row_nets[row].iter_mut().find(|(name, _)| *name == net) {
+                Some(entry) => entry.1 = entry.1.max(column),
+                None => row_nets[row].push((net, column)),
+            }
+        }
+    }
+    let holds = |row: usize, net: &str| row_nets[row].iter().any(|(name, _)| *name == net);
+    let track_end = |row: usize, net: &str| {
+        let last = row_nets[row].iter().find(|(name, _)| *name == net).map_or(0, |entry| entry.1);
+        last as i64 * plan.column_pitch + plan.diff_width
+    };
+    let top_row = placement.rows - 1;
+
+    // Spines on the left join each net's tracks. A track runs across only the rows that hold
+    // its net and ends at its last finger there, so that no track couples to the others where no
+    // finger needs it; the top row keeps a stub for the pin.
     let spine_pitch = plan.stub + tech.rule("m1.2")? + 2 * tech.grid_nm * 4;
     let spines_left = -(routed.len() as i64) * spine_pitch - tech.rule("m1.2")?;
+    let spine_x = |index: usize| -(index as i64 + 1) * spine_pitch + plan.stub / 2 - tech.rule("m1.2").unwrap_or(0);
     for (index, net) in routed.iter().enumerate() {
-        let x = -(index as i64 + 1) * spine_pitch + plan.stub / 2 - tech.rule("m1.2")?;
-        let low = track_y(0, net);
-        let high = track_y(placement.rows - 1, net);
+        let x = spine_x(index);
+        let first = (0..placement.rows).find(|row| holds(*row, net)).unwrap_or(top_row);
+        let low = track_y(first, net);
+        let high = track_y(top_row, net);
         drawing.rect("met1", Rect::new(x - plan.stub / 2, low - via / 2 - via_end, x + plan.stub / 2, high + via / 2 + via_end));
-        for row in 0..placement.rows {
+        for row in first..placement.rows {
             let y = track_y(row, net);
+            let end = if holds(row, net) {
+                track_end(row, net)
+            } else if row == top_row {
+                x + plan.stub / 2
+            } else {
+                continue;
+            };
             drawing.rect("via1", Rect::new(x - via / 2, y - via / 2, x + via / 2, y + via / 2));
-            drawing.rect("met2", Rect::new(x - plan.stub / 2, y - plan.track / 2, area_width, y + plan.track / 2));
+            drawing.rect("met2", Rect::new(x - plan.stub / 2, y - plan.track / 2, end, y + plan.track / 2));
         }
     }
 
@@ -212,7 +240,7 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
 
     // Ring-net tracks land on the ring's left side
     let landing = inner.x0 - via - 2 * via_end;
-    for row in 0..placement.rows {
+    for row in (0..placement.rows).filter(|row| holds(*row, ring_net)) {
         let y = track_y(row, ring_net);
         drawing.rect("met2", Rect::new(landing, y - plan.track / 2, area_width, y + plan.track / 2));
         drawing.rect("via1", Rect::new(landing + via_end, y - via / 2, landing + via_end + via, y + via / 2));
@@ -231,10 +259,11 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     // Pins: each routed net's top track leaves through the ring's left side
     let mut labels = Vec::new();
     let mut pins = Vec::new();
-    for net in &routed {
-        let y = track_y(placement.rows - 1, net);
+    for (index, net) in routed.iter().enumerate() {
+        let y = track_y(top_row, net);
         let pin = Rect::new(bbox.x0, y - plan.track / 2, landing, y + plan.track / 2);
-        drawing.rect("met2", Rect::new(bbox.x0, pin.y0, area_width, pin.y1));
+        let end = if holds(top_row, net) { track_end(top_row, net) } else { spine_x(index) + plan.stub / 2 };
+        drawing.rect("met2", Rect::new(bbox.x0, pin.y0, end, pin.y1));
         drawing.rect("met2_pin", pin);
         labels.push(Label { layer: "met2_label", text: net.to_string(), x: (pin.x0 + pin.x1) / 2, y: (pin.y0 + pin.y1) / 2 });
         pins.push(Pin { port: net.to_string(), metal: "met2", ground: false, rects: vec![pin] });

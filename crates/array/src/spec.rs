@@ -26,6 +26,7 @@ struct SpecFile {
     centroid: Option<CentroidFile>,
     dummies: DummiesFile,
     guard_ring: Option<GuardFile>,
+    tracks: Option<Vec<String>>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -141,6 +142,8 @@ pub struct Spec {
     /// The net every terminal of a dummy ties to.
     pub dummy_port: String,
     pub guard: Option<Guard>,
+    /// Order of the MOS routing tracks, bottom up, where the spec gives one.
+    pub tracks: Option<Vec<String>>,
 }
 
 impl Spec {
@@ -384,12 +387,40 @@ impl Spec {
             dummy_rings: file.dummies.rings,
             dummy_port,
             guard,
+            tracks: None,
+        };
+
+        // Track order: every net of the array exactly once
+        let spec = match file.tracks {
+            None => spec,
+            Some(order) => {
+                if !matches!(spec.unit, Unit::Mos { .. }) {
+                    return Err(at("tracks", format!("a {} array takes no track order", spec.device.kind)));
+                }
+                let nets = spec.ports();
+                for net in &order {
+                    if !nets.contains(net) {
+                        return Err(at("tracks", format!("'{net}' is no net of the array, whose nets are {}", nets.join(", "))));
+                    }
+                    if order.iter().filter(|other| *other == net).count() > 1 {
+                        return Err(at("tracks", format!("'{net}' is listed twice")));
+                    }
+                }
+                if let Some(missing) = nets.iter().find(|net| !order.contains(net)) {
+                    return Err(at("tracks", format!("net '{missing}' is not listed")));
+                }
+                Spec { tracks: Some(order), ..spec }
+            }
         };
         Ok((spec, tech))
     }
 
-    /// Every net of the groups in group order, then the ring's and the dummies' nets, no repeats.
+    /// Every net of the groups in group order, then the ring's and the dummies' nets, no repeats;
+    /// the spec's track order where it gives one.
     pub fn ports(&self) -> Vec<String> {
+        if let Some(order) = &self.tracks {
+            return order.clone();
+        }
         let mut ports: Vec<String> = Vec::new();
         let mut add = |net: &str| {
             if !ports.iter().any(|port| port == net) {

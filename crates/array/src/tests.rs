@@ -237,3 +237,82 @@ fn pnp_port_shared_with_the_ring_is_refused() {
     let err = Spec::parse(Path::new("shared.toml"), &text, &root()).unwrap_err();
     assert!(err.to_string().contains("used twice"), "{err}");
 }
+
+// Track order and extent
+
+fn with_tracks(order: &str) -> String {
+    std::fs::read_to_string(case("array_mos_pair.toml")).unwrap().replace("l_um = 1\n", &format!("l_um = 1\ntracks = [{order}]\n"))
+}
+
+#[test]
+fn track_order_sets_the_ports_and_pins() {
+    println!("mos: tracks = x, tail, x1, inn, inp sets the .subckt order and the pins bottom up");
+    let path = scratch("tracks").join("opamp_miller_pair.toml");
+    std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+    std::fs::write(&path, with_tracks("\"x\", \"tail\", \"x1\", \"inn\", \"inp\"")).unwrap();
+    let (spec, views) = compile(&path, &root()).unwrap();
+    assert_eq!(spec.ports(), ["x", "tail", "x1", "inn", "inp"]);
+    assert!(views.spice.contains(".subckt opamp_miller_pair x tail x1 inn inp"), "{}", views.spice);
+    let layout = gds21::GdsLibrary::from_bytes(views.gds).unwrap();
+    let mut pins: Vec<(String, i32)> = Vec::new();
+    for element in &layout.structs[0].elems {
+        if let gds21::GdsElement::GdsTextElem(text) = element {
+            if text.layer == 69 {
+                pins.push((text.string.to_string(), text.xy.y));
+            }
+        }
+    }
+    pins.sort_by_key(|(_, y)| *y);
+    let names: Vec<&str> = pins.iter().map(|(name, _)| name.as_str()).collect();
+    println!("  pins bottom up: {names:?}");
+    assert_eq!(names, ["x", "x1", "inn", "inp"]);
+}
+
+#[test]
+fn track_order_that_misses_repeats_or_adds_a_net_is_refused() {
+    println!("spec: a track order without inp, with x twice, or with a net of no group is refused");
+    for (order, words) in [
+        ("\"x\", \"tail\", \"x1\", \"inn\"", "net 'inp' is not listed"),
+        ("\"x\", \"x\", \"tail\", \"x1\", \"inn\", \"inp\"", "'x' is listed twice"),
+        ("\"x\", \"tail\", \"x1\", \"inn\", \"inp\", \"out\"", "'out' is no net of the array"),
+    ] {
+        let err = Spec::parse(Path::new("tracks.toml"), &with_tracks(order), &root()).unwrap_err();
+        println!("  refused: {err}");
+        assert_eq!(err.key.as_deref(), Some("tracks"), "{err}");
+        assert!(err.to_string().contains(words), "{err}");
+    }
+    let text = std::fs::read_to_string(case("array_mim_cross.toml")).unwrap().replacen("\n[", "\ntracks = [\"ta\"]\n\n[", 1);
+    let err = Spec::parse(Path::new("mim_tracks.toml"), &text, &root()).unwrap_err();
+    println!("  refused: {err}");
+    assert!(err.to_string().contains("takes no track order"), "{err}");
+}
+
+#[test]
+fn tracks_run_only_where_their_net_has_a_finger() {
+    println!("mos: in the pair, no signal track crosses the dummy rows, and each ends at its last finger");
+    let (spec, views) = compile(&case("array_mos_pair.toml"), &root()).unwrap();
+    let placement = Placement::from_spec(&spec);
+    let layout = gds21::GdsLibrary::from_bytes(views.gds).unwrap();
+    let mut tracks: Vec<(i32, i32, i32)> = Vec::new();
+    for element in &layout.structs[0].elems {
+        if let gds21::GdsElement::GdsBoundary(shape) = element {
+            if shape.layer == 69 && shape.datatype == 20 {
+                let xs: Vec<i32> = shape.xy.iter().map(|point| point.x).collect();
+                let ys: Vec<i32> = shape.xy.iter().map(|point| point.y).collect();
+                let (left, right) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+                // Pins start at the boundary; tracks start at a spine or at the ring
+                if left > 0 && right - left > 3000 {
+                    tracks.push((left, right, *ys.iter().min().unwrap()));
+                }
+            }
+        }
+    }
+    let ring_net_tracks = 4;
+    let signal_tracks = 2 * 4;
+    println!("  {} long met2 tracks on {} rows: {signal_tracks} signal tracks in the two rows of fingers, {ring_net_tracks} on the ring's net", tracks.len(), placement.rows);
+    assert_eq!(tracks.len(), signal_tracks + ring_net_tracks);
+    let widest = tracks.iter().map(|(_, right, _)| *right).max().unwrap();
+    let shorter = tracks.iter().filter(|(_, right, _)| *right < widest).count();
+    println!("  {shorter} tracks end before the array's last column");
+    assert!(shorter >= 4, "{tracks:?}");
+}

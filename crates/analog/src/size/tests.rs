@@ -234,3 +234,42 @@ fn unity_predictions_read_back_and_stay_optional() {
     let again: Predictions = toml::from_str(&text).unwrap();
     assert_eq!(again, predictions);
 }
+
+// Load array's tracks and rows
+
+fn load_device(name: &'static str, fingers: usize) -> super::design::Device {
+    super::design::Device { name, model: "sky130_fd_pr__nfet_g5v0d10v5", role: "", l_um: 1.0, finger_um: 5.0, fingers, gm_id: 17.5, current: 1e-7 }
+}
+
+#[test]
+fn load_tracks_keep_x_between_out_and_the_body() {
+    println!("tracks: the load's order is out, x, vss, x1; the pair and the sources, lacking x or out, keep the compiler's");
+    let (m3, m4, m6) = (load_device("M3", 4), load_device("M4", 4), load_device("M6", 15));
+    assert_eq!(super::shielded_tracks(&[&m3, &m4, &m6]), Some(vec!["out", "x", "vss", "x1"]));
+    let (m1, m2) = (load_device("M1", 2), load_device("M2", 2));
+    assert_eq!(super::shielded_tracks(&[&m1, &m2]), None);
+    let (m5, m7) = (load_device("M5", 1), load_device("M7", 2));
+    assert_eq!(super::shielded_tracks(&[&m5, &m7]), None);
+}
+
+/// Column centroid of a group over both rows, in places.
+fn column_centroid(rows: &[&Vec<&str>], name: &str) -> f64 {
+    let places: Vec<usize> = rows.iter().flat_map(|row| row.iter().enumerate().filter(|(_, token)| **token == name).map(|(index, _)| index)).collect();
+    places.iter().sum::<usize>() as f64 / places.len() as f64
+}
+
+#[test]
+fn mirror_sits_at_the_spine_with_one_centroid() {
+    println!("rows: M3 and M4 take the first places of both rows, exchanged in the second, with one centroid; M6 fills the rest");
+    for (mirror, second) in [(4, 15), (2, 7), (6, 16)] {
+        let (m3, m4, m6) = (load_device("M3", mirror), load_device("M4", mirror), load_device("M6", second));
+        let (first, other) = super::mirror_at_spine(&[&m3, &m4, &m6]);
+        println!("  {mirror} + {mirror} + {second}: {} / {}", first.join(" "), other.join(" "));
+        let rows = [&first, &other];
+        assert!(first[..mirror].iter().chain(other[..mirror].iter()).all(|token| *token == "M3" || *token == "M4"));
+        assert_eq!(column_centroid(&rows, "M3"), column_centroid(&rows, "M4"));
+        let count = |name: &str| rows.iter().map(|row| row.iter().filter(|token| **token == name).count()).sum::<usize>();
+        assert_eq!((count("M3"), count("M4")), (mirror, mirror));
+        assert_eq!(count("M6"), second + second % 2, "one place a row for M6, the surplus one a dummy later");
+    }
+}

@@ -125,7 +125,7 @@ Each array below is a cell of the sign-off configuration and passes DRC (the KLa
 | `pnp_1x8` | pnp_05v5_W3p40L3p40 | Q1 1, Q8 8, common centroid | E1 E8 VSS | 25 | 34.19 x 34.19 |
 | `pnp_ref` | pnp_05v5_W3p40L3p40 | Q3 1 | E3 VSS | 9 | 21.41 x 21.41 |
 | `opamp_miller_pair` | pfet, W 5, L 1 | M1 2, M2 2, cross-coupled | x1 inn tail x inp | 16 | 14.18 x 41.54 |
-| `opamp_miller_load` | nfet, W 5, L 1 | M3 4, M4 4 (common centroid), M6 15 | x1 vss x out | 56 | 32.11 x 39.16 |
+| `opamp_miller_load` | nfet, W 5, L 1 | M3 4, M4 4 (common centroid at the spine's end of both rows), M6 15 | out x vss x1 | 56 | 32.11 x 39.16 |
 | `opamp_miller_sources` | pfet, W 5, L 4 | M5 1, M7 2 | tail bias_p vdd out | 16 | 25.71 x 39.46 |
 | `opamp_miller_cc` | cap_mim_m3_1, 7.48 um | CC 4 | x mid vss | 16 | 40.835 x 37.90 |
 | `ptat_mirror` | pfet, W 5, L 8 | Q1, Q8, REF, BIAS, SENSE, 1 each, one column | d_bias gate vdd d_q1 d_q8 d_ref d_sense | 21 | 34.25 x 76.915 |
@@ -138,9 +138,23 @@ Each array below is a cell of the sign-off configuration and passes DRC (the KLa
 | `startup_kick` | nfet, W 0.42, L 4 | KD 4, PD 1, common centroid, no dummies | kick vss gate | 5 | 29.81 x 7.525 |
 | `startup_pull_up` | pfet, W 0.42, L 20 | KU1 to KU8, 1 each in series, four rows of two, no dummies | vdd vss ku1 ku2 ku3 ku4 ku5 ku6 ku7 kick | 8 | 50.79 x 33.62 |
 
+A MOS array's met2 tracks run only through the rows that hold a finger of their net, and end at the last such finger, so that the dummy rows carry no signal track. Where an array holds both x and out (the op-amp's load), the sizer orders its tracks out, x, vss, x1, so that the body's track keeps the mirror node off the Miller node.
+
 Three test arrays are signed off beside them: `res_pair` and `res_xhigh_pair` (two interleaved strings on high_po and xhigh_po) and `mim_cross` (two cross-coupled MIM groups).
 
 The groups with an odd finger count (M5, M6 and every PTAT mirror copy) have no centroid shared with the others; their surplus place holds a dummy. SN and PD, of one finger each, sit in the middle of SO and KD and share their centroids. The rows of `bias_line_n` hold at most eight fingers, because two rows of sixteen put the middle fingers more than 15 um from the ptap ring, which Magic's LU.2 rule refuses. Fingers do not share diffusion.
+
+### Cells laid out from the arrays
+
+The start-up, the bias line and the op-amp are assembled from their arrays by KLayout Python scripts in scripts/layout, which `make layout` runs through `$PYTHON_EXE` (or `python3`) and which read tech/sky130.toml for layers and rules. Each script places the compiled arrays with their pins facing a channel of vertical met3 trunks, one a net, runs every met2 pin across to its trunk and ties each array's met1 ring to its net's trunk. The ports leave on met3 at the bottom edge, labelled in the cell. The GDS and LEF go to build/cells. A script stops with an error that names the file when an array's GDS is missing or unreadable, or holds no cell of the name placed, and before it writes anything it refuses routing of two nets closer than the metal's spacing.
+
+| Cell | Arrays | Ports | Size (um) |
+|---|---|---|---|
+| `startup` | startup_kick, startup_sense, startup_pull_up | gate sense vdd vss | 57.79 x 66.90 |
+| `bias_line` | bias_line_n, bias_line_p | bias_n bias_p vdd vss | 30.77 x 87.225 |
+| `opamp_miller` | opamp_miller_pair, opamp_miller_load, opamp_miller_sources, opamp_miller_cc, opamp_miller_rz | inp inn out bias_p bias_n vdd vss | 85.34 x 87.00 |
+
+In the op-amp, the pair and the sources sit left of the channel, mirrored so that their pins face it, and the load and Cc sit right of it, with Rz beside the load. The two input trunks are spaced like the pair's input pins, so that both input routes are equally long. x runs a few micrometres from the pair's pin to the load's and to Cc's top plate, with the vss trunk between it and out. bias_n is a port that the Miller topology leaves unconnected. Each cell is a cell of the sign-off with its layout, rc extraction and LEF, and passes DRC, LVS with ports and sizes, extraction and LEF. The sizes are those of the LEF that `make layout` wrote at the commit that adds this table.
 
 ### pnp_1x8
 

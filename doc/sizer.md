@@ -140,18 +140,36 @@ The check fails when:
 - the extraction loses more than 5 deg of phase margin against the schematic at any corner;
 - the schematic's unity-gain frequency at tt lies more than 30 % from gm1 / (2π Cc) of the sizing, which a bench reading twice or half the crossing would.
 
-Until `opamp_miller` has a layout in the sign-off, the extraction column simulates its schematic. The report and the check's last line then say that the check passed on the schematic only and that no extraction was compared.
+Where the op-amp had no layout in the sign-off, the extraction column simulated its schematic, and the report and the check's last line say so.
 
-The six runs take about 7 s on two cores. The target is not part of `make test` yet.
+`make test` runs the comparison through scripts/listed_miss.sh. The loss is past 5 deg today and is listed in tests/listed_misses.txt, so CI prints the miss and goes on, but only while every cause in the report is a phase-margin loss. A missing, garbled or failed run still fails CI, and so does a listed miss whose check passes, so that its line is dropped. The six runs take about 7 s on two cores.
 
-### Figures on the schematic
+### Figures
 
-`make opamp-extracted` at 5c28030, beside the sizer's predictions of the same commit:
+`make opamp-extracted` at the commit that adds the op-amp's layout, with the extraction of `opamp_miller` and `bias_line` in the extraction column:
 
-| Corner | DC gain, sizer (dB) | DC gain, schematic (dB) | Unity-gain frequency, sizer (kHz) | Unity-gain frequency, schematic (kHz) | Phase margin, sizer (deg) | Phase margin, schematic (deg) | Output, schematic (V) |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 85.40 | 85.70 | 710.9 | 723.7 | 51.41 | 47.96 | 0.6500 |
-| ss_cold | 89.71 | 90.22 | 883.3 | 808.9 | 54.57 | 56.09 | 0.8200 |
-| ff_hot | 75.12 | 77.45 | 549.1 | 623.7 | 49.49 | 41.76 | 0.4501 |
+| Corner | Figure | Sizer | Schematic | Extraction | Extraction - schematic |
+|---|---|---:|---:|---:|---:|
+| tt | DC gain (dB) | 85.40 | 85.70 | 85.70 | +0.00 |
+| tt | Unity-gain frequency (kHz) | 710.9 | 723.7 | 664.5 | -59.2 |
+| tt | Phase margin (deg) | 51.41 | 47.96 | 42.70 | -5.26 |
+| ss_cold | DC gain (dB) | 89.71 | 90.22 | 90.23 | +0.01 |
+| ss_cold | Unity-gain frequency (kHz) | 883.3 | 808.9 | 753.2 | -55.7 |
+| ss_cold | Phase margin (deg) | 54.57 | 56.09 | 50.66 | -5.43 |
+| ff_hot | DC gain (dB) | 75.12 | 77.45 | 77.45 | +0.00 |
+| ff_hot | Unity-gain frequency (kHz) | 549.1 | 623.7 | 565.2 | -58.4 |
+| ff_hot | Phase margin (deg) | 49.49 | 41.76 | 36.69 | -5.06 |
 
-The extraction's column is filled when the op-amp's layout exists. The model's margin lies 3.4 deg above the schematic's at tt and 7.7 deg above it at ff_hot, and 1.5 deg below it at ss_cold. At tt the schematic crosses 15.9 % under gm1 / (2π Cc) = 860.8 kHz, where the second pole takes its share. The follower's margin lies under the 60 deg of the spec file, which asks for it up to a beta of 0.6 only.
+The output sits at the common mode in every run (0.65, 0.82 and 0.45 V). The model's margin lies 3.4 deg above the schematic's at tt and 7.7 deg above it at ff_hot, and 1.5 deg below it at ss_cold. At tt the schematic crosses 15.9 % under gm1 / (2π Cc) = 860.8 kHz, where the second pole takes its share. The follower's margin lies under the 60 deg of the spec file, which asks for it up to a beta of 0.6 only.
+
+### Extraction
+
+The extraction misses the 5 deg bound by 0.06 to 0.43 deg. Three layouts were extracted and compared, each with `make opamp-extracted` at the corners above:
+
+| Layout | Largest loss (deg) |
+|---|---:|
+| The assembly as described in the README, the arrays as compiled before: every MOS track across every row, dummy rows included | 7.70 at ss_cold |
+| Tracks only in the rows that hold their net, and the load's tracks in the order x1, x, vss, out | 6.87 at ss_cold |
+| Tracks ending at their last finger, the mirror at the spine's end of the load's rows, and the order out, x, vss, x1 | 5.43 at ss_cold |
+
+The remaining loss comes from the devices' own wiring inside the arrays. In the extraction of the last layout, x1 carries 16.9 fF to vss and x 32.6 fF, most of it in the load array's gate heads, stubs and tracks, and the pair's n-well puts 73.5 fF on tail. Removing the extracted capacitors of x1 alone from the ss_cold netlist gave back 2.7 deg, those of x 1.6 deg, those of out 0.9 deg and those of tail 0.7 deg (ngspice runs of that netlist with those capacitors deleted; the runs are not kept). Removing the coupling from x to out (15.2 fF) or from x to mid lowered the margin by 0.1 and 0.7 deg instead. Other track orders were compiled and compared on the way and kept none: x, vss, x1, out (6.92 deg), x1, out, vss, x (6.71 deg), and the pair's tracks as x1, tail, inn, x, inp (0.13 deg better, not worth the inputs' order). Narrower dummy borders on the pair's n-well and fewer, wider fingers in the load are the next steps; neither was tried.
