@@ -8,21 +8,23 @@ env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY_FOLDER PDK_ROOT=/opt/pdk PDK
 
 It exited 0 with the verdict SIGNOFF OPEN (lock, rebuilt, drc, lvs, pex, lef and faults pass, spec open on listed rows only) in 852 s, or 14.2 minutes. The machine had 8 cores, of which the run was given two. The same kind of run was made at two earlier commits and at 9a2cca6, whose commits after 03aefee change docs only, on the same machine under `taskset -c 0,1`:
 
-| Stage | 2620eac (s) | 75841e3 (s) | 03aefee (s) | 9a2cca6 (s) | Budget in the plan (min) |
-|---|---:|---:|---:|---:|---|
-| install (tool checks) | 0 | 0 | 0 | 0 | 6 for install and build |
-| fetch crates | 2 | 1 | 1 | 1 | |
-| build nil-drift (release; the whole workspace from 72e0c24 on) | 70 | 67 | 69 | 74 | |
-| arrays, with the gm/ID tables, the sizing and the core calculator they need | 27 | 27 | 29 | 26 | 3 for tables, sizing, arrays and layout |
-| gm/ID tables, sizing, core calculator, res_xhigh_po model (already built) | 0 | 0 | 0 | 0 | |
-| unit tests (cargo test, release) | 73 | 62 | 62 | 64 | 8 for tests and own checks, the card-view residual run included |
-| own checks (check-array on twelve arrays, delta-VBE, table point, sizer, resistor views, core branches against ngspice) | 47 | 40 | 40 | 43 | |
-| signoff | 1049 | 838 | 651 | 613 | 8 for DRC, LVS and extraction, 15 for benches, 10 for faults |
-| loop reading against the sizer check and beta | 0 | 0 | 0 | 0 | |
-| card-view residual run | 290 | 0 | 0 | 0 | (in the 8 above) |
-| total | 1558 | 1035 | 852 | 821 | 50 |
+| Stage | 2620eac (s) | 75841e3 (s) | 03aefee (s) | 9a2cca6 (s) | 886681f (s) | Budget in the plan (min) |
+| --- | ---: | ---: | ---: | ---: | ---: | --- |
+| install (tool checks) | 0 | 0 | 0 | 0 | 1 | 6 for install and build |
+| fetch crates | 2 | 1 | 1 | 1 | 1 | |
+| build nil-drift (release; the whole workspace from 72e0c24 on) | 70 | 67 | 69 | 74 | 71 | |
+| arrays, with the gm/ID tables, the sizing and the core calculator they need | 27 | 27 | 29 | 26 | 31 | 3 for tables, sizing, arrays and layout |
+| gm/ID tables, sizing, core calculator, res_xhigh_po model (already built) | 0 | 0 | 0 | 0 | 0 | |
+| unit tests (cargo test, release) | 73 | 62 | 62 | 64 | 70 | 8 for tests and own checks, the card-view residual run included |
+| own checks (check-array on twelve arrays, delta-VBE, table point, sizer, resistor views, core branches against ngspice) | 47 | 40 | 40 | 43 | 40 | |
+| signoff | 1049 | 838 | 651 | 613 | 651 | 8 for DRC, LVS and extraction, 15 for benches, 10 for faults |
+| loop reading against the sizer check and beta | 0 | 0 | 0 | 0 | 0 | |
+| card-view residual run | 290 | 0 | 0 | 0 | 0 | (in the 8 above) |
+| layout of startup, bias_line and opamp_miller (KLayout Python; arrays already built) | | | | | 1 | (in the 3 above) |
+| op-amp in unity gain, schematic against extraction, six runs | | | | | 27 | (in the 8 for own checks) |
+| total | 1558 | 1035 | 852 | 821 | 894 | 50 |
 
-Inside the signoff stage at 03aefee the sign-off printed 22 s for DRC, 43 s for LVS, 43 s for extraction and 1 s for LEF of the twelve arrays, 486 s for the spec check (the benches) and 165 s for its eight faults. At 9a2cca6 they took 8, 36, 36 and 1 s, 463 s and 149 s, at 75841e3 the spec check took 655 s and the faults 181 s, and at 2620eac 690 s and 359 s.
+Inside the signoff stage at 03aefee the sign-off printed 22 s for DRC, 43 s for LVS, 43 s for extraction and 1 s for LEF of the twelve arrays, 486 s for the spec check (the benches) and 165 s for its eight faults. At 886681f, with six more arrays, the three laid-out cells and the offset row on the extraction of the op-amp and the bias line, the whole signoff stage took 651 s. At 9a2cca6 they took 8, 36, 36 and 1 s, 463 s and 149 s, at 75841e3 the spec check took 655 s and the faults 181 s, and at 2620eac 690 s and 359 s.
 
 What changed between the three commits:
 
@@ -39,7 +41,7 @@ The figures at 75841e3 and at 03aefee differ only by the charge tolerance. The s
 Each fault's folder holds the patch, its build (where it has one), and either the sign-off run of its row or its own command. From each step's command file to its log's last write, in the run at 03aefee, and in the run at 2620eac before the workspace:
 
 | Fault | Build at 2620eac (s) | Build at 03aefee (s) | Run or command at 03aefee (s) | Runs at tt / ss_cold / ff_hot at 03aefee (s) |
-|---|---:|---:|---:|---|
+| --- | ---: | ---: | ---: | ---: | --- |
 | array_unit_in_wrong_group | 109 | 21 | 7 (LVS of pnp_1x8) | |
 | array_unit_in_wrong_group_check | 104 | 18 | 0 (`make check-array`) | |
 | array_without_dummies | 105 | 17 | 1 (`make check-array`) | |
@@ -60,7 +62,7 @@ At 43cf276 the two 1:1 PNP faults took 4 to 8 minutes a corner, because the firs
 Each run's time from its deck to its log's last write, the sign-off running two corners at a time. The long form is the run at 75841e3 (chgtol = 1e-16), the CI form the run at 03aefee (chgtol = 1e-15):
 
 | Bench | Span, long (s) | Span, CI (s) | tt, long / CI (s) | ss_cold, long / CI (s) | ff_hot, long / CI (s) |
-|---|---:|---:|---|---|---|
+| --- | ---: | ---: | --- | --- | ---: | --- |
 | startup (400 us after a 10 us ramp, then 1.3 ms after a 1 ms ramp) | 300 | 223 | 119 / 85 | 78 / 55 | 219 / 168 |
 | zero_state (400 us from the zero-current state) | 103 | 89 | 28 / 29 | 22 / 21 | 52 / 39 |
 | tempco (six temperatures, 240 us each) | 300 | 216 | 128 / 99 | 107 / 79 | 172 / 117 |
