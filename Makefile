@@ -62,14 +62,14 @@ build/arrays/mim_cross.gds: tests/cases/array_mim_cross.toml tech/sky130.toml $(
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_LIBRARY := scripts/layout/assembly.py tech/sky130.toml
 LAID_CELLS := startup bias_line opamp_miller
-arrays_startup := startup_kick startup_sense startup_pull_up
-arrays_bias_line := bias_line_n bias_line_p
-arrays_opamp_miller := opamp_miller_pair opamp_miller_load opamp_miller_sources opamp_miller_cc opamp_miller_rz
 
 layout: $(LAID_CELLS:%=build/cells/%.gds)
 
-.SECONDEXPANSION:
-$(LAID_CELLS:%=build/cells/%.gds): build/cells/%.gds: scripts/layout/%.py $(LAYOUT_LIBRARY) $$(foreach cell,$$(arrays_$$*),build/arrays/$$(cell).gds)
+build/cells/startup.gds: $(foreach cell,startup_kick startup_sense startup_pull_up,build/arrays/$(cell).gds)
+build/cells/bias_line.gds: $(foreach cell,bias_line_n bias_line_p,build/arrays/$(cell).gds)
+build/cells/opamp_miller.gds: $(foreach cell,$(SIZE_ARRAYS),build/arrays/$(cell).gds)
+
+$(LAID_CELLS:%=build/cells/%.gds): build/cells/%.gds: scripts/layout/%.py $(LAYOUT_LIBRARY)
 	$(LAYOUT_PYTHON) $< --arrays build/arrays --out build/cells
 
 build/extracted/%.spice: build/arrays/%.gds $(CONFIG)

@@ -127,3 +127,46 @@ fn routing_of_two_nets_closer_than_the_met2_space_is_refused() {
     println!("  140 nm: {}", String::from_utf8_lossy(&apart.stdout).trim());
     assert!(apart.status.success(), "{}", String::from_utf8_lossy(&apart.stderr));
 }
+
+/// Load a part whose vss ring is four met1 pin rectangles, labelled on its left side, and print
+/// how many pin shapes vss got; `label_x` moves the label.
+fn ring_part(label_x: i64) -> Output {
+    let folder = folder(&format!("ring_{label_x}"));
+    let gds = folder.join("arrays").join("ring.gds");
+    let program = format!(
+        "import sys\n\
+         sys.path.insert(0, 'scripts/layout')\n\
+         import klayout.db as db\n\
+         import assembly\n\
+         layout = db.Layout(); layout.dbu = 0.001\n\
+         top = layout.create_cell('ring')\n\
+         top.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 10000, 10000))\n\
+         for box in [db.Box(0, 0, 10000, 1500), db.Box(0, 8500, 10000, 10000), db.Box(0, 1500, 1500, 8500), db.Box(8500, 1500, 10000, 8500)]:\n\
+         \x20   top.shapes(layout.layer(68, 20)).insert(box)\n\
+         \x20   top.shapes(layout.layer(68, 16)).insert(box)\n\
+         top.shapes(layout.layer(68, 5)).insert(db.Text('vss', db.Trans({label_x}, 5000)))\n\
+         layout.write('{}')\n\
+         cell = assembly.Assembly('holder', assembly.Tech('tech/sky130.toml'))\n\
+         assembly.run('holder', lambda: print('ring: vss has', len(cell.load('{}', 'ring').pins['vss']), 'pin shapes'))\n",
+        gds.display(),
+        gds.display()
+    );
+    let output = Command::new(python()).args(["-c", &program]).current_dir(root()).output().unwrap();
+    let _ = std::fs::remove_dir_all(&folder);
+    output
+}
+
+#[test]
+fn ring_pin_keeps_every_side_and_a_label_off_metal_is_refused() {
+    println!("layout: a ring labelled on its left side gives all four sides; a label inside the ring, on no metal, is refused");
+    let on = ring_part(750);
+    let text = String::from_utf8_lossy(&on.stdout);
+    println!("  on the ring: {}", text.trim());
+    assert!(on.status.success(), "{}", String::from_utf8_lossy(&on.stderr));
+    assert!(text.contains("vss has 4 pin shapes"), "{text}");
+    let inside = ring_part(5000);
+    let message = String::from_utf8_lossy(&inside.stderr);
+    println!("  inside the ring: {}", message.trim());
+    assert!(!inside.status.success());
+    assert!(message.contains("label vss of ring lies on no met1"), "{message}");
+}

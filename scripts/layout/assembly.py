@@ -105,7 +105,6 @@ class Assembly:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.wires = []
-        self.labels = []
         self.ports = []
 
     def index(self, layer):
@@ -160,16 +159,22 @@ class Assembly:
             for index in (metal_index, pin_index):
                 if index is not None:
                     shapes += db.Region(cell.shapes(index))
+            merged = shapes.merged()
+            pin_shapes = db.Region(cell.shapes(pin_index)) if pin_index is not None else db.Region()
+
+            # Take every pin shape on the labelled piece of metal, such as the four sides of a
+            # ring, the one under the label first
             for text in cell.shapes(label_index).each():
                 if not text.is_text():
                     continue
                 point = db.Point(text.text.x, text.text.y)
-                under = [polygon.bbox() for polygon in shapes.merged().each() if polygon.inside(point) or polygon.bbox().contains(point)]
+                under = [polygon for polygon in merged.each() if polygon.inside(point)]
                 if not under:
                     raise AssemblyError(f"{path}: label {text.text.string} of {cell.name} lies on no {metal}")
-                pin_shapes = db.Region(cell.shapes(pin_index)) if pin_index is not None else db.Region()
-                exact = [polygon.bbox() for polygon in pin_shapes.each() if polygon.bbox().contains(point)]
-                pins.setdefault(text.text.string, []).append((metal, exact[0] if exact else under[0]))
+                piece = db.Region(under[0])
+                boxes = [polygon.bbox() for polygon in pin_shapes.each() if not (db.Region(polygon) & piece).is_empty()]
+                boxes.sort(key=lambda box: not box.contains(point))
+                pins.setdefault(text.text.string, []).extend((metal, box) for box in boxes or [under[0].bbox()])
         if not pins:
             raise AssemblyError(f"{path}: {cell.name} has no labelled pin")
         return pins

@@ -377,6 +377,11 @@ pub fn judge(pairs: &[Pair], cc_f: f64) -> Judgement {
                         run.folder.display()
                     ))
                 }
+                Ok(run) if column == Column::Extraction && !run.extracted() => causes.push(format!(
+                    "{} extraction: the run simulated the schematic of {OPAMP}, so no extraction was compared ({})",
+                    pair.corner.name,
+                    run.folder.display()
+                )),
                 Ok(_) => {}
             }
         }
@@ -442,14 +447,12 @@ fn netlist_cell(run: &std::result::Result<Run, String>, cell: &str) -> String {
 }
 
 fn conclusion(judgement: &Judgement) -> String {
-    match (judgement.pass, judgement.extracted) {
-        (true, true) => format!(
+    if judgement.pass {
+        format!(
             "Every run read, and the extraction loses at most {LOSS_LIMIT_DEG} deg of phase margin against the schematic at every corner, so the check passes."
-        ),
-        (true, false) => format!(
-            "Every run read and the check passes, but on the schematic only: at least one run of the extraction column simulated the schematic of {OPAMP}, which has no layout in the sign-off yet, so no extraction was compared."
-        ),
-        (false, _) => "The check fails, for the causes listed below.".into(),
+        )
+    } else {
+        "The check fails, for the causes listed below.".into()
     }
 }
 
@@ -684,9 +687,6 @@ pub fn main(args: &[String]) -> Result<()> {
             100.0 * HAND_LIMIT
         );
     }
-    if judgement.pass && !judgement.extracted {
-        println!("check-opamp-extracted: on the schematic only: the extraction column simulated the schematic of {OPAMP}");
-    }
 
     // Write the report, with its causes on a fail
     if let Some(report) = &options.report {
@@ -700,7 +700,7 @@ pub fn main(args: &[String]) -> Result<()> {
         }
         return Err(Error::new(format!("check-opamp-extracted: {} causes; see above", judgement.causes.len())));
     }
-    println!("check-opamp-extracted: pass{}", if judgement.extracted { "" } else { ", on the schematic only" });
+    println!("check-opamp-extracted: pass");
     Ok(())
 }
 
@@ -735,12 +735,17 @@ mod tests {
             .collect()
     }
 
-    fn run(pm: f64) -> Run {
+    fn run(pm: f64, extracted: bool) -> Run {
         let figures = [("out_v", 0.65), ("input_cm_v", 0.65), ("dc_phase_deg", 0.0), ("gain_db", 85.7), ("gbw_hz", 7.24e5), ("pm_deg", pm)];
+        let source = if extracted {
+            Source::Extracted { note: format!("{OPAMP}, extracted by Magic"), capacitors: 2 }
+        } else {
+            Source::Schematic
+        };
         Run {
             folder: PathBuf::from("runs"),
             figures: figures.iter().map(|(name, value)| (name.to_string(), *value)).collect(),
-            cells: vec![(OPAMP.into(), Source::Schematic), ("bias_line".into(), Source::Schematic)],
+            cells: vec![(OPAMP.into(), source), ("bias_line".into(), Source::Schematic)],
         }
     }
 
@@ -751,7 +756,7 @@ mod tests {
             .iter()
             .map(|(name, schematic, extraction)| {
                 let (corner, sizer) = all.iter().find(|(corner, _)| corner.name == *name).unwrap().clone();
-                Pair { corner, sizer, schematic: Ok(run(*schematic)), extraction: Ok(run(*extraction)) }
+                Pair { corner, sizer, schematic: Ok(run(*schematic, false)), extraction: Ok(run(*extraction, true)) }
             })
             .collect()
     }
@@ -830,14 +835,14 @@ mod tests {
     }
 
     #[test]
-    fn six_runs_pass_on_the_schematic_only() {
-        println!("runs: six runs that read pass, and a schematic-only extraction column is reported as no extraction");
+    fn six_runs_pass_only_on_the_extraction() {
+        println!("runs: six runs that read pass on the extraction; an extraction column that simulated the schematic fails at each corner");
         let runs = six_runs("schematic", false);
         let (pairs, judgement) = check(&corners(), &runs, CC_F);
-        assert!(judgement.pass, "{:?}", judgement.causes);
-        assert!(!judgement.extracted);
+        assert!(!judgement.pass && !judgement.extracted);
+        assert_eq!(judgement.causes.len(), 3, "{:?}", judgement.causes);
+        assert!(judgement.causes.iter().all(|cause| cause.contains("extraction: the run simulated the schematic of opamp_miller")), "{:?}", judgement.causes);
         let text = markdown(&pairs, &judgement, Path::new(PREDICTIONS), &runs, CC_F, Some("abc1234"));
-        assert!(text.contains("on the schematic only"), "{text}");
         assert_eq!(text.matches("it is no extraction").count(), 3, "{text}");
 
         let runs = six_runs("extracted", true);
@@ -850,7 +855,7 @@ mod tests {
     #[test]
     fn an_extracted_cell_in_the_schematic_column_fails() {
         println!("runs: a schematic run that simulated an extracted op-amp fails");
-        let runs = six_runs("mixed", false);
+        let runs = six_runs("mixed", true);
         fs::write(run_folder(&runs, Column::Schematic, "ss_cold", 0.82).join("cells.spice"), cells(true)).unwrap();
         let causes = causes_of(&runs);
         assert_eq!(causes.len(), 1, "{causes:?}");
@@ -860,13 +865,13 @@ mod tests {
     #[test]
     fn a_missing_run_fails() {
         println!("runs: a run folder or a signoff output that is missing fails");
-        let runs = six_runs("missing", false);
+        let runs = six_runs("missing", true);
         fs::remove_dir_all(runs.join("extraction").join("ss_cold")).unwrap();
         let causes = causes_of(&runs);
         assert_eq!(causes.len(), 1, "{causes:?}");
         assert!(causes[0].starts_with("ss_cold extraction: missing: "), "{causes:?}");
 
-        let runs = six_runs("missing-output", false);
+        let runs = six_runs("missing-output", true);
         fs::remove_file(printed_file(&runs, Column::Schematic, "tt")).unwrap();
         let causes = causes_of(&runs);
         assert!(causes.iter().any(|cause| cause.starts_with("tt schematic: missing: no signoff output")), "{causes:?}");
@@ -880,7 +885,7 @@ mod tests {
             ("twice", "pm_deg = 48.0", "pm_deg = 48.0\npm_deg = 47.0"),
             ("absent", "gain_db = 85.7\n", ""),
         ] {
-            let runs = six_runs(&format!("garbled-{tag}"), false);
+            let runs = six_runs(&format!("garbled-{tag}"), true);
             let log = run_folder(&runs, Column::Extraction, "ff_hot", 0.45).join("run.log");
             fs::write(&log, fs::read_to_string(&log).unwrap().replace(from, to)).unwrap();
             let causes = causes_of(&runs);
@@ -893,7 +898,7 @@ mod tests {
     #[test]
     fn a_failed_run_fails() {
         println!("runs: signoff's non-zero exit, a failed measure, another temperature and another common mode each fail");
-        let runs = six_runs("failed-exit", false);
+        let runs = six_runs("failed-exit", true);
         let output = printed_file(&runs, Column::Extraction, "tt");
         fs::write(&output, fs::read_to_string(&output).unwrap().replace("exit status 0", "exit status 1")).unwrap();
         let causes = causes_of(&runs);
@@ -905,7 +910,7 @@ mod tests {
             ("common-mode", "input_cm_v = 0.65", "input_cm_v = 0.45"),
         ];
         for (tag, from, to) in edits {
-            let runs = six_runs(&format!("failed-{tag}"), false);
+            let runs = six_runs(&format!("failed-{tag}"), true);
             let log = run_folder(&runs, Column::Schematic, "tt", 0.65).join("run.log");
             fs::write(&log, fs::read_to_string(&log).unwrap().replacen(from, to, 1)).unwrap();
             let causes = causes_of(&runs);

@@ -210,9 +210,10 @@ pub fn draw(spec: &Spec, tech: &Tech, placement: &Placement) -> Result<Layout> {
     // Spines on the left join each net's tracks. A track runs across only the rows that hold
     // its net and ends at its last finger there, so that no track couples to the others where no
     // finger needs it; the top row keeps a stub for the pin.
-    let spine_pitch = plan.stub + tech.rule("m1.2")? + 2 * tech.grid_nm * 4;
-    let spines_left = -(routed.len() as i64) * spine_pitch - tech.rule("m1.2")?;
-    let spine_x = |index: usize| -(index as i64 + 1) * spine_pitch + plan.stub / 2 - tech.rule("m1.2").unwrap_or(0);
+    let m1_space = tech.rule("m1.2")?;
+    let spine_pitch = plan.stub + m1_space + 2 * tech.grid_nm * 4;
+    let spines_left = -(routed.len() as i64) * spine_pitch - m1_space;
+    let spine_x = |index: usize| -(index as i64 + 1) * spine_pitch + plan.stub / 2 - m1_space;
     for (index, net) in routed.iter().enumerate() {
         let x = spine_x(index);
         let first = (0..placement.rows).find(|row| holds(*row, net)).unwrap_or(top_row);

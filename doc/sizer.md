@@ -136,11 +136,9 @@ The check fails when:
 - a run is missing: no run folder, log, deck or signoff output;
 - a run is garbled: a figure that does not read, is printed twice or is absent, or a loop phase at 1 mHz past ±1 deg;
 - a run failed: signoff's exit status is not 0, or the log reports an error or a failed measure, an analysis at another temperature, or a common mode more than 1 mV from the sizer's corner;
-- a run of the schematic column simulated an extracted cell;
+- a run of the schematic column simulated an extracted cell, or a run of the extraction column the schematic of opamp_miller;
 - the extraction loses more than 5 deg of phase margin against the schematic at any corner;
 - the schematic's unity-gain frequency at tt lies more than 30 % from gm1 / (2π Cc) of the sizing, which a bench reading twice or half the crossing would.
-
-Where the op-amp had no layout in the sign-off, the extraction column simulated its schematic, and the report and the check's last line say so.
 
 `make test` runs the comparison through scripts/listed_miss.sh. The loss is past 5 deg today and is listed in tests/listed_misses.txt, so CI prints the miss and goes on, but only while every cause in the report is a phase-margin loss. A missing, garbled or failed run still fails CI, and so does a listed miss whose check passes, so that its line is dropped. The six runs take about 7 s on two cores.
 
