@@ -30,7 +30,7 @@ ANALOG_CODE := $(MAIN_SOURCES) $(BASE_SOURCES) $(ANALOG_SOURCES)
 
 OPAMP_RUNS := build/runs/opamp_extracted
 
-.PHONY: all arrays layout check-array size cells check-sizer opamp-extracted test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold startup-crossings disturbance core-charts
+.PHONY: all arrays layout check-array size cells check-sizer opamp-extracted test unit-tests check-dvbe check-point signoff pending clean study-loop-probe tables small-table bench-char charts offset-long startup-threshold startup-crossings startup-grid disturbance core-charts
 
 all: arrays size core layout
 
@@ -127,6 +127,21 @@ startup-threshold: arrays size core
 startup-crossings: arrays size core
 	signoff sim signoff/crossings.toml zero_state --schematic
 	python3 scripts/study_report.py --title "Zero-current start at the corner crossings" --command "make startup-crossings" --run build/signoff/crossings.sim.zero_state/spec:zero_state --out runs/startup_crossings.md
+
+# The grid's 81 points, or those of GRID_CORNERS (names with commas between them). A missed row
+# still lets the second bench and the report run, and fails the target at the end; any other
+# error of signoff sim stops it at once.
+GRID_CONFIG := signoff/startup_grid.toml
+GRID_CORNERS ?=
+GRID_RUNS := build/signoff/startup_grid.sim
+
+startup-grid: arrays size core
+	missed=0; \
+	for bench in zero_state startup; do \
+		signoff sim $(GRID_CONFIG) $$bench --schematic $(if $(GRID_CORNERS),--corner $(GRID_CORNERS)) || { code=$$?; [ $$code -eq 1 ] || exit $$code; missed=1; }; \
+	done; \
+	python3 scripts/study_report.py --title "Start-up over the specification's grid" --command "make startup-grid$(if $(GRID_CORNERS), GRID_CORNERS=$(GRID_CORNERS))" --config $(GRID_CONFIG) $(if $(GRID_CORNERS),--corner $(GRID_CORNERS)) --run $(GRID_RUNS).zero_state/spec:zero_state --run $(GRID_RUNS).startup/spec:startup --out runs/startup_grid.md; \
+	exit $$missed
 
 disturbance: arrays size core
 	signoff sim signoff/disturbance.toml disturbance --schematic

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds the ten findings of "Design review of the sensor core plan", case R2-1 of the second review of the plan, and cases R3-1 to R3-5 and R3-7 of the review of the zero-current start and the layout steps, with the fix, the test that covers each, and whether that test exists yet.
+This table holds the ten findings of "Design review of the sensor core plan", case R2-1 of the second review of the plan, cases R3-1 to R3-5 and R3-7 of the review of the zero-current start and the layout steps, and cases R4-1, R4-7 and R4-11 of the review of the fourth revision, with the fix, the test that covers each, and whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ This table holds the ten findings of "Design review of the sensor core plan", ca
    * - R3-1
      - A supply ramp from 0 V does not test the stuck state. The mirror-gate net lags the supply, so the mirror conducts while the supply rises and the loop starts by itself. The fault startup_pulldown_open passes every start-up row, and the requirement of no stuck zero-current state is never exercised.
      - high
-     - Two binding rows, startup_zero_time and startup_zero_level, start the core with the supply at VDD and the mirror gates held at VDD in the initial operating point (an .ic without uic), so that every branch starts at zero current. A run whose final level is below 0.5 reports its whole length as its settle time. The fault names startup_zero_time.
+     - Two binding rows, startup_zero_time and startup_zero_level, start the core with the supply at VDD and the mirror gates held at VDD in the initial operating point (first by an .ic without uic, now by a switch hold that also holds x at VSS, cases R4-1 and R4-7), so that every branch starts at zero current. A run whose final level is below 0.5 reports its whole length as its settle time. The fault names startup_zero_time.
      - The zero_state bench at the three corners, with and without the pull-down.
      - Yes, on the schematic. ``benches/zero_state/zero_state.sp`` runs at tt, ss_cold and ff_hot in the sign-off, and the fault startup_pulldown_open is caught on startup_zero_time: 400, 400 and 211.4 us at tt, ss_cold and ff_hot, against 58.1, 75.0 and 40.2 us with the pull-down (``.ci/run`` at 770148c). Bench-deck tests on a stand-in core check the settle time, level and swing against hand values, a final level of 0.49 and 0.51 (the whole run against a settle time), and FOUT rising zero, one and two times. The extracted core is held by ``sensor_core:spec:startup_zero_time`` and ``sensor_core:spec:startup_zero_level``.
    * - R3-2
@@ -115,3 +115,21 @@ This table holds the ten findings of "Design review of the sensor core plan", ca
      - The zero-current run keeps one length, 400 us, in every form. The card-view residual run reads the sign-off's own tempco runs where no netlist of the core holds res_xhigh_po, says so and names the netlists. The array compiler is a crate of its own, so a patch to it rebuilds and reruns only the arrays. The oscillator's chgtol is 1e-15 in CI and 1e-16 in the long form, where the long form gave the same f_OUT and FOUT edge counts. The mended start-up ends the chatter of the 1:1 faults. One extracted transient is timed in the PTAT loop step, and the run report "CI time on 2 cores" holds the forecast for the layout steps.
      - .ci/run on a clean clone under ``taskset`` on 2 cores with an empty HOME, every stage timed, within 60 minutes.
      - Yes, on the schematic. ``.ci/run`` at 03aefee took 852 s on 2 cores of this machine, against 1558 s at 2620eac: the card-view residual run 0 s instead of 290 s (it read the sign-off's runs), each array fault's build 17 to 22 s instead of 103 to 109 s, and the benches 486 s instead of 655 s in the CI form (run report "CI time on 2 cores", which gives every stage, each fault's steps, each bench's corners and the forecast). Unit tests give the card-view check a netlist with res_xhigh_po in an included file, a sign-off run whose netlist holds one and a missing run, each of which makes it simulate. A bench-deck test stops each oscillator bench that runs without the configuration's charge tolerance. Scratch runs of both forms gave the same FOUT edge counts, f_OUT within 8 ppm and residuals within 0.0013 °C (the core page, section Oscillator). The forecast puts the layout steps at 29 to 53 minutes on this machine, an estimate until the extracted transient is timed.
+   * - R4-1
+     - Where ngspice's operating point with ``.ic v(xdut.gate)={vdd}`` fails (dynamic and true gmin stepping and source stepping all give up), the transient falls back to ngspice's transient operating point, which ignores the .ic, and the run starts at the regulating point. Over 53 points of the range on the schematic at 0e02f8b, 6 did not start at zero current (ff at 27 °C and 3.3 V with low resistors and capacitors: V(R1) 54.4 mV and the gate net 2.11 V at t = 0). The t = 0 guard withheld the figures, but the zero-current state was never tested there.
+     - high
+     - The .ic goes. The gate net is held at VDD by a source through a switch (1 kohm closed, 1e15 ohm open) that is closed in the operating point and opens at 4.5 ns, and the transient operating point keeps the switch closed. The t = 0 guard stays. ``make startup-grid`` runs the zero-current and start-up benches over the range.
+     - A bench-deck test on a small deck of its own whose operating point fails, and the grid run's report with every point started at zero current, on the schematic and later on the extraction.
+     - Partly, on the schematic. ``hold_switch_builds_the_state_where_the_operating_point_fails`` in tests/bench_decks.rs runs a deck with no operating point: with the .ic, gmin and source stepping fail, the transient operating point starts and the gate net sits at 0 V at t = 0, while with the bench's own hold element, spliced from the bench, the same fallback keeps it at 1.79982 V of 1.8 V, as the switch's 1 kohm against the deck's 10 Mohm gives by hand. The reproducer point (ff, 27 °C, 3.3 V, low resistors and capacitors) starts at zero current with the hold (V(R1) -3.3 uV at t = 0) and settles in 84.0 us, where the .ic bench started at 54.4 mV (scratch ``signoff sim`` runs of both decks on the work tree of the commit that adds this row). ``make startup-grid`` started every one of its 81 points at zero current and met the three limits (run report "Zero-current and ramp start over the range"). The extraction waits for the layout (``release1:core_layout``).
+   * - R4-7
+     - With the gate net held at VDD, the operating point puts the op-amp's second-stage gate x at 0.80 V at tt, 1.25 V at ss_cold and 0.29 V at ff_hot, so M6 conducts, draws up to 676.5 uA from a held gate, and once released starts the core without the start-up. The row at ss_cold read twice the margin that the core has, and the supply drew 38 to 61 uA at t = 0.
+     - high
+     - The bench holds x at VSS through a second switch of the same model and releases both together. It withholds its figures unless x is within 1 mV of VSS and the gate hold's current is within 5 nA of the pull-down's plus M6's, prints the release time, both hold currents, the pull-down's and M6's currents and the supply current at t = 0, and the core page (section Zero-current start) names what draws the supply current. The fault startup_pulldown_open must still be caught from the new state.
+     - The grid run with every point's hold currents, the three corners in the sign-off, and startup_pulldown_open at every corner.
+     - Yes, on the schematic. At tt, ss_cold and ff_hot x sits at 0.03, 0.02 and 1.30 uV at t = 0, the gate hold carries 49.38, 41.84 and 58.26 nA against the pull-down's 49.15, 41.72 and 54.48 nA plus M6's 0.013, 0.00002 and 3.35 nA, and the rows read 80.46, 124.17 and 43.42 us, 1.0124 to 1.0137 and at most 0.181 % (``signoff sim ... zero_state --schematic -D tolerance=ci`` on the work tree of the commit that adds this row). The supply current at t = 0 (41.97 to 61.35 uA) flows through the oscillator's logic, whose inputs o2 and stretch sit part-way between the rails while its bias is off. With the pull-down cut, the core stays stuck for the whole 400 us at all three corners (levels of 6.3e-6, 7.4e-6 and 0.30), so the fault is caught. Over the grid the hold currents lay between 29.1 and 87.3 nA and the supply current at t = 0 between 0.15 and 324.5 uA (run report "Zero-current and ramp start over the range"). Bench-deck tests withhold the figures with x at 1.01 mV on either side of VSS and print them at 0.99 mV, and do the same for a gate hold 5.1 nA and 4.9 nA above and below the pull-down's current, an open switch leaking 1.01 pA and 0.99 pA (deliberate test bugs applied to a copy of the deck), and check the release time, the hold currents and the supply current against hand values.
+   * - R4-11
+     - At ff, 3.6 V and 125 °C with both holds closed, the gate hold carries 58.26 nA, the pull-down 54.48 nA and M6 (15 fingers at VGS = 0) 3.35 nA, so a guard of the pull-down's current alone within 5 nA has 1.2 nA to spare, and an M6 of 21 fingers or more would withhold the figures of a sound start.
+     - medium
+     - The guard adds M6's drain current to the pull-down's, summed finger by finger, and requires x within 1 mV of VSS.
+     - The bench's t = 0 figures at ff_hot with today's M6 and with the re-sized one.
+     - Partly. At ff_hot the bench reads 58.26 nA in the gate hold against 54.48 nA plus 3.35 nA, 0.43 nA apart (the run of case R4-7). A bench-deck test gives M6 30 nA of leakage over 15 fingers: counted, the figures are printed, and with the gate net drawing 30 nA less the guard withholds them with the difference printed. A second test holds the bench's finger count to the op-amp's netlist and to the stand-in. The re-sized M6 waits for the offset sizing, and the extracted core, whose devices signoff renumbers so that the bench cannot read the pull-down and M6 there, waits for the layout.

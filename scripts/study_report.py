@@ -4,15 +4,30 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 MESSAGE = re.compile(r"^([a-z][a-z0-9_]*): (.+)$")
 
+# Zero-current bench
+ZERO_BENCH = "zero_state"
+START_FIGURES = ["vr1_start_mv", "gate_start_v"]
+LAST_FIGURE = "fout_rises"
+JUDGED_FIGURE = "settle_us"
+
+# The deck ends each start-state miss with these words and then withholds its figures
+WITHHELD = "no figures"
+
 
 def fail(text):
     print(f"study_report: {text}", file=sys.stderr)
     sys.exit(1)
+
+
+def some(names, count=6):
+    shown = ", ".join(names[:count])
+    return f"{shown} and {len(names) - count} more" if len(names) > count else shown
 
 
 def commit_name():
@@ -35,25 +50,107 @@ def corner_names(spec_dir, bench):
 
 
 def read_logs(spec_dir, bench, corners):
+    """The last value of each figure, every value printed under each name, and the bench's messages, by corner."""
     figures = {}
-    messages = []
+    printed = {}
+    messages = {}
     for corner in corners:
         log = spec_dir / bench / corner / "run.log"
         if not log.is_file():
             fail(f"{log} is missing")
         figures[corner] = {}
+        printed[corner] = {}
+        messages[corner] = []
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line)
             if match:
                 figures[corner][match.group(1)] = match.group(2)
+                printed[corner].setdefault(match.group(1), []).append(match.group(2))
                 continue
             match = MESSAGE.match(line)
             if match and match.group(1) == bench:
-                messages.append((corner, match.group(2)))
-    return figures, messages
+                messages[corner].append(match.group(2))
+    return figures, printed, messages
 
 
-def figure_table(bench, corners, figures):
+def zero_start(corner, figures, messages):
+    """yes where the zero-current run started at zero current, no where the deck withheld its figures."""
+    for name, value in figures.items():
+        try:
+            float(value)
+        except ValueError:
+            fail(f"{corner}: {name} = {value} is not a number")
+    missing = [name for name in START_FIGURES + [LAST_FIGURE] if name not in figures]
+    if missing:
+        fail(f"{corner}: the {ZERO_BENCH} log holds no {', '.join(missing)}, so the run did not reach its end")
+    withheld = any(text.rstrip().endswith(WITHHELD) for text in messages)
+    if withheld and JUDGED_FIGURE in figures:
+        fail(f"{corner}: the {ZERO_BENCH} log withholds its figures and still prints {JUDGED_FIGURE}")
+    if not withheld and JUDGED_FIGURE not in figures:
+        fail(f"{corner}: the {ZERO_BENCH} log withholds nothing and prints no {JUDGED_FIGURE}")
+    return "no" if withheld else "yes"
+
+
+def load_config(path, seen=()):
+    """Corner names and spec rows of a configuration, with those of every file it includes."""
+    if path in seen:
+        fail(f"{path} includes itself")
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        fail(f"cannot read {path}: {error}")
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{path} is not TOML: {error}")
+    included = table.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    corners, rows = [], []
+    for name in included:
+        more_corners, more_rows = load_config(name, (*seen, path))
+        corners += more_corners
+        rows += more_rows
+    corners += [corner.get("name") for corner in table.get("corner", [])]
+    rows += table.get("spec", [])
+    if None in corners:
+        fail(f"{path}: a corner has no name")
+    return list(dict.fromkeys(corners)), rows
+
+
+def bench_rows(rows, bench):
+    """The binding rows that read the bench's figures, once each."""
+    found = {}
+    for row in rows:
+        if not str(row.get("figure", "")).startswith(f"{bench}.") or row.get("stretch"):
+            continue
+        for key in ("at", "samples", "corners"):
+            if key in row:
+                fail(f"row {row.get('name')} has {key}, which this report cannot judge by point")
+        if "min" not in row and "max" not in row:
+            fail(f"row {row.get('name')} has no bound")
+        found[row["name"]] = row
+    return list(found.values())
+
+
+def misses(rows, printed, corner):
+    """The rows that the point misses, each with its value, or 'no figure' where the log printed none."""
+    missed = []
+    for row in rows:
+        name = row["figure"].split(".", 1)[1]
+        found = printed.get(name, [])
+        if not found:
+            missed.append(f"{row['name']} (no figure)")
+            continue
+        for text in found:
+            try:
+                value = float(text)
+            except ValueError:
+                fail(f"{corner}: {name} = {text} is not a number")
+            if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+                missed.append(f"{row['name']} ({text})")
+    return missed
+
+
+def figure_table(bench, corners, figures, columns):
     names = []
     for corner in corners:
         for name in figures[corner]:
@@ -65,14 +162,28 @@ def figure_table(bench, corners, figures):
     if len(corners) <= 6:
         lines.append("| Figure | " + " | ".join(corners) + " |")
         lines.append("|---|" + "---:|" * len(corners))
+        for title, cells in columns:
+            lines.append(f"| {title} | " + " | ".join(cells[corner] for corner in corners) + " |")
         for name in names:
             lines.append(f"| {name} | " + " | ".join(figures[corner].get(name, "none") for corner in corners) + " |")
     else:
-        lines.append("| Corner | " + " | ".join(names) + " |")
-        lines.append("|---|" + "---:|" * len(names))
+        titles = [title for title, _ in columns]
+        lines.append("| Corner | " + " | ".join(titles + names) + " |")
+        lines.append("|---|" + "---|" * len(titles) + "---:|" * len(names))
         for corner in corners:
-            lines.append(f"| {corner} | " + " | ".join(figures[corner].get(name, "none") for name in names) + " |")
+            cells = [cells[corner] for _, cells in columns] + [figures[corner].get(name, "none") for name in names]
+            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
+
+
+def expected_corners(config_corners, chosen):
+    if not chosen:
+        return config_corners
+    names = chosen.split(",")
+    unknown = [name for name in names if name not in config_corners]
+    if unknown:
+        fail(f"the configuration has no corner {some(unknown)}")
+    return names
 
 
 def main():
@@ -80,8 +191,16 @@ def main():
     parser.add_argument("--title", required=True)
     parser.add_argument("--command", required=True, help="the make target or command that ran the benches")
     parser.add_argument("--run", action="append", required=True, metavar="SPEC_DIR:BENCH", help="a spec folder of signoff sim and the bench it ran")
+    parser.add_argument("--config", help="the configuration of the runs; every corner must have a run, and each point's missed rows are listed")
+    parser.add_argument("--corner", help="the corners given to signoff sim, with commas between them, in place of the configuration's")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
+    if args.corner and not args.config:
+        fail("--corner needs --config")
+
+    # Configuration's corners and rows
+    config_corners, config_rows = load_config(args.config) if args.config else ([], [])
+    wanted = expected_corners(config_corners, args.corner) if args.config else []
 
     lines = [f"# {args.title}", ""]
     lines.append(f"Generated by scripts/study_report.py after `{args.command}` at {commit_name()}, from the runs' tables and logs. Nothing here is part of the sign-off.")
@@ -94,7 +213,17 @@ def main():
         spec_dir = Path(spec_text)
         print(f"study_report: reading {bench} in {spec_dir}")
         corners = corner_names(spec_dir, bench)
-        figures, messages = read_logs(spec_dir, bench, corners)
+
+        # Require a run at every wanted corner, and none besides
+        if args.config:
+            absent = [corner for corner in wanted if corner not in corners]
+            if absent:
+                fail(f"{spec_dir / bench} has no run at {some(absent)}")
+            extra = [corner for corner in corners if corner not in wanted]
+            if extra:
+                fail(f"{spec_dir / bench} holds runs at {some(extra)}, which the configuration or --corner does not name")
+
+        figures, printed, messages = read_logs(spec_dir, bench, corners)
         lines.append(f"## Bench {bench}")
         lines.append("")
 
@@ -112,18 +241,45 @@ def main():
             lines.append("No row of the configuration reads this bench, so signoff sim judged nothing here.")
             lines.append("")
 
+        # Start state of each zero-current run
+        columns = []
+        if bench == ZERO_BENCH:
+            started = {corner: zero_start(corner, figures[corner], messages[corner]) for corner in corners}
+            columns.append(("started at zero current", started))
+            stuck = [corner for corner in corners if started[corner] == "no"]
+            lines.append(f"{len(corners) - len(stuck)} of {len(corners)} runs started at zero current.")
+            if stuck:
+                lines.append(f"These did not, so the bench withheld their figures: {', '.join(stuck)}.")
+            lines.append("")
+
+        # Rows missed at each point
+        rows = bench_rows(config_rows, bench) if args.config else []
+        if rows:
+            missed = {corner: misses(rows, printed[corner], corner) for corner in corners}
+            columns.append(("rows missed", {corner: ", ".join(missed[corner]) or "none" for corner in corners}))
+            missing = [corner for corner in corners if missed[corner]]
+            if missing:
+                lines.append(f"Points that missed a row of {', '.join(row['name'] for row in rows)}:")
+                lines.append("")
+                for corner in missing:
+                    lines.append(f"- {corner}: {', '.join(missed[corner])}")
+            else:
+                lines.append(f"Every point met {', '.join(row['name'] for row in rows)}.")
+            lines.append("")
+
         # Every printed figure by corner
         lines.append(f"Figures the bench printed at {len(corners)} corners:")
         lines.append("")
-        lines.extend(figure_table(bench, corners, figures))
+        lines.extend(figure_table(bench, corners, figures, columns))
         lines.append("")
 
         # The bench's own messages, such as withheld figures
-        if messages:
+        if any(messages.values()):
             lines.append("Messages of the bench:")
             lines.append("")
-            for corner, text in messages:
-                lines.append(f"- {corner}: {text}")
+            for corner in corners:
+                for text in messages[corner]:
+                    lines.append(f"- {corner}: {text}")
         else:
             lines.append("The bench printed no message at any corner.")
         lines.append("")

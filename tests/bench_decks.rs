@@ -390,8 +390,11 @@ struct Oscillator {
     tau: f64,
     ripple: f64,
     start: f64,
-    gate_gap: f64,
+    t_zero: f64,
     pulldown_vov: f64,
+    m6_vov: f64,
+    gate_extra: f64,
+    x_inject: f64,
 }
 
 const OSCILLATOR: Oscillator = Oscillator {
@@ -409,8 +412,11 @@ const OSCILLATOR: Oscillator = Oscillator {
     tau: 1.0,
     ripple: 0.0,
     start: 0.0,
-    gate_gap: 0.0,
+    t_zero: 0.0,
     pulldown_vov: 0.1,
+    m6_vov: 0.0,
+    gate_extra: 0.0,
+    x_inject: 0.0,
 };
 
 impl Oscillator {
@@ -433,8 +439,11 @@ impl Oscillator {
             ("vr1_tau", self.tau),
             ("vr1_ripple", self.ripple),
             ("vr1_start", self.start),
-            ("gate_gap", self.gate_gap),
+            ("t_zero", self.t_zero),
             ("pulldown_vov", self.pulldown_vov),
+            ("m6_vov", self.m6_vov),
+            ("gate_draw", self.gate_draw()),
+            ("x_inject", self.x_inject),
         ]
     }
 
@@ -574,6 +583,31 @@ impl Oscillator {
     /// Current of the stand-in's pull-down in nA: kp/2 (W/L) vov^2 with kp = 2e-5 A/V2 and W = L.
     fn pulldown_na(&self) -> f64 {
         1e9 * 1e-5 * self.pulldown_vov * self.pulldown_vov
+    }
+
+    /// Current of the stand-in's M6 in nA at x = 0, its fingers each as the pull-down, with
+    /// ngspice's gmin of 1e-12 S across each drain junction, whose bulk sits 0.5 V + m6_vov below
+    /// the drain's 1 V rail.
+    fn m6_na(&self) -> f64 {
+        self.m6_na_at(0.0)
+    }
+
+    /// The same with x at `x` volts, which adds to each finger's overdrive.
+    fn m6_na_at(&self, x: f64) -> f64 {
+        let overdrive = (self.m6_vov + x).max(0.0);
+        let junction = 1e-12 * (1.5 + self.m6_vov);
+        1e9 * M6_FINGERS as f64 * (1e-5 * overdrive * overdrive + junction)
+    }
+
+    /// What the stand-in draws from the mirror gates until the hold lets go, in A: the pull-down's
+    /// and M6's currents and gate_extra. Only the zero-current bench holds the gates, and its
+    /// runs set t_zero to the opening, so the other benches' runs draw nothing.
+    fn gate_draw(&self) -> f64 {
+        if self.t_zero > 0.0 {
+            1e-9 * (self.pulldown_na() + self.m6_na()) + self.gate_extra
+        } else {
+            0.0
+        }
     }
 
     /// Rising edges in the last 200 us of a run.
@@ -889,6 +923,7 @@ fn startup_ripple_needs_five_periods_after_the_settle_time() {
 // Zero-current start bench
 
 const ZERO_TEMP: f64 = -40.0;
+const ZERO_OPEN: f64 = 20e-6;
 const ZERO_RUN: f64 = 400e-6;
 const ZERO_FALLBACK_WINDOW: f64 = 20e-6;
 const NOT_AT_ZERO: &str = "so the run did not start at zero current; no figures";
@@ -920,8 +955,9 @@ fn zero_figures(core: &Oscillator) -> ZeroFigures {
     ZeroFigures { rises, vr1_mv: 1e3 * mean, level, swing_pct: 100.0 * (top - bottom) / mean.abs(), settle_us: 1e6 * settle, window: to - from }
 }
 
+/// The zero-current bench on the stand-in, whose waveforms start where the bench's holds open.
 fn zero_run(name: &str, core: &Oscillator) -> Run {
-    let params = core.params();
+    let params = Oscillator { t_zero: ZERO_OPEN, ..*core }.params();
     run(&Case { name, deck: ZERO_STATE_DECK, stand_in: OSCILLATOR_STAND_IN, temp: ZERO_TEMP, params: &params })
 }
 
@@ -943,56 +979,273 @@ impl Run {
 
 #[test]
 fn zero_state_figures_match_the_hand_waveform() {
-    println!("zero_state: V(R1) 5 % high decaying with 40 us and a 0.495 % ripple locked to FOUT at 20.1 kHz, from zero at t = 0, at -40 C");
+    println!("zero_state: V(R1) 5 % high decaying with 40 us and a 0.495 % ripple locked to FOUT at 20.1 kHz, from zero until the holds open at 20 us, at -40 C");
     let core = Oscillator { tail: 0.05, tau: 40e-6, ripple: 0.00495, ..OSCILLATOR };
     let hand = zero_figures(&core);
     assert!(hand.settle_us > 0.0 && hand.settle_us < 200.0);
     let run = zero_run("zero_state_hand", &core);
-    run.clean().zero_figures_near(&core, &hand).near("vr1_start_mv", 0.0, 1e-9).near("gate_start_v", VDD, 1e-6);
-    for words in [NOT_AT_ZERO, BELOW_HALF, TOO_FEW_FOR_SETTLE, ZERO_LATCHED] {
+    run.clean().zero_figures_near(&core, &hand).near("vr1_start_mv", 0.0, 1e-9).start_figures_near(&core);
+    for words in [NO_FIGURES, BELOW_HALF, TOO_FEW_FOR_SETTLE, ZERO_LATCHED] {
         assert!(!run.log.contains(words), "'{words}' in {}", run.log_path().display());
     }
 }
 
 #[test]
 fn zero_state_pulldown_current_matches_the_square_law() {
-    println!("zero_state: the stand-in's pull-down at 0.1 V and 0.2 V of overdrive, 100 nA and 400 nA by hand");
+    println!("zero_state: the stand-in's pull-down at 0.1 V and 0.2 V of overdrive, 100 nA and 400 nA by hand, before the opening and at the end");
     for (name, pulldown_vov) in [("zero_state_pulldown_100n", 0.1), ("zero_state_pulldown_400n", 0.2)] {
         let core = Oscillator { pulldown_vov, ..OSCILLATOR };
-        zero_run(name, &core).clean().near("pulldown_na", core.pulldown_na(), 1e-4 * core.pulldown_na());
+        zero_run(name, &core)
+            .clean()
+            .near("pulldown_na", core.pulldown_na(), 1e-4 * core.pulldown_na())
+            .near("pulldown_start_na", core.pulldown_na(), 1e-4 * core.pulldown_na());
     }
 }
 
 #[test]
 fn zero_state_figures_withheld_just_past_each_start_limit() {
-    println!("zero_state: V(R1) at 0.99 % and 1.01 % of (kT/q) ln 8 at t = 0, then the gates 9.9 mV and 10.1 mV below VDD, at -40 C");
+    println!("zero_state: V(R1) at 0.99 % and 1.01 % of (kT/q) ln 8 before the opening, then the gates 9.9 mV and 10.1 mV below VDD, at -40 C");
     let vr1_cases = [("zero_state_vr1_0_99", 0.0099), ("zero_state_vr1_1_01", 0.0101)];
     for (name, start) in vr1_cases {
         let core = Oscillator { start, ..OSCILLATOR };
         let start_mv = 1e3 * start * dvbe_ideal(ZERO_TEMP);
-        println!(" V(R1) at t = 0: hand {start_mv:.6} mV");
+        println!(" V(R1) before the opening: hand {start_mv:.6} mV");
         let run = zero_run(name, &core);
-        run.clean().near("vr1_start_mv", start_mv, 1e-6).near("gate_start_v", VDD, 1e-6);
-        zero_start_judged(&run, &core, start < 0.01);
+        run.clean().near("vr1_start_mv", start_mv, 1e-6).start_figures_near(&core);
+        zero_start_judged(&run, &core, start < 0.01, NOT_AT_ZERO);
     }
+
+    // Pull the gates down through the hold by a pull-down current that the hold's guard counts
     let gate_cases = [("zero_state_gate_9_9", 0.0099), ("zero_state_gate_10_1", 0.0101)];
     for (name, gate_gap) in gate_cases {
-        let core = Oscillator { gate_gap, ..OSCILLATOR };
-        println!(" gates {:.1} mV below VDD", 1e3 * gate_gap);
+        let pulldown_vov = (gate_gap / parallel(HOLD_RON, GATE_KEEPER) / 1e-5).sqrt();
+        let core = Oscillator { pulldown_vov, ..OSCILLATOR };
+        println!(" gates {:.1} mV below VDD, pull-down {:.1} nA", 1e3 * gate_gap, core.pulldown_na());
         let run = zero_run(name, &core);
-        run.clean().near("vr1_start_mv", 0.0, 1e-9).near("gate_start_v", VDD - gate_gap, 1e-6);
-        zero_start_judged(&run, &core, gate_gap <= 0.01);
+        run.clean().near("vr1_start_mv", 0.0, 1e-9).near("gate_start_v", VDD - gate_gap, GATE_DIGIT).start_figures_near(&core);
+        zero_start_judged(&run, &core, gate_gap <= 0.01, NOT_AT_ZERO);
     }
 }
 
-/// A run that started at zero current prints its three figures; one that did not withholds them.
-fn zero_start_judged(run: &Run, core: &Oscillator, at_zero: bool) {
+#[test]
+fn zero_state_figures_withheld_just_past_the_x_limit() {
+    println!("zero_state: x held 0.99 mV and 1.01 mV from VSS before the opening, above and below it, at -40 C");
+    for (name, x_mv) in [("zero_state_x_0_99", 0.99), ("zero_state_x_1_01", 1.01), ("zero_state_x_minus_0_99", -0.99), ("zero_state_x_minus_1_01", -1.01)] {
+        let core = Oscillator { x_inject: 1e-3 * x_mv / parallel(HOLD_RON, X_RESISTOR), ..OSCILLATOR };
+        println!(" x at {x_mv} mV, {:.4} uA into the hold", 1e6 * core.x_inject);
+        let run = zero_run(name, &core);
+        run.clean().start_figures_near(&core);
+        zero_start_judged(&run, &core, x_mv.abs() <= 1.0, X_ON);
+        if x_mv.abs() > 1.0 {
+            run.reason_near(&X_ON_WORDS, &[x_mv], 1e-4);
+        }
+    }
+}
+
+#[test]
+fn zero_state_figures_withheld_just_past_the_hold_current_limit() {
+    println!("zero_state: the gate hold carries 4.9 nA and 5.1 nA more and less than the pull-down's 100 nA, at -40 C");
+    for (name, extra_na) in [("zero_state_hold_4_9", 4.9), ("zero_state_hold_5_1", 5.1), ("zero_state_hold_minus_4_9", -4.9), ("zero_state_hold_minus_5_1", -5.1)] {
+        let core = Oscillator { gate_extra: 1e-9 * extra_na, ..OSCILLATOR };
+        println!(" {extra_na} nA besides the pull-down");
+        let run = zero_run(name, &core);
+        run.clean().start_figures_near(&core);
+        zero_start_judged(&run, &core, extra_na.abs() <= 5.0, HOLD_DRAWN);
+        if extra_na.abs() > 5.0 {
+            run.reason_near(&HOLD_DRAWN_WORDS, &[hold_gap_na(&core)], 0.01);
+        }
+    }
+}
+
+#[test]
+fn zero_state_hold_current_counts_m6() {
+    println!("zero_state: M6 leaks 30 nA from the held gate as 15 fingers; counted it passes the guard, and a gate net that carries 30 nA less fails it, at -40 C");
+    let m6_vov = (30e-9 / M6_FINGERS as f64 / 1e-5).sqrt();
+    let leaking = Oscillator { m6_vov, ..OSCILLATOR };
+    assert!((leaking.m6_na() - 30.0).abs() < 0.03);
+    let run = zero_run("zero_state_m6_counted", &leaking);
+    run.clean().start_figures_near(&leaking);
+    zero_start_judged(&run, &leaking, true, HOLD_DRAWN);
+
+    // The same M6, with the gate net drawing only the pull-down's current
+    let short = Oscillator { gate_extra: -30e-9, ..leaking };
+    let run = zero_run("zero_state_m6_not_drawn", &short);
+    run.clean().start_figures_near(&short).reason_near(&HOLD_DRAWN_WORDS, &[hold_gap_na(&short)], 0.01);
+    zero_start_judged(&run, &short, false, HOLD_DRAWN);
+}
+
+#[test]
+fn zero_state_figures_withheld_just_past_the_leakage_limit() {
+    println!("zero_state: hold switches whose off resistance leaks 0.99 pA and 1.01 pA at the 1.8 V supply, from deliberate test bugs");
+    for (name, patch, leak_pa) in [
+        ("zero_state_leak_0_99", "tests/cases/zero_state_switch_leak_0_99pa.patch", 0.99),
+        ("zero_state_leak_1_01", "tests/cases/zero_state_switch_leak_1_01pa.patch", 1.01),
+    ] {
+        let deck = patched_deck(name, ZERO_STATE_DECK, patch);
+        let core = Oscillator { t_zero: ZERO_OPEN, ..OSCILLATOR };
+        let params = core.params();
+        let run = run(&Case { name, deck: deck.to_str().unwrap(), stand_in: OSCILLATOR_STAND_IN, temp: ZERO_TEMP, params: &params });
+        run.clean().near("hold_leak_pa", leak_pa, 1e-4);
+        zero_start_judged(&run, &core, leak_pa < 1.0, HOLD_LEAKS);
+    }
+}
+
+#[test]
+fn zero_state_deck_counts_every_m6_finger() {
+    println!("zero_state: the deck sums as many M6 fingers as the sized op-amp and the stand-in hold");
+    let deck = std::fs::read_to_string(root().join(ZERO_STATE_DECK)).unwrap();
+    let line = deck.lines().find(|line| line.starts_with("let m6_fingers = ")).expect("the deck sets no m6_fingers");
+    let in_deck: usize = line.trim_start_matches("let m6_fingers = ").trim().parse().expect("m6_fingers is not a whole number");
+    for (file, prefix) in [("cells/opamp_miller.spice", "XM6_"), (OSCILLATOR_STAND_IN, "XM6_")] {
+        let text = std::fs::read_to_string(root().join(file)).unwrap();
+        let fingers = text.lines().filter(|line| line.starts_with(prefix)).count();
+        println!("  {file}: {fingers} fingers, deck {in_deck}");
+        assert_eq!(fingers, in_deck, "{file} holds {fingers} M6 fingers, the zero_state deck sums {in_deck}");
+    }
+    assert_eq!(in_deck, M6_FINGERS);
+}
+
+#[test]
+fn hold_builds_the_state_where_the_operating_point_fails() {
+    println!("zero_state: on a deck whose operating point fails, an .ic leaves the gate net at VSS, and the bench's hold element builds the held state by the opening");
+    let hold = hold_lines();
+    let ic = ".ic v(xdut.gate)={vdd}\n".to_string();
+    for (name, start, held) in [("hold_op_failure_ic", ic, false), ("hold_op_failure_switch", hold, true)] {
+        let run = op_failure_run(name, &start);
+        for words in ["source stepping failed", "Transient op started"] {
+            assert!(run.log.contains(words), "'{words}' missing from {}", run.log_path().display());
+        }
+        if held {
+            let gate = VDD * OP_FAILURE_PULL / (OP_FAILURE_PULL + HOLD_RON);
+            let x = VDD * HOLD_RON / (OP_FAILURE_PULL + HOLD_RON);
+            run.near("gate_open_v", gate, 1e-5).near("x_open_v", x, 1e-6);
+        } else {
+            for name in ["gate_start_v", "gate_open_v"] {
+                let gate = run.value(name);
+                println!("  {name}: {gate}");
+                assert!(gate < 0.01 * VDD, "{name}: the .ic held the gate at {gate} V in {}", run.log_path().display());
+            }
+        }
+    }
+}
+
+// Start state
+
+/// On-resistance of the bench's hold switches, its leakage probe's off-resistance, and the
+/// stand-in's keeper on the gates and resistor on x.
+const HOLD_RON: f64 = 1e3;
+const HOLD_ROFF: f64 = 1e15;
+const GATE_KEEPER: f64 = 1e9;
+const X_RESISTOR: f64 = 1e6;
+const HOLD_US: f64 = 19.999;
+const RELEASE_US: f64 = 19.9995;
+const M6_FINGERS: usize = 15;
+
+/// Half the last digit of the gate voltage as ngspice's echo prints it, five digits near 1.8 V
+const GATE_DIGIT: f64 = 5e-5;
+const OP_FAILURE_DECK: &str = "tests/cases/hold_op_failure.sp";
+const OP_FAILURE_PULL: f64 = 1e7;
+
+const NO_FIGURES: &str = "; no figures";
+const X_ON: &str = "more than 1 mV, so M6 may conduct; no figures";
+const X_ON_WORDS: [&str; 2] = ["zero_state: x is ", " mV from VSS before the opening, more than 1 mV, so M6 may conduct; no figures"];
+const HOLD_DRAWN: &str = "more than 5 nA, so another branch draws on the held gate; no figures";
+const HOLD_DRAWN_WORDS: [&str; 2] = [
+    "zero_state: the gate hold's current differs from the pull-down's and M6's by ",
+    " nA before the opening, more than 5 nA, so another branch draws on the held gate; no figures",
+];
+const HOLD_LEAKS: &str = "not below 1 pA, so it loads the released nodes; no figures";
+
+fn parallel(first: f64, second: f64) -> f64 {
+    first * second / (first + second)
+}
+
+/// The gate hold's current less the pull-down's and M6's before the opening in nA, as the bench reads it:
+/// the keeper to VDD supplies its share of the draw.
+fn hold_gap_na(core: &Oscillator) -> f64 {
+    let core = Oscillator { t_zero: ZERO_OPEN, ..*core };
+    let gate_gap = core.gate_draw() * parallel(HOLD_RON, GATE_KEEPER);
+    1e9 * (core.gate_draw() - gate_gap / GATE_KEEPER) - core.pulldown_na() - core.m6_na()
+}
+
+impl Run {
+    /// The start state before the opening against the stand-in worked by hand: the gates at VDD through the
+    /// hold and the keeper, loaded by the draw; x at what x_inject makes across the hold and its
+    /// resistor; the supply current of the stand-in's resistor and the keeper.
+    fn start_figures_near(&self, core: &Oscillator) -> &Self {
+        let core = Oscillator { t_zero: ZERO_OPEN, ..*core };
+        let draw = core.gate_draw();
+        let gate_gap = draw * parallel(HOLD_RON, GATE_KEEPER);
+        let x = core.x_inject * parallel(HOLD_RON, X_RESISTOR);
+        self.near("hold_us", HOLD_US, 1e-6)
+            .near("release_us", RELEASE_US, 1e-3)
+            .near("gate_start_v", VDD - gate_gap, GATE_DIGIT)
+            .near("x_start_mv", 1e3 * x, 1e-5)
+            .near("gate_hold_na", 1e9 * (draw - gate_gap / GATE_KEEPER), 0.01 + 1e-5 * 1e9 * draw)
+            .near("x_hold_na", 1e9 * x / HOLD_RON, 0.01)
+            .near("pulldown_start_na", core.pulldown_na(), 1e-3 + 1e-4 * core.pulldown_na())
+            .near("m6_start_na", core.m6_na_at(x), 1e-3 + 1e-4 * core.m6_na_at(x))
+            .near("supply_start_ua", 1e6 * (VDD / core.supply_resistance + gate_gap / GATE_KEEPER), 1e-4)
+            .near("hold_leak_pa", 1e12 * VDD / HOLD_ROFF, 1e-6)
+    }
+}
+
+/// A run that started at zero current prints its three figures; one that did not withholds them
+/// and says `reason`.
+fn zero_start_judged(run: &Run, core: &Oscillator, at_zero: bool, reason: &str) {
     if at_zero {
         run.zero_figures_near(core, &zero_figures(core));
-        assert!(!run.log.contains(NOT_AT_ZERO));
+        assert!(!run.log.contains(NO_FIGURES), "'{NO_FIGURES}' in {}", run.log_path().display());
     } else {
-        run.withheld("settle_us", NOT_AT_ZERO).withheld("level_ratio", NOT_AT_ZERO).withheld("swing_pct", NOT_AT_ZERO);
+        run.withheld("settle_us", reason).withheld("level_ratio", reason).withheld("swing_pct", reason);
     }
+}
+
+/// A copy of `deck` in the test's own folder with `patch`, a deliberate test bug, applied.
+fn patched_deck(name: &str, deck: &str, patch: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("nil_drift_bench_decks_patched_{name}_{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(folder.join(std::path::Path::new(deck).parent().unwrap())).unwrap();
+    std::fs::copy(root().join(deck), folder.join(deck)).unwrap();
+    let status = Command::new("patch")
+        .args(["-p1", "--quiet", "-i"])
+        .arg(root().join(patch))
+        .current_dir(&folder)
+        .status()
+        .unwrap_or_else(|error| panic!("patch could not be started ({error}); it must be on PATH"));
+    assert!(status.success(), "{patch} does not apply to {deck}");
+    folder.join(deck)
+}
+
+/// The bench's hold element, from its timing parameters to the switches' model.
+fn hold_lines() -> String {
+    let deck = std::fs::read_to_string(root().join(ZERO_STATE_DECK)).unwrap();
+    let lines: Vec<&str> = deck.lines().collect();
+    let first = lines.iter().position(|line| line.starts_with(".param t_ramp=")).expect("the zero_state deck has no .param t_ramp");
+    let last = lines.iter().position(|line| line.starts_with(".model hold_switch ")).expect("the zero_state deck has no hold_switch model");
+    assert!(first < last, "the zero_state deck's hold_switch model comes before its timing parameters");
+    lines[first..=last].join("\n") + "\n"
+}
+
+/// Run the deck whose operating point fails, with `start` put in before its control block.
+fn op_failure_run(name: &str, start: &str) -> Run {
+    let folder = std::env::temp_dir().join(format!("nil_drift_bench_decks_{name}_{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let deck = std::fs::read_to_string(root().join(OP_FAILURE_DECK)).unwrap();
+    let (circuit, control) = deck.split_once(".control\n").unwrap_or_else(|| panic!("{OP_FAILURE_DECK} has no control block"));
+    let text = format!("{circuit}.param vdd={VDD}\n{start}.control\n{control}");
+    std::fs::write(folder.join("run.sp"), text).unwrap();
+    std::fs::write(folder.join(".spiceinit"), "set num_threads=1\nset ngbehavior=hsa\n").unwrap();
+    let output = {
+        let _one_at_a_time = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        Command::new("ngspice").args(["-b", "run.sp"]).current_dir(&folder).env("SPICE_USERINIT_DIR", &folder).output()
+    };
+    let output = output.unwrap_or_else(|error| panic!("ngspice could not be started ({error}); it must be on PATH"));
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(folder.join("run.log"), &log).unwrap();
+    assert!(output.status.success(), "{name}: ngspice exited with {}; see {}", output.status, folder.join("run.log").display());
+    Run { folder, log }
 }
 
 #[test]

@@ -170,3 +170,33 @@ fn ring_pin_keeps_every_side_and_a_label_off_metal_is_refused() {
     assert!(!inside.status.success());
     assert!(message.contains("label vss of ring lies on no met1"), "{message}");
 }
+
+/// Draw a met2 wire of net a and ask for a probe label of `net` on `layer`.
+fn probe_label(net: &str, layer: &str) -> Output {
+    let program = format!(
+        "import sys\n\
+         sys.path.insert(0, 'scripts/layout')\n\
+         import assembly\n\
+         cell = assembly.Assembly('probe', assembly.Tech('tech/sky130.toml'))\n\
+         cell.horizontal('met2', 0, 5000, 1000, 'a')\n\
+         assembly.run('probe', lambda: cell.label('{net}', '{layer}'))\n"
+    );
+    Command::new(python()).args(["-c", &program]).current_dir(root()).output().unwrap()
+}
+
+#[test]
+fn probe_label_sits_on_its_net_and_a_net_without_metal_is_refused() {
+    println!("layout: a probe label of a on its met2 wire lands mid-wire; a on met3 and b on met2, where neither has metal, are refused");
+    let on = probe_label("a", "met2");
+    let text = String::from_utf8_lossy(&on.stdout);
+    println!("  a on met2: {}", text.trim());
+    assert!(on.status.success(), "{}", String::from_utf8_lossy(&on.stderr));
+    assert!(text.contains("labelled a on met2 at (2.500, 1.000) um"), "{text}");
+    for (net, layer) in [("a", "met3"), ("b", "met2")] {
+        let off = probe_label(net, layer);
+        let message = String::from_utf8_lossy(&off.stderr);
+        println!("  {net} on {layer}: {}", message.trim());
+        assert!(!off.status.success());
+        assert!(message.contains(&format!("net {net} has no {layer} drawn here")), "{message}");
+    }
+}

@@ -1,10 +1,18 @@
 // Study configurations against the locked specification
 
+use std::collections::BTreeSet;
 use std::path::PathBuf;
+use std::process::Command;
 
 const LOCKED: &str = "signoff/sensor_core.limits.toml";
 const DISTURBANCE: &str = "signoff/disturbance.toml";
 const CROSSINGS: &str = "signoff/crossings.toml";
+const GRID: &str = "signoff/startup_grid.toml";
+const GRID_GENERATOR: &str = "signoff/make_startup_grid.py";
+const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+const PASSIVES: [&str; 2] = ["low", "high"];
+const TEMPERATURES: [i64; 3] = [0, 27, 85];
+const SUPPLIES: [(f64, &str); 2] = [(3.0, "3v0"), (3.6, "3v6")];
 const EVENTS: [&str; 3] = ["step", "dip", "brownout"];
 const KINDS: [&str; 3] = ["time", "level", "swing"];
 
@@ -74,7 +82,7 @@ fn event_rows_match(study: &str, locked: &str) -> Result<(), String> {
 fn corners_within(study: &str, locked: &str) -> Result<usize, String> {
     let study_table = parse("study", study)?;
     let locked_table = parse("locked", locked)?;
-    if study_table.get("include").and_then(|value| value.as_str()) != Some(LOCKED) {
+    if !included(&study_table, &mut Vec::new())?.iter().any(|file| file == LOCKED) {
         return Err(format!("study: does not include {LOCKED}"));
     }
     let span = |key: &str| -> Result<(f64, f64), String> {
@@ -101,6 +109,95 @@ fn corners_within(study: &str, locked: &str) -> Result<usize, String> {
     Ok(corners.len())
 }
 
+/// Every file that the configuration includes, directly or through another included file, once.
+fn included(table: &toml::Table, above: &mut Vec<String>) -> Result<Vec<String>, String> {
+    let names: Vec<String> = match table.get("include") {
+        None => Vec::new(),
+        Some(toml::Value::String(name)) => vec![name.clone()],
+        Some(toml::Value::Array(names)) => names.iter().map(|name| name.as_str().map(str::to_string).ok_or("study: an include is not a path".to_string())).collect::<Result<_, _>>()?,
+        Some(_) => return Err("study: include is neither a path nor a list of paths".to_string()),
+    };
+    let mut files: Vec<String> = Vec::new();
+    for name in names {
+        if above.contains(&name) {
+            return Err(format!("study: {name} includes itself"));
+        }
+        let text = std::fs::read_to_string(root().join(&name)).map_err(|error| format!("study: cannot read {name}: {error}"))?;
+        let inner = parse(&name, &text)?;
+        above.push(name.clone());
+        let deeper = included(&inner, above)?;
+        above.pop();
+        for file in std::iter::once(name).chain(deeper) {
+            if !files.contains(&file) {
+                files.push(file);
+            }
+        }
+    }
+    Ok(files)
+}
+
+/// The corners' names of every file that the configuration includes.
+fn included_corners(table: &toml::Table) -> Result<Vec<String>, String> {
+    let mut names = Vec::new();
+    for file in included(table, &mut Vec::new())? {
+        let inner = parse(&file, &read(&file))?;
+        for corner in entries(&inner, "corner") {
+            names.push(corner.get("name").and_then(|value| value.as_str()).ok_or(format!("{file}: a corner has no name"))?.to_string());
+        }
+    }
+    Ok(names)
+}
+
+/// The study's own corners are the grid of process, resistors and capacitors together,
+/// temperature and supply, each point once and named after all four, and no name repeats an
+/// included corner's.
+fn grid_complete(study: &str) -> Result<usize, String> {
+    let study_table = parse("study", study)?;
+    let taken = included_corners(&study_table)?;
+    let mut wanted: BTreeSet<String> = BTreeSet::new();
+    for process in PROCESSES {
+        for passives in PASSIVES {
+            for temp in TEMPERATURES {
+                for (_, volts) in SUPPLIES {
+                    wanted.insert(format!("{process}_rc_{passives}_{temp}_{volts}"));
+                }
+            }
+        }
+    }
+    let mut found: BTreeSet<String> = BTreeSet::new();
+    let corners = entries(&study_table, "corner");
+    for corner in &corners {
+        let name = corner.get("name").and_then(|value| value.as_str()).ok_or("study: a corner has no name".to_string())?;
+        if taken.iter().any(|other| other == name) {
+            return Err(format!("study: {name} is also an included corner's name"));
+        }
+        let text = |key: &str| corner.get(key).and_then(|value| value.as_str()).ok_or(format!("study: {name} has no {key}"));
+        let (process, res, cap) = (text("process")?, text("res")?, text("cap")?);
+        if res != cap {
+            return Err(format!("study: {name} has res {res} and cap {cap}, which must move together"));
+        }
+        let vdd = number(corner, "vdd").ok_or(format!("study: {name} has no vdd"))?;
+        let temp = number(corner, "temp").ok_or(format!("study: {name} has no temp"))?;
+        let volts = SUPPLIES.iter().find(|(value, _)| (value - vdd).abs() < 1e-9).map(|(_, volts)| *volts).ok_or(format!("study: {name} at {vdd} V is no supply of the grid"))?;
+        let degrees = TEMPERATURES.iter().find(|value| (**value as f64 - temp).abs() < 1e-9).ok_or(format!("study: {name} at {temp} degC is no temperature of the grid"))?;
+        let point = format!("{process}_rc_{res}_{degrees}_{volts}");
+        if !wanted.contains(&point) {
+            return Err(format!("study: {name} is no point of the grid"));
+        }
+        if name != point {
+            return Err(format!("study: {name} should be named {point}"));
+        }
+        if !found.insert(point) {
+            return Err(format!("study: {name} is written twice"));
+        }
+    }
+    let missing: Vec<&String> = wanted.difference(&found).collect();
+    if !missing.is_empty() {
+        return Err(format!("study: the grid lacks {}", missing.iter().map(|name| name.as_str()).collect::<Vec<_>>().join(", ")));
+    }
+    Ok(corners.len())
+}
+
 // The committed configurations
 
 #[test]
@@ -115,6 +212,40 @@ fn crossing_corners_lie_within_the_locked_span() {
     let count = corners_within(&read(CROSSINGS), &read(LOCKED)).unwrap();
     println!("  {count} corners");
     assert_eq!(count, 18);
+}
+
+#[test]
+fn grid_holds_every_point_once_within_the_locked_span() {
+    println!("study: the start-up grid against its 60 points and the supply and temperature of the locked corners");
+    let study = read(GRID);
+    let locked = read(LOCKED);
+    let count = grid_complete(&study).unwrap();
+    println!("  {count} grid points");
+    assert_eq!(count, 60);
+    assert_eq!(corners_within(&study, &locked).unwrap(), 60);
+}
+
+#[test]
+fn grid_takes_the_crossings_and_locked_corners_from_their_files() {
+    println!("study: the start-up grid includes the crossings, which include the locked limits");
+    let table = parse("study", &read(GRID)).unwrap();
+    let files = included(&table, &mut Vec::new()).unwrap();
+    println!("  includes {files:?}");
+    assert_eq!(files, vec![CROSSINGS.to_string(), LOCKED.to_string()]);
+    let corners = included_corners(&table).unwrap();
+    println!("  {} included corners", corners.len());
+    assert_eq!(corners.len(), 21);
+}
+
+#[test]
+fn grid_is_its_generator_output() {
+    println!("study: {GRID} equals a fresh run of {GRID_GENERATOR}");
+    let out = std::env::temp_dir().join(format!("nil_drift_startup_grid_{}.toml", std::process::id()));
+    let status = Command::new("python3").arg(GRID_GENERATOR).arg("--out").arg(&out).current_dir(root()).status().unwrap();
+    assert!(status.success());
+    let fresh = std::fs::read_to_string(&out).unwrap();
+    let _ = std::fs::remove_file(&out);
+    assert!(fresh == read(GRID), "{GRID} differs from a fresh run of {GRID_GENERATOR}");
 }
 
 // Cases just past each bound, and broken inputs
@@ -185,4 +316,57 @@ fn a_crossing_just_outside_the_span_fails() {
     }
     let without = edited(&study, "include = \"signoff/sensor_core.limits.toml\"\n", "");
     assert!(corners_within(&without, &locked).is_err_and(|error| error.contains("does not include")));
+}
+
+const GRID_CORNER: &str = "[[corner]]\nname = \"sf_rc_high_85_3v0\"\nprocess = \"sf\"\nvdd = 3.0\ntemp = 85\nres = \"high\"\ncap = \"high\"\n\n";
+
+#[test]
+fn a_grid_point_removed_or_repeated_fails() {
+    println!("study: the grid without sf_rc_high_85_3v0, or with it twice, fails");
+    let study = read(GRID);
+    let removed = edited(&study, GRID_CORNER, "");
+    let result = grid_complete(&removed);
+    println!("  removed: {result:?}");
+    assert!(result.is_err_and(|error| error.contains("lacks sf_rc_high_85_3v0")));
+    let repeated = edited(&study, GRID_CORNER, &format!("{GRID_CORNER}{GRID_CORNER}"));
+    let result = grid_complete(&repeated);
+    println!("  repeated: {result:?}");
+    assert!(result.is_err_and(|error| error.contains("sf_rc_high_85_3v0 is written twice")));
+}
+
+#[test]
+fn a_grid_point_misnamed_or_apart_fails() {
+    println!("study: a grid point named as a crossing, named wrongly, off the grid or with res and cap apart fails");
+    let study = read(GRID);
+    let cases = [
+        ("name = \"sf_rc_high_85_3v0\"", "name = \"sf_high_85_3v0\"", "should be named sf_rc_high_85_3v0"),
+        ("name = \"sf_rc_high_85_3v0\"", "name = \"sf_rc_high_85_3v6\"", "should be named sf_rc_high_85_3v0"),
+        ("vdd = 3.0\ntemp = 85\nres = \"high\"\ncap = \"high\"", "vdd = 3.3\ntemp = 85\nres = \"high\"\ncap = \"high\"", "no supply of the grid"),
+        ("res = \"high\"\ncap = \"high\"\n\n[[corner]]\nname = \"sf_rc_high_85_3v6\"", "res = \"high\"\ncap = \"low\"\n\n[[corner]]\nname = \"sf_rc_high_85_3v6\"", "must move together"),
+    ];
+    for (from, to, words) in cases {
+        let result = grid_complete(&edited(&study, from, to));
+        println!("  {}: {result:?}", to.replace('\n', " "));
+        assert!(result.is_err_and(|error| error.contains(words)));
+    }
+    let crossing = "[[corner]]\nname = \"sf_hot_3v0\"\nprocess = \"sf\"\nvdd = 3.0\ntemp = 125\n\n";
+    let result = grid_complete(&format!("{study}\n{crossing}"));
+    println!("  a crossing typed out again: {result:?}");
+    assert!(result.is_err_and(|error| error.contains("sf_hot_3v0 is also an included corner's name")));
+    let without = edited(&study, "include = \"signoff/crossings.toml\"\n", "");
+    assert!(corners_within(&without, &read(LOCKED)).is_err_and(|error| error.contains("does not include")));
+}
+
+#[test]
+fn a_grid_temperature_just_outside_the_span_fails() {
+    println!("study: a grid point at 125.1 degC or -40.1 degC fails");
+    let study = read(GRID);
+    let locked = read(LOCKED);
+    for to in ["temp = 125.1\n", "temp = -40.1\n"] {
+        let case = edited(&study, GRID_CORNER, &GRID_CORNER.replace("temp = 85\n", to));
+        let result = corners_within(&case, &locked);
+        println!("  {}: {result:?}", to.trim());
+        assert!(result.is_err_and(|error| error.contains("sf_rc_high_85_3v0") && error.contains("lies outside")));
+        assert!(grid_complete(&case).is_err_and(|error| error.contains("no temperature of the grid")));
+    }
 }

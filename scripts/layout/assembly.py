@@ -244,6 +244,17 @@ class Assembly:
         self.top.shapes(self.index(f"{layer}_label")).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
         self.ports.append((net, layer, box))
 
+    def label(self, net, layer):
+        """A probe label on the net's longest wire on `layer` drawn here; no pin shape and no LEF pin."""
+        wires = [box for wire_layer, box, wire_net in self.wires if wire_layer == layer and wire_net == net]
+        if not wires:
+            raise AssemblyError(f"{self.name}: net {net} has no {layer} drawn here to carry its label")
+        box = max(wires, key=lambda box: max(box.width(), box.height()))
+        centre = box.center()
+        self.top.shapes(self.index(f"{layer}_label")).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+        print(f"{self.name}: labelled {net} on {layer} at ({centre.x / 1000:.3f}, {centre.y / 1000:.3f}) um")
+        return box
+
     # Self-consistency of the routing drawn here
     def check_wires(self):
         spacing = {"met1": self.tech.rule("m1.2"), "met2": self.tech.rule("m2.2"), "met3": self.tech.rule("m3.2"), "met4": self.tech.rule("m4.2")}

@@ -101,6 +101,9 @@ def build(args):
         channel.ring(placed, net)
     channel.draw()
 
+    # Label x on its trunk, a probe for the benches and no port
+    asm.label("x", "met3")
+
     # Rz's ring ties to the load's across the gap between them
     rz_ring = min((box for layer, box in placed_rz.pin("vss", "met1") if box.height() > box.width()), key=lambda box: box.left)
     load_ring = max((box for layer, box in placed_load.pin("vss", "met1") if box.height() > box.width()), key=lambda box: box.right)

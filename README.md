@@ -67,11 +67,11 @@ computes the core's parts from its spec file: R1 and R2 with their resistor mix 
 
 The schematic `cells/sensor_core.spice` holds the PTAT loop, its bias line, the reference branch, the start-up and the relaxation oscillator that drives FOUT. The sign-off runs the loop, start-up, zero-current, supply, tempco, PSRR and offset benches of `benches/` on it at tt, ss_cold and ff_hot. In the sign-off inside `.ci/run` at 770148c every binding row but the area is met on the schematic: supply current at most 8.96 uA (limit 12 uA), loop gain at least 76.8 dB, phase margin at least 100.1 deg, settle time at most 90.2 us after the 10 us ramp and 0 us past the 1 ms ramp, FOUT running at every corner, a residual of at most 0.237 °C after the two-point fit (limit 1.5 °C), and the three zero-current rows below. The core's layout is not built yet. The calculator, the schematic, the benches and their figures are described in [the core page](doc/core.md).
 
-The zero-current rows start the core with the supply at VDD and the mirror gates held at VDD in the initial operating point, so that every branch starts at zero current. In the same run the bench saw V(R1) below 0.4 uV and the gate net at VDD at t = 0 at every corner, so every run started at zero current, and the start-up's pull-down carried 1.6e-6, 1.5e-10 and 0.0026 nA at the end of the run at tt, ss_cold and ff_hot.
+The zero-current rows start the core from the stuck state: the mirror gates are held at the supply and the op-amp's second-stage gate x at VSS, each through a switch, while the supply rises from 0 V over 10 us and settles, and both switches open at 20 us, from which the settle time counts. The bench withholds its figures unless the run really started at zero current: V(R1), the gate net and x just before the opening, and the gate hold's current against the pull-down's and M6's (the core page, section Zero-current start). In `signoff sim signoff/sensor_core.toml zero_state --schematic -D tolerance=ci` on the work tree of the commit that adds this table, every corner started at zero current, with the gate hold carrying 0.1 to 0.4 nA more than the pull-down and M6 together.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---:|---:|---:|
-| startup_zero_time | zero_state.settle_us | at most 200 us | 58.1 | 75.0 | 40.2 |
+| startup_zero_time | zero_state.settle_us | at most 200 us | 116.24 | 191.17 | 59.19 |
 | startup_zero_level | zero_state.level_ratio | at least 0.5 | 1.0124 | 1.0137 | 1.0136 |
 | startup_zero_swing | zero_state.swing_pct | at most 5 % | 0.144 | 0.115 | 0.181 |
 
@@ -85,6 +85,7 @@ The zero-current rows start the core with the supply at VDD and the mirror gates
 | `make offset-long` | runs the offset bench with 300 mismatch samples |
 | `make startup-threshold` | sweeps the start-up's sense current up and back down and prints its pull-down current against the op-amp's pull-up |
 | `make startup-crossings` | runs the zero-current bench at the three corners and 18 corner crossings, judged against the locked rows, and writes `runs/startup_crossings.md` |
+| `make startup-grid` | runs the zero-current and start-up benches at the three corners, the 18 crossings and a grid of 60 points over process, resistors and capacitors, temperature and supply, judged against the locked rows, and writes `runs/startup_grid.md` |
 | `make disturbance` | runs a supply step, a dip and a brown-out from the regulating state at the three corners, judged against the zero-current limits, then the threshold bench, and writes `runs/disturbance.md` |
 | `make core-charts` | draws the start-up waveform at tt and f_OUT against temperature from the last `make signoff` into `doc/charts/` |
 
@@ -154,7 +155,7 @@ The start-up, the bias line and the op-amp are assembled from their arrays by KL
 | `bias_line` | bias_line_n, bias_line_p | bias_n bias_p vdd vss | 30.77 x 87.225 |
 | `opamp_miller` | opamp_miller_pair, opamp_miller_load, opamp_miller_sources, opamp_miller_cc, opamp_miller_rz | inp inn out bias_p bias_n vdd vss | 85.34 x 87.00 |
 
-In the op-amp, the pair and the sources sit left of the channel, mirrored so that their pins face it, and the load and Cc sit right of it, with Rz beside the load. The two input trunks are spaced like the pair's input pins, so that both input routes are equally long. x runs a few micrometres from the pair's pin to the load's and to Cc's top plate, with the vss trunk between it and out. bias_n is a port that the Miller topology leaves unconnected. Each cell is a cell of the sign-off with its layout, rc extraction and LEF, and passes DRC, LVS with ports and sizes, extraction and LEF. The sizes are those of the LEF that `make layout` wrote at the commit that adds this table.
+In the op-amp, the pair and the sources sit left of the channel, mirrored so that their pins face it, and the load and Cc sit right of it, with Rz beside the load. The two input trunks are spaced like the pair's input pins, so that both input routes are equally long. x runs a few micrometres from the pair's pin to the load's and to Cc's top plate, with the vss trunk between it and out. The trunk of x carries the label x in the cell. It is a probe label, not a port, and lets the zero-current testbench hold x at VSS on the extraction too. bias_n is a port that the Miller topology leaves unconnected. Each cell is a cell of the sign-off with its layout, rc extraction and LEF, and passes DRC, LVS with ports and sizes, extraction and LEF. The sizes are those of the LEF that `make layout` wrote at the commit that adds this table.
 
 ### pnp_1x8
 

@@ -152,7 +152,7 @@ Since 1b52c82, C_T is 64 equal plates and Cc four, as their arrays draw them. Th
 |---|---|---|
 | loop | `benches/loop/loop.sp` | loop gain at 1 Hz and phase margin at the crossover, Tian probe between amp_out and gate, with Middlebrook's separate voltage and current injection in the same wire beside it |
 | startup | `benches/startup/startup.sp` | after a 10 us and after a 1 ms supply ramp from 0 V, no .ic: V(R1) over (kT/q) ln 8, the settle time, the FOUT edges of the last 200 us, the ripple of V(R1), the pull-down's current at the end of each run |
-| zero_state | `benches/zero_state/zero_state.sp` | with the supply at VDD from the start and every branch at zero current: V(R1) and the gate net at t = 0, the settle time, the final level and the swing of V(R1) over the last FOUT period, the pull-down's current at the end |
+| zero_state | `benches/zero_state/zero_state.sp` | with the supply at VDD from the start, the mirror gates held at VDD and x at VSS until 4.5 ns: the start state at t = 0 (V(R1), the gate net, x, the hold's, pull-down's, M6's and supply currents), the settle time, the final level and the swing of V(R1) over the last FOUT period, the pull-down's current at the end |
 | supply | `benches/supply/supply.sp` | the mean supply current over the last whole FOUT period of a 200 us run from a 10 us ramp, and f_OUT |
 | tempco | `benches/tempco/tempco.sp` | f_OUT at 0, 25, 45, 65, 85 and 100 °C, the residual of the line through 25 and 65 °C at each, and the largest |
 | psrr | `benches/psrr/psrr.sp` | relative change of I_PTAT over relative change of VDD, the corner's VDD -5 % and +5 % |
@@ -203,28 +203,50 @@ The start-up waveform at tt (chart of `make core-charts`; V(R1) as a ratio of (k
 
 ### Zero-current start
 
-A supply ramp from 0 V does not test the stuck state. The gate net lags the supply, so the mirror conducts while the supply rises and the core starts even without its pull-down. The zero_state bench starts the core from the stuck state itself. The supply is at VDD from t = 0, and `.ic v(xdut.gate)={vdd}` without uic holds the mirror gates at VDD in the initial operating point, so every other node solves around them with every branch at zero current. At t = 0 the gates are let go.
+A supply ramp from 0 V does not test the stuck state. The gate net lags the supply, so the mirror conducts while the supply rises and the core starts even without its pull-down. The zero_state bench starts the core from the stuck state itself. The mirror gates are held at the supply and the op-amp's second-stage gate x at VSS while the supply rises from 0 V to VDD over 10 us and settles, so every branch of the loop stays at zero current with M6 off. At 20 us both nodes are let go together, and the settle time counts from that opening.
 
-The bench prints V(R1) and V(gate) at t = 0 and withholds all three figures unless V(R1) is below 1 % of (kT/q) ln 8 and the gate net is within 10 mV of VDD. If the .ic ever missed the gate net, the run would start at the regulating point and pass any start-up. The run is 400 us long in every form, which holds 200 us and two FOUT periods at the slowest corner (73 us at ss_cold and -40 °C), because a shorter run would pass a stuck core.
+Each node is held by a voltage source through a switch (1 kohm closed, 1e15 ohm open), and the gates' source rises with the supply. The state is built in the transient rather than in the operating point, because the operating point with the core at VDD fails at some points of the range. An earlier form of the bench held the gates by `.ic v(xdut.gate)={vdd}` in the operating point. Where that operating point failed, ngspice fell back to its transient operating point, which ignores an .ic, and 6 of 53 points of the specification's range started at the regulating point. With the same two switches closed in the operating point in place of the .ic, the operating point still failed at 10 of the 81 points of `make startup-grid`, where the fallback kept the switches closed but chose the start state itself. Built in the transient, the operating point at t = 0 has the supply at 0 V. A bench-deck test shows on a small deck of its own, whose operating point fails, that an .ic leaves the gate net at VSS, while the bench's own hold element builds the held state by the opening.
+
+Holding x matters as much as holding the gates. With the gates alone held, x settles anywhere from 0.29 to 1.25 V, so M6 sinks up to 676 uA from the held gates, and once they are released the op-amp's own output starts the core without the start-up.
+
+The bench reads the start state at 19.999 us, the last time point before the release begins, and withholds all three figures unless every condition below holds. The run is 420 us long in every form, so 400 us follow the opening, which holds 200 us and two FOUT periods at the slowest corner (73 us at ss_cold and -40 °C), because a shorter run would pass a stuck core.
+
+| Figure before the opening | Condition |
+|---|---|
+| vr1_start_mv | V(R1) below 1 % of (kT/q) ln 8 |
+| gate_start_v | the gate net within 10 mV of VDD |
+| x_start_mv | x within 1 mV of VSS, so that M6 is off |
+| gate_hold_na, pulldown_start_na, m6_start_na | the gate hold's current within 5 nA of the pull-down's drain current plus M6's, so that nothing else draws from the held gates |
+| hold_leak_pa | an open switch of the hold's model with VDD across it leaks below 1 pA, so that the released nodes are not loaded |
+| hold_us | the time point read, exactly 1 ns before the opening |
+| release_us, x_hold_na, supply_start_ua | printed only |
+
+M6's leakage is added to the pull-down's current rather than left in the 5 nA, because at ff_hot its 15 fingers leak 3.35 nA at VGS = 0 against the pull-down's 54.47 nA, and a larger M6 would trip a guard on the pull-down alone. The bench sums M6 finger by finger, and a bench-deck test holds its finger count to the op-amp's netlist.
 
 | Figure | How it is read |
 |---|---|
-| settle_us | as in the start-up bench, on V(R1) averaged over each FOUT period; the whole run where the final level is below 0.5 or FOUT rose fewer than twice |
+| settle_us | as in the start-up bench, on V(R1) averaged over each FOUT period from the opening, less the opening; the whole 400 us where the final level is below 0.5 or FOUT rose fewer than twice after the opening |
 | level_ratio | mean of V(R1) over the last whole FOUT period over (kT/q) ln 8, withheld above 1.5 (a core latched high) |
 | swing_pct | peak-to-peak of V(R1) over the last whole FOUT period over its mean |
 | pulldown_na | the start-up pull-down's drain current at the end of the run |
 
-Where FOUT rose fewer than twice, the level and the swing are read over the last 20 us. The start-up bench prints the pull-down's current at the end of each ramp run too. Both read it from the pull-down device of the schematic, so on an extracted core the benches need that device's extracted name.
+FOUT edges while the supply rises are passed over. Where FOUT rose fewer than twice after the opening, the level and the swing are read over the last 20 us. The start-up bench prints the pull-down's current at the end of each ramp run too. Both read the pull-down and M6 from the devices of the schematic, so on an extracted core, whose devices signoff renumbers, these probes do not resolve. The hold itself reaches x on the extraction, because x carries a label in the op-amp's layout.
 
-With the mended start-up the core regulates from the zero-current state at every corner (sign-off inside `.ci/run` at 770148c):
+The core regulates from this state at every corner. The figures below are those of `signoff sim signoff/sensor_core.toml zero_state --schematic -D tolerance=ci`, the CI form of the sign-off's run, on the work tree of the commit that adds this table:
 
-| Corner | V(R1) at t = 0 (mV) | V(gate) at t = 0 (V) | Settle time (us) | Level | Swing (%) | Pull-down at the end (nA) |
-|---|---:|---:|---:|---:|---:|---:|
-| tt | 0.00034 | 3.300 | 58.14 | 1.0124 | 0.144 | 1.6e-6 |
-| ss_cold | 0.00031 | 3.000 | 75.01 | 1.0137 | 0.115 | 1.5e-10 |
-| ff_hot | 0.00038 | 3.600 | 40.22 | 1.0136 | 0.181 | 0.0026 |
+| Corner | Gate hold (nA) | Pull-down (nA) | M6 (nA) | x (uV) | Supply (uA) | Settle time (us) | Level | Swing (%) | Pull-down at the end (nA) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 49.36 | 49.15 | 0.013 | 0.10 | 0.197 | 116.24 | 1.0124 | 0.144 | 1.6e-6 |
+| ss_cold | 41.84 | 41.72 | 0.00002 | 0.001 | 0.164 | 191.17 | 1.0137 | 0.115 | 1.5e-10 |
+| ff_hot | 58.20 | 54.47 | 3.35 | 1.72 | 0.233 | 59.19 | 1.0136 | 0.181 | 0.0026 |
 
-The limits are at most 200 us, at least 0.5 and at most 5 %. In a scratch run of the same bench at tt with the waveform kept, the pull-down brought the gate net from 3.3 V to 2.3 V within 5 us, where the mirror conducts. The current then held at a few per cent of its value for about 35 us, with the pull-down and the op-amp's M7 in balance, while the op-amp's first stage, whose tail runs on the same few per cent, brought its Miller node up. From about 45 us the loop regulated without overshoot. The settle time falls on a FOUT edge, as in the start-up bench.
+The gate hold, the pull-down, M6, x and the supply are read before the opening, and the hold carries 0.1 to 0.4 nA more than the pull-down and M6 together. V(R1) was below 0.05 mV and the gate net within 0.1 mV of VDD there at every corner, and an open switch leaked 3.0 to 3.6 fA. The limits are at most 200 us, at least 0.5 and at most 5 %, so ss_cold keeps 8.8 us of margin.
+
+This start is slower than the earlier forms of the bench. With the gates alone held by an .ic, the rows read 58.1, 75.0 and 40.2 us (`.ci/run` at 770148c), because M6, still conducting, helped the start-up. With both nodes held in the operating point they read 80.46, 124.17 and 43.42 us, in the same CI form on the work tree before the transient build. Built in the transient, the nodes that only leakage moves are still where the rising supply left them at the opening. At tt the op-amp's tail sits at 0.66 V and bias_p at 2.51 V, against 0.74 V and 2.67 V in the operating point, and at ss_cold the tail sits at 0.31 V (scratch runs of the bench up to the opening, on the same work tree). The first stage then needs longer to charge its tail before the loop can take over from the start-up.
+
+The supply current before the opening is 0.16 to 0.23 uA at the three corners, the leakage of the stopped core. Where both nodes were held in the operating point instead, it was 42 to 61 uA at the three corners, and up to 324.5 uA over the grid (`make startup-grid` with that form of the bench). With bias_n at zero the oscillator's bias is off, so the comparator's second stage (o2) and the one-shot's detector (stretch) have no sink current, and the operating point left their outputs part-way between the rails. The logic gates that they drive then conducted from VDD to VSS: at tt, with o2 at 1.94 V, stretch at 1.37 V and rstb at 1.75 V, the comparator's output inverter drew 12.6 uA, the reset gate's series pfets and its stretch nfet 21.9 uA, and the inverter into rst 20.5 uA, which add up to the 55.2 uA that the bench printed (an operating point of that form of the bench). When the supply rises from 0 V, o2 and stretch follow it to the rail, and that current is gone. It flows through logic devices alone, so in neither case does it reach the gate net or change the zero-current state of the loop. A stuck core whose o2 and stretch have drifted part-way would draw it for as long as it stays stuck.
+
+In a scratch run of the bench at tt with the waveform kept, at 770148c with the .ic start, the pull-down brought the gate net from 3.3 V to 2.3 V within 5 us, where the mirror conducts. The current then held at a few per cent of its value for about 35 us, with the pull-down and the op-amp's M7 in balance, while the op-amp's first stage, whose tail runs on the same few per cent, brought its Miller node up. From about 45 us the loop regulated without overshoot. The settle time falls on a FOUT edge, as in the start-up bench.
 
 The same bench on the schematic of 4e6b537, with the first start-up (a scratch copy of the work tree run by `signoff sim ... zero_state --schematic`), gives:
 
@@ -305,7 +327,7 @@ Both rows are stretch rows. The PSRR bench does not compare two .op runs, becaus
 | miller_cap_tenth | `tests/faults/miller_cap_tenth.patch`, Cc's four plates from 7.48 to 2.26 um square in the generated op-amp netlist | phase_margin on the schematic | caught, 27.7 to 36.7 deg |
 | pnp_ratio_one_startup | `tests/faults/pnp_ratio_one_startup.patch`, a 1:1 PNP array with R1 unchanged | startup_level on the schematic | caught, levels of 0.063, 0.074 and 0.061 at tt, ss_cold and ff_hot |
 | pnp_ratio_one_residual | `tests/faults/pnp_ratio_one_residual.patch`, the same array | residual on the schematic | caught, V(R1) at 0.089 of (kT/q) ln 8 at 0 °C at tt, so the loop does not regulate and no residual is printed at any corner |
-| startup_pulldown_open | `tests/faults/startup_pulldown_open.patch`, the pull-down's drain cut from the gate net | startup_zero_time on the schematic | caught, 400, 400 and 211.4 us at tt, ss_cold and ff_hot |
+| startup_pulldown_open | `tests/faults/startup_pulldown_open.patch`, the pull-down's drain cut from the gate net | startup_zero_time on the schematic | caught, 400 us (the whole run) at tt, ss_cold and ff_hot |
 | array_unit_in_wrong_group | `tests/faults/array_unit_in_wrong_group.patch`, the tiler draws one Q8 unit of pnp_1x8 as a dummy | lvs of pnp_1x8 | caught |
 | array_unit_in_wrong_group_check | the same patch | `make check-array` | caught, "group Q8: holds 7 units, the spec asks for 8" |
 | array_without_guard_ring | `tests/faults/array_without_guard_ring.patch`, the tiler draws no guard ring around PNP, MOS and resistor arrays | `make check-array` | caught, "guard ring: missing" in each of the four MOS arrays (`.ci/run` at 43cf276, when the patch left out the MOS rings alone) |
@@ -319,7 +341,7 @@ With the 1:1 array the loop has no operating point of its own, because equal PNP
 
 The first start-up made the two 1:1 faults the slowest part of CI, because a chattering core needs many small steps (4 to 8 minutes a corner for the start-up fault's 400 us run). The mended start-up ends the chatter. In the sign-off inside `.ci/run` at 770148c on 2 cores, the start-up fault's folder spans 93 s and the residual fault's 58 s, and the whole fault stage took 342 s against 1268 s at 43cf276. At 03aefee it took 165 s, because the array faults no longer rebuild the whole program (run report "CI time on 2 cores").
 
-startup_pulldown_open is now judged on startup_zero_time. From the zero-current state without its pull-down the core leaves the stuck state only through leakage. At tt V(R1) is still 0.13 mV after 400 us (level 0.0024) and FOUT never rises. At ss_cold the loop regulates late and FOUT rises once in the run, so no period mean exists and the settle time is the whole run. At ff_hot it settles at 211.4 us. With the first start-up the same copy passed every ramp row at every corner (`.ci/run` at 43cf276), because on a ramp the gate net lags the supply.
+startup_pulldown_open is judged on startup_zero_time. From the zero-current state without its pull-down the core leaves the stuck state only through leakage. With the gates and x held until the opening, V(R1) is still below 0.4 uV 400 us after it at tt and ss_cold (levels of 4.8e-6 and 8.8e-6) and 0.62 mV at ff_hot (a level of 0.0087), so FOUT never rises after the opening and the settle time is the whole run at all three corners (a copy of the work tree with the patch, run by `signoff sim ... zero_state --schematic -D tolerance=ci` at the commit that adds the transient hold). With the gates alone held by an .ic, M6 still conducted from the start, the loop regulated late at ss_cold and settled at 211.4 us at ff_hot. With the first start-up the same copy passed every ramp row at every corner (`.ci/run` at 43cf276), because on a ramp the gate net lags the supply.
 
 ## Own checks
 
