@@ -102,7 +102,7 @@ This table holds the ten findings of "Design review of the sensor core plan", ca
      - medium
      - The bench prints V(R1) and V(gate) at t = 0 and withholds its three figures unless V(R1) is below 1 % of (kT/q) ln 8 and the gate net is within 10 mV of VDD. The top cell labels the joined net gate only.
      - The bench's t = 0 figures at every corner, on the schematic and on the extraction.
-     - Partly. On the schematic the bench prints V(R1) of 0.31 to 0.38 uV and the gate net at VDD at t = 0 at every corner (``.ci/run`` at 770148c). Bench-deck tests withhold the three figures with V(R1) at 1.01 % of (kT/q) ln 8 and the gate net 10.1 mV below VDD at t = 0, and print them at 0.99 % and 9.9 mV. The extraction and the top cell's label wait for the layout (``release1:core_layout``).
+     - Partly. On the schematic the bench printed V(R1) of 0.31 to 0.38 uV and the gate net at VDD at t = 0 at every corner (``.ci/run`` at 770148c). It now reads the start state 1 ns before its holds open, with the guard of cases R4-7 and R4-11 added. Bench-deck tests withhold the three figures with V(R1) at 1.01 % of (kT/q) ln 8 and the gate net 10.1 mV below VDD at t = 0, and print them at 0.99 % and 9.9 mV. The extraction and the top cell's label wait for the layout (``release1:core_layout``).
    * - R3-5
      - A step from 3.6 to 3.0 V, or a dip to 2.0 V or 0.5 V for 10 us, leaves the gate net's charge behind while the bias collapses, and the start-up re-arms against a partly biased op-amp. A start-up with hysteresis or a latch can stay released at near-zero current. No bench builds this state.
      - high
@@ -112,24 +112,24 @@ This table holds the ten findings of "Design review of the sensor core plan", ca
    * - R3-7
      - A clean clone at 4e6b537 took 71.2 minutes on a slower 2-core machine (sign-off 3,264 s, of which faults 2,194 s, and the card-view residual run 693 s), the fault stage alone two to four times its 10 minute budget, and every transient will move onto the extraction. Shortening the zero-current run would pass a stuck core, because a stuck run reports its whole length.
      - high
-     - The zero-current run keeps one length, 400 us, in every form. The card-view residual run reads the sign-off's own tempco runs where no netlist of the core holds res_xhigh_po, says so and names the netlists. The array compiler is a crate of its own, so a patch to it rebuilds and reruns only the arrays. The oscillator's chgtol is 1e-15 in CI and 1e-16 in the long form, where the long form gave the same f_OUT and FOUT edge counts. The mended start-up ends the chatter of the 1:1 faults. One extracted transient is timed in the PTAT loop step, and the run report "CI time on 2 cores" holds the forecast for the layout steps.
+     - The zero-current run keeps one length, 400 us (since case R4-1, 400 us after its holds open), in every form. The card-view residual run reads the sign-off's own tempco runs where no netlist of the core holds res_xhigh_po, says so and names the netlists. The array compiler is a crate of its own, so a patch to it rebuilds and reruns only the arrays. The oscillator's chgtol is 1e-15 in CI and 1e-16 in the long form, where the long form gave the same f_OUT and FOUT edge counts. The mended start-up ends the chatter of the 1:1 faults. One extracted transient is timed in the PTAT loop step, and the run report "CI time on 2 cores" holds the forecast for the layout steps.
      - .ci/run on a clean clone under ``taskset`` on 2 cores with an empty HOME, every stage timed, within 60 minutes.
      - Yes, on the schematic. ``.ci/run`` at 03aefee took 852 s on 2 cores of this machine, against 1558 s at 2620eac: the card-view residual run 0 s instead of 290 s (it read the sign-off's runs), each array fault's build 17 to 22 s instead of 103 to 109 s, and the benches 486 s instead of 655 s in the CI form (run report "CI time on 2 cores", which gives every stage, each fault's steps, each bench's corners and the forecast). Unit tests give the card-view check a netlist with res_xhigh_po in an included file, a sign-off run whose netlist holds one and a missing run, each of which makes it simulate. A bench-deck test stops each oscillator bench that runs without the configuration's charge tolerance. Scratch runs of both forms gave the same FOUT edge counts, f_OUT within 8 ppm and residuals within 0.0013 °C (the core page, section Oscillator). The forecast puts the layout steps at 29 to 53 minutes on this machine, an estimate until the extracted transient is timed.
    * - R4-1
      - Where ngspice's operating point with ``.ic v(xdut.gate)={vdd}`` fails (dynamic and true gmin stepping and source stepping all give up), the transient falls back to ngspice's transient operating point, which ignores the .ic, and the run starts at the regulating point. Over 53 points of the range on the schematic at 0e02f8b, 6 did not start at zero current (ff at 27 °C and 3.3 V with low resistors and capacitors: V(R1) 54.4 mV and the gate net 2.11 V at t = 0). The t = 0 guard withheld the figures, but the zero-current state was never tested there.
      - high
-     - The .ic goes. The gate net is held at VDD by a source through a switch (1 kohm closed, 1e15 ohm open) that is closed in the operating point and opens at 4.5 ns, and the transient operating point keeps the switch closed. The t = 0 guard stays. ``make startup-grid`` runs the zero-current and start-up benches over the range.
+     - The .ic goes. The gate net is held by a source through a switch (1 kohm closed, 1e15 ohm open). With the switches closed in the operating point, the operating point still failed at 10 of the 81 points of the grid, so the state is built in the transient: the supply and the gates' hold rise together from 0 V over 10 us, the switches open at 20 us, and the settle time counts from the opening, with 400 us after it in every form. The guard reads the state 1 ns before the opening. ``make startup-grid`` runs the zero-current and start-up benches over the range.
      - A bench-deck test on a small deck of its own whose operating point fails, and the grid run's report with every point started at zero current, on the schematic and later on the extraction.
-     - Partly, on the schematic. ``hold_switch_builds_the_state_where_the_operating_point_fails`` in tests/bench_decks.rs runs a deck with no operating point: with the .ic, gmin and source stepping fail, the transient operating point starts and the gate net sits at 0 V at t = 0, while with the bench's own hold element, spliced from the bench, the same fallback keeps it at 1.79982 V of 1.8 V, as the switch's 1 kohm against the deck's 10 Mohm gives by hand. The reproducer point (ff, 27 °C, 3.3 V, low resistors and capacitors) starts at zero current with the hold (V(R1) -3.3 uV at t = 0) and settles in 84.0 us, where the .ic bench started at 54.4 mV (scratch ``signoff sim`` runs of both decks on the work tree of the commit that adds this row). ``make startup-grid`` started every one of its 81 points at zero current and met the three limits (run report "Zero-current and ramp start over the range"). The extraction waits for the layout (``release1:core_layout``).
+     - Partly, on the schematic. ``hold_builds_the_state_where_the_operating_point_fails`` in tests/bench_decks.rs runs a deck with no operating point: with the .ic, gmin and source stepping fail, the transient operating point starts, and the gate net sits at 0 V at t = 0 and at 20 us, while the bench's own hold element, spliced from the bench, brings it to 1.79982 V of 1.8 V by the opening, as the switch's 1 kohm against the deck's 10 Mohm gives by hand. The reproducer point (ff, 27 °C, 3.3 V, low resistors and capacitors) starts at zero current (V(R1) -2.6 uV before the opening) and settles in 89.3 us, where the .ic bench started at 54.4 mV (scratch ``signoff sim`` runs of both forms of the bench on the work tree of 0efa7be). ``make startup-grid`` at 0efa7be built the held state at all 81 points with no fallback of the operating point, started every one at zero current and met the three limits, with settle times of 57.2 to 191.2 us (run report "Start-up over the specification's grid"). The extraction waits for the layout (``release1:core_layout``).
    * - R4-7
      - With the gate net held at VDD, the operating point puts the op-amp's second-stage gate x at 0.80 V at tt, 1.25 V at ss_cold and 0.29 V at ff_hot, so M6 conducts, draws up to 676.5 uA from a held gate, and once released starts the core without the start-up. The row at ss_cold read twice the margin that the core has, and the supply drew 38 to 61 uA at t = 0.
      - high
-     - The bench holds x at VSS through a second switch of the same model and releases both together. It withholds its figures unless x is within 1 mV of VSS and the gate hold's current is within 5 nA of the pull-down's plus M6's, prints the release time, both hold currents, the pull-down's and M6's currents and the supply current at t = 0, and the core page (section Zero-current start) names what draws the supply current. The fault startup_pulldown_open must still be caught from the new state.
+     - The bench holds x at VSS through a second switch of the same model and releases both together. It withholds its figures unless x is within 1 mV of VSS and the gate hold's current is within 5 nA of the pull-down's plus M6's, prints the opening, both hold currents, the pull-down's and M6's currents and the supply current before the opening, and the core page (section Zero-current start) names what draws the supply current. The fault startup_pulldown_open must still be caught from the new state.
      - The grid run with every point's hold currents, the three corners in the sign-off, and startup_pulldown_open at every corner.
-     - Yes, on the schematic. At tt, ss_cold and ff_hot x sits at 0.03, 0.02 and 1.30 uV at t = 0, the gate hold carries 49.38, 41.84 and 58.26 nA against the pull-down's 49.15, 41.72 and 54.48 nA plus M6's 0.013, 0.00002 and 3.35 nA, and the rows read 80.46, 124.17 and 43.42 us, 1.0124 to 1.0137 and at most 0.181 % (``signoff sim ... zero_state --schematic -D tolerance=ci`` on the work tree of the commit that adds this row). The supply current at t = 0 (41.97 to 61.35 uA) flows through the oscillator's logic, whose inputs o2 and stretch sit part-way between the rails while its bias is off. With the pull-down cut, the core stays stuck for the whole 400 us at all three corners (levels of 6.3e-6, 7.4e-6 and 0.30), so the fault is caught. Over the grid the hold currents lay between 29.1 and 87.3 nA and the supply current at t = 0 between 0.15 and 324.5 uA (run report "Zero-current and ramp start over the range"). Bench-deck tests withhold the figures with x at 1.01 mV on either side of VSS and print them at 0.99 mV, and do the same for a gate hold 5.1 nA and 4.9 nA above and below the pull-down's current, an open switch leaking 1.01 pA and 0.99 pA (deliberate test bugs applied to a copy of the deck), and check the release time, the hold currents and the supply current against hand values.
+     - Yes, on the schematic. Before the opening at tt, ss_cold and ff_hot x sits at 0.10, 0.001 and 1.72 uV, the gate hold carries 49.36, 41.84 and 58.20 nA against the pull-down's 49.15, 41.72 and 54.47 nA plus M6's 0.013, 0.00002 and 3.35 nA, and the rows read 116.24, 191.17 and 59.19 us, 1.0124 to 1.0137 and at most 0.181 % (``.ci/run`` at 0efa7be). The supply draws 0.16 to 0.23 uA before the opening. With both nodes held in the operating point instead, it drew 42 to 61 uA, through the oscillator's logic, whose inputs o2 and stretch sat part-way between the rails while its bias was off; built in the transient, they follow the supply to the rail. With the pull-down cut, the core stays stuck for the whole 400 us after the opening at all three corners (levels of 4.8e-6, 8.8e-6 and 0.0087), so the fault is caught. Over the grid the gate hold carried 29.0 to 87.4 nA, 0.02 to 0.66 nA more than the pull-down and M6 together, x sat within 2.4 uV of VSS, and the supply drew 0.12 to 0.34 uA before the opening (``make startup-grid`` at 0efa7be). Bench-deck tests withhold the figures with x at 1.01 mV on either side of VSS and print them at 0.99 mV, do the same for a gate hold 5.1 nA and 4.9 nA above and below the pull-down's current and for an open switch leaking 1.01 pA and 0.99 pA (deliberate test bugs applied to a copy of the deck), and check the opening, the hold currents and the supply current against hand values.
    * - R4-11
      - At ff, 3.6 V and 125 °C with both holds closed, the gate hold carries 58.26 nA, the pull-down 54.48 nA and M6 (15 fingers at VGS = 0) 3.35 nA, so a guard of the pull-down's current alone within 5 nA has 1.2 nA to spare, and an M6 of 21 fingers or more would withhold the figures of a sound start.
      - medium
      - The guard adds M6's drain current to the pull-down's, summed finger by finger, and requires x within 1 mV of VSS.
-     - The bench's t = 0 figures at ff_hot with today's M6 and with the re-sized one.
-     - Partly. At ff_hot the bench reads 58.26 nA in the gate hold against 54.48 nA plus 3.35 nA, 0.43 nA apart (the run of case R4-7). A bench-deck test gives M6 30 nA of leakage over 15 fingers: counted, the figures are printed, and with the gate net drawing 30 nA less the guard withholds them with the difference printed. A second test holds the bench's finger count to the op-amp's netlist and to the stand-in. The re-sized M6 waits for the offset sizing, and the extracted core, whose devices signoff renumbers so that the bench cannot read the pull-down and M6 there, waits for the layout.
+     - The bench's figures before the opening at ff_hot with today's M6 and with the re-sized one.
+     - Partly. At ff_hot the bench reads 58.20 nA in the gate hold against 54.47 nA plus 3.35 nA, 0.37 nA apart (the run of case R4-7). A bench-deck test gives M6 30 nA of leakage over 15 fingers: counted, the figures are printed, and with the gate net drawing 30 nA less the guard withholds them with the difference printed. A second test holds the bench's finger count to the op-amp's netlist and to the stand-in. The re-sized M6 waits for the offset sizing, and the extracted core, whose devices signoff renumbers so that the bench cannot read the pull-down and M6 there, waits for the layout.

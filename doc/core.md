@@ -152,7 +152,7 @@ Since 1b52c82, C_T is 64 equal plates and Cc four, as their arrays draw them. Th
 |---|---|---|
 | loop | `benches/loop/loop.sp` | loop gain at 1 Hz and phase margin at the crossover, Tian probe between amp_out and gate, with Middlebrook's separate voltage and current injection in the same wire beside it |
 | startup | `benches/startup/startup.sp` | after a 10 us and after a 1 ms supply ramp from 0 V, no .ic: V(R1) over (kT/q) ln 8, the settle time, the FOUT edges of the last 200 us, the ripple of V(R1), the pull-down's current at the end of each run |
-| zero_state | `benches/zero_state/zero_state.sp` | with the supply at VDD from the start, the mirror gates held at VDD and x at VSS until 4.5 ns: the start state at t = 0 (V(R1), the gate net, x, the hold's, pull-down's, M6's and supply currents), the settle time, the final level and the swing of V(R1) over the last FOUT period, the pull-down's current at the end |
+| zero_state | `benches/zero_state/zero_state.sp` | with the mirror gates held at the supply and x at VSS while the supply rises over 10 us, both let go at 20 us: the start state just before the opening (V(R1), the gate net, x, the hold's, pull-down's, M6's and supply currents), the settle time, the final level and the swing of V(R1) over the last FOUT period, the pull-down's current at the end |
 | supply | `benches/supply/supply.sp` | the mean supply current over the last whole FOUT period of a 200 us run from a 10 us ramp, and f_OUT |
 | tempco | `benches/tempco/tempco.sp` | f_OUT at 0, 25, 45, 65, 85 and 100 °C, the residual of the line through 25 and 65 °C at each, and the largest |
 | psrr | `benches/psrr/psrr.sp` | relative change of I_PTAT over relative change of VDD, the corner's VDD -5 % and +5 % |
@@ -205,7 +205,7 @@ The start-up waveform at tt (chart of `make core-charts`; V(R1) as a ratio of (k
 
 A supply ramp from 0 V does not test the stuck state. The gate net lags the supply, so the mirror conducts while the supply rises and the core starts even without its pull-down. The zero_state bench starts the core from the stuck state itself. The mirror gates are held at the supply and the op-amp's second-stage gate x at VSS while the supply rises from 0 V to VDD over 10 us and settles, so every branch of the loop stays at zero current with M6 off. At 20 us both nodes are let go together, and the settle time counts from that opening.
 
-Each node is held by a voltage source through a switch (1 kohm closed, 1e15 ohm open), and the gates' source rises with the supply. The state is built in the transient rather than in the operating point, because the operating point with the core at VDD fails at some points of the range. An earlier form of the bench held the gates by `.ic v(xdut.gate)={vdd}` in the operating point. Where that operating point failed, ngspice fell back to its transient operating point, which ignores an .ic, and 6 of 53 points of the specification's range started at the regulating point. With the same two switches closed in the operating point in place of the .ic, the operating point still failed at 10 of the 81 points of `make startup-grid`, where the fallback kept the switches closed but chose the start state itself. Built in the transient, the operating point at t = 0 has the supply at 0 V. A bench-deck test shows on a small deck of its own, whose operating point fails, that an .ic leaves the gate net at VSS, while the bench's own hold element builds the held state by the opening.
+Each node is held by a voltage source through a switch (1 kohm closed, 1e15 ohm open), and the gates' source rises with the supply. The state is built in the transient rather than in the operating point, because the operating point with the core at VDD fails at some points of the range. An earlier form of the bench held the gates by `.ic v(xdut.gate)={vdd}` in the operating point. Where that operating point failed, ngspice fell back to its transient operating point, which ignores an .ic, and 6 of 53 points of the specification's range started at the regulating point. With the same two switches closed in the operating point in place of the .ic, the operating point still failed at 10 of the 81 points of `make startup-grid` (a run on the work tree before the transient build), where the fallback kept the switches closed but chose the start state itself. Built in the transient, the operating point at t = 0 has the supply at 0 V. A bench-deck test shows on a small deck of its own, whose operating point fails, that an .ic leaves the gate net at VSS, while the bench's own hold element builds the held state by the opening.
 
 Holding x matters as much as holding the gates. With the gates alone held, x settles anywhere from 0.29 to 1.25 V, so M6 sinks up to 676 uA from the held gates, and once they are released the op-amp's own output starts the core without the start-up.
 
@@ -232,7 +232,7 @@ M6's leakage is added to the pull-down's current rather than left in the 5 nA, b
 
 FOUT edges while the supply rises are passed over. Where FOUT rose fewer than twice after the opening, the level and the swing are read over the last 20 us. The start-up bench prints the pull-down's current at the end of each ramp run too. Both read the pull-down and M6 from the devices of the schematic, so on an extracted core, whose devices signoff renumbers, these probes do not resolve. The hold itself reaches x on the extraction, because x carries a label in the op-amp's layout.
 
-The core regulates from this state at every corner. The figures below are those of `signoff sim signoff/sensor_core.toml zero_state --schematic -D tolerance=ci`, the CI form of the sign-off's run, on the work tree of the commit that adds this table:
+The core regulates from this state at every corner. The figures below are those of the sign-off inside `.ci/run` at 0efa7be, in the CI form of the benches:
 
 | Corner | Gate hold (nA) | Pull-down (nA) | M6 (nA) | x (uV) | Supply (uA) | Settle time (us) | Level | Swing (%) | Pull-down at the end (nA) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -242,7 +242,7 @@ The core regulates from this state at every corner. The figures below are those 
 
 The gate hold, the pull-down, M6, x and the supply are read before the opening, and the hold carries 0.1 to 0.4 nA more than the pull-down and M6 together. V(R1) was below 0.05 mV and the gate net within 0.1 mV of VDD there at every corner, and an open switch leaked 3.0 to 3.6 fA. The limits are at most 200 us, at least 0.5 and at most 5 %, so ss_cold keeps 8.8 us of margin.
 
-This start is slower than the earlier forms of the bench. With the gates alone held by an .ic, the rows read 58.1, 75.0 and 40.2 us (`.ci/run` at 770148c), because M6, still conducting, helped the start-up. With both nodes held in the operating point they read 80.46, 124.17 and 43.42 us, in the same CI form on the work tree before the transient build. Built in the transient, the nodes that only leakage moves are still where the rising supply left them at the opening. At tt the op-amp's tail sits at 0.66 V and bias_p at 2.51 V, against 0.74 V and 2.67 V in the operating point, and at ss_cold the tail sits at 0.31 V (scratch runs of the bench up to the opening, on the same work tree). The first stage then needs longer to charge its tail before the loop can take over from the start-up.
+This start is slower than the earlier forms of the bench. With the gates alone held by an .ic, the rows read 58.1, 75.0 and 40.2 us (`.ci/run` at 770148c), because M6, still conducting, helped the start-up. With both nodes held in the operating point they read 80.46, 124.17 and 43.42 us, in the same CI form on the work tree before the transient build. Built in the transient, the nodes that only leakage moves are still where the rising supply left them at the opening. At tt the op-amp's tail sits at 0.66 V and bias_p at 2.51 V, against 0.74 V and 2.67 V in the operating point, and at ss_cold the tail sits at 0.31 V (scratch runs of the bench up to the opening, at 0efa7be). The first stage then needs longer to charge its tail before the loop can take over from the start-up.
 
 The supply current before the opening is 0.16 to 0.23 uA at the three corners, the leakage of the stopped core. Where both nodes were held in the operating point instead, it was 42 to 61 uA at the three corners, and up to 324.5 uA over the grid (`make startup-grid` with that form of the bench). With bias_n at zero the oscillator's bias is off, so the comparator's second stage (o2) and the one-shot's detector (stretch) have no sink current, and the operating point left their outputs part-way between the rails. The logic gates that they drive then conducted from VDD to VSS: at tt, with o2 at 1.94 V, stretch at 1.37 V and rstb at 1.75 V, the comparator's output inverter drew 12.6 uA, the reset gate's series pfets and its stretch nfet 21.9 uA, and the inverter into rst 20.5 uA, which add up to the 55.2 uA that the bench printed (an operating point of that form of the bench). When the supply rises from 0 V, o2 and stretch follow it to the rail, and that current is gone. It flows through logic devices alone, so in neither case does it reach the gate net or change the zero-current state of the loop. A stuck core whose o2 and stretch have drifted part-way would draw it for as long as it stays stuck.
 
@@ -265,9 +265,12 @@ The sign-off judges the zero-current start at tt, ss_cold and ff_hot only. Two s
 | Target | Configuration | What runs | Run report |
 |---|---|---|---|
 | `make startup-crossings` | `signoff/crossings.toml` | the zero_state bench at the three sign-off corners and 18 crossings, judged against the rows of the locked limits file, which the configuration includes | "Zero-current start at the corner crossings" |
+| `make startup-grid` | `signoff/startup_grid.toml`, written by `signoff/make_startup_grid.py` | the zero_state and startup benches at the three sign-off corners, the 18 crossings and 60 points over every process, resistors and capacitors both low or both high, 0, 27 and 85 °C and 3.0 and 3.6 V, judged against the locked rows | "Start-up over the specification's grid" |
 | `make disturbance` | `signoff/disturbance.toml` | the disturbance bench at the three sign-off corners, judged by nine rows with the bounds of the three zero-current rows, then the threshold bench | "Supply disturbances from the regulating state" |
 
-The crossings are ss with high resistors and capacitors at -40 °C and 3.6 V, ff with low ones at 125 °C and 3.0 V, ff with high resistors and capacitors and ss with low ones at -40 and 125 °C and at 3.0 and 3.6 V each, and the kit's sf and fs sections with typical resistors and capacitors at the same four points. `make startup-crossings` at a2a86d9 met the three limits at all 21 corners. The longest settle time was 98.3 us (fs at -40 °C and 3.0 V), the levels lay between 1.0116 and 1.0142 and the largest swing was 0.181 % (ff_hot). Every run started at zero current, with V(R1) below 0.51 uV at t = 0.
+The crossings are ss with high resistors and capacitors at -40 °C and 3.6 V, ff with low ones at 125 °C and 3.0 V, ff with high resistors and capacitors and ss with low ones at -40 and 125 °C and at 3.0 and 3.6 V each, and the kit's sf and fs sections with typical resistors and capacitors at the same four points. `make startup-crossings` at a2a86d9 met the three limits at all 21 corners. The longest settle time was 98.3 us (fs at -40 °C and 3.0 V), the levels lay between 1.0116 and 1.0142 and the largest swing was 0.181 % (ff_hot). Every run started at zero current, with V(R1) below 0.51 uV at t = 0. That run used the earlier .ic form of the zero-current bench.
+
+`make startup-grid` at 0efa7be ran both benches at all 81 corners, four to six at once, each in its own folder with one ngspice thread. Every zero-current run started at zero current and met the three limits. The settle times lay between 57.2 and 191.2 us, the slowest at ss_cold itself and the next at ss with high resistors and capacitors at 0 °C and 3.0 V (179.3 us). The levels lay between 1.0108 and 1.0142 and the largest swing was 0.181 %. Before the opening the gate hold carried 29.0 to 87.4 nA, within 0.66 nA of the pull-down and M6 together, and the supply drew 0.12 to 0.34 uA. On the start-up bench every row was met at every point but one. The settle time after the 10 us ramp was at most 96.8 us (ff with high resistors and capacitors at -40 °C and 3.0 V), and FOUT rose at least twice in the last 200 us, exactly twice at ff with high resistors and capacitors at -40 °C. After the 1 ms ramp the bench gave no settle figure at 10 points (ff, fs, sf, ss and tt, each with high resistors and capacitors or cold, listed in the run report), so startup_slow_ramp is missed there. At those points V(R1) moved by 1.39 to 1.72 % over the last five FOUT periods, 1 % or more, and the bench withholds its settle time then. A scratch run of the bench at fs, -40 °C and 3.0 V with V(R1) printed shows the cause. While the supply rises at 3 V/ms, V(R1) sits 1.3 % above its final value (42.875 mV at 1000 us against 42.327 mV from 1050 us on), and it steps down when the ramp ends. There the last five FOUT periods of the run (62.6 us each, from 961.3 to 1274.2 us) span more than the 300 us that follow the ramp, so the bench's ripple window reaches 39 us back into the ramp and reads its offset as a ripple. The other nine points were not probed. signoff/pending lists the miss with these figures, and the bench is not changed.
 
 The disturbance bench starts the core at the regulating point (a .nodeset on the gate net and bias_p, and no .ic), checks that V(R1) at t = 0 lies within 10 % of (kT/q) ln 8 and withholds its figures otherwise, and applies one event at 40 us in each of three runs of 460 us:
 
@@ -327,7 +330,7 @@ Both rows are stretch rows. The PSRR bench does not compare two .op runs, becaus
 | miller_cap_tenth | `tests/faults/miller_cap_tenth.patch`, Cc's four plates from 7.48 to 2.26 um square in the generated op-amp netlist | phase_margin on the schematic | caught, 27.7 to 36.7 deg |
 | pnp_ratio_one_startup | `tests/faults/pnp_ratio_one_startup.patch`, a 1:1 PNP array with R1 unchanged | startup_level on the schematic | caught, levels of 0.063, 0.074 and 0.061 at tt, ss_cold and ff_hot |
 | pnp_ratio_one_residual | `tests/faults/pnp_ratio_one_residual.patch`, the same array | residual on the schematic | caught, V(R1) at 0.089 of (kT/q) ln 8 at 0 °C at tt, so the loop does not regulate and no residual is printed at any corner |
-| startup_pulldown_open | `tests/faults/startup_pulldown_open.patch`, the pull-down's drain cut from the gate net | startup_zero_time on the schematic | caught, 400 us (the whole run) at tt, ss_cold and ff_hot |
+| startup_pulldown_open | `tests/faults/startup_pulldown_open.patch`, the pull-down's drain cut from the gate net | startup_zero_time on the schematic | caught, 400 us (the whole run after the opening) at tt, ss_cold and ff_hot (`.ci/run` at 0efa7be) |
 | array_unit_in_wrong_group | `tests/faults/array_unit_in_wrong_group.patch`, the tiler draws one Q8 unit of pnp_1x8 as a dummy | lvs of pnp_1x8 | caught |
 | array_unit_in_wrong_group_check | the same patch | `make check-array` | caught, "group Q8: holds 7 units, the spec asks for 8" |
 | array_without_guard_ring | `tests/faults/array_without_guard_ring.patch`, the tiler draws no guard ring around PNP, MOS and resistor arrays | `make check-array` | caught, "guard ring: missing" in each of the four MOS arrays (`.ci/run` at 43cf276, when the patch left out the MOS rings alone) |

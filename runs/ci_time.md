@@ -8,23 +8,23 @@ env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY_FOLDER PDK_ROOT=/opt/pdk PDK
 
 It exited 0 with the verdict SIGNOFF OPEN (lock, rebuilt, drc, lvs, pex, lef and faults pass, spec open on listed rows only) in 852 s, or 14.2 minutes. The machine had 8 cores, of which the run was given two. The same kind of run was made at two earlier commits and at 9a2cca6, whose commits after 03aefee change docs only, on the same machine under `taskset -c 0,1`:
 
-| Stage | 2620eac (s) | 75841e3 (s) | 03aefee (s) | 9a2cca6 (s) | 886681f (s) | 85076b1 (s) | Budget in the plan (min) |
-| --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |
-| install (tool checks) | 0 | 0 | 0 | 0 | 1 | 1 | 6 for install and build |
-| fetch crates | 2 | 1 | 1 | 1 | 1 | 1 | |
-| build nil-drift (release; the whole workspace from 72e0c24 on) | 70 | 67 | 69 | 74 | 71 | 70 | |
-| arrays, with the gm/ID tables, the sizing and the core calculator they need | 27 | 27 | 29 | 26 | 31 | 27 | 3 for tables, sizing, arrays and layout |
-| gm/ID tables, sizing, core calculator, res_xhigh_po model (already built) | 0 | 0 | 0 | 0 | 0 | 0 | |
-| unit tests (cargo test, release) | 73 | 62 | 62 | 64 | 70 | 71 | 8 for tests and own checks, the card-view residual run included |
-| own checks (check-array on twelve arrays, delta-VBE, table point, sizer, resistor views, core branches against ngspice) | 47 | 40 | 40 | 43 | 40 | 50 | |
-| signoff | 1049 | 838 | 651 | 613 | 651 | 698 | 8 for DRC, LVS and extraction, 15 for benches, 10 for faults |
-| loop reading against the sizer check and beta | 0 | 0 | 0 | 0 | 0 | 0 | |
-| card-view residual run | 290 | 0 | 0 | 0 | 0 | 0 | (in the 8 above) |
-| layout of startup, bias_line and opamp_miller (KLayout Python; arrays already built) | | | | | 1 | 1 | (in the 3 above) |
-| op-amp in unity gain, schematic against extraction, six runs | | | | | 27 | 27 | (in the 8 for own checks) |
-| total | 1558 | 1035 | 852 | 821 | 894 | 945 | 50 |
+| Stage | 2620eac (s) | 75841e3 (s) | 03aefee (s) | 9a2cca6 (s) | 886681f (s) | 85076b1 (s) | 0efa7be (s) | Budget in the plan (min) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| install (tool checks) | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 6 for install and build |
+| fetch crates | 2 | 1 | 1 | 1 | 1 | 1 | 1 | |
+| build nil-drift (release; the whole workspace from 72e0c24 on) | 70 | 67 | 69 | 74 | 71 | 70 | 71 | |
+| arrays, with the gm/ID tables, the sizing and the core calculator they need | 27 | 27 | 29 | 26 | 31 | 27 | 25 | 3 for tables, sizing, arrays and layout |
+| gm/ID tables, sizing, core calculator, res_xhigh_po model (already built) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
+| unit tests (cargo test, release) | 73 | 62 | 62 | 64 | 70 | 71 | 75 | 8 for tests and own checks, the card-view residual run included |
+| own checks (check-array on twelve arrays, delta-VBE, table point, sizer, resistor views, core branches against ngspice) | 47 | 40 | 40 | 43 | 40 | 50 | 35 | |
+| signoff | 1049 | 838 | 651 | 613 | 651 | 698 | 531 | 8 for DRC, LVS and extraction, 15 for benches, 10 for faults |
+| loop reading against the sizer check and beta | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
+| card-view residual run | 290 | 0 | 0 | 0 | 0 | 0 | 0 | (in the 8 above) |
+| layout of startup, bias_line and opamp_miller (KLayout Python; arrays already built) | | | | | 1 | 1 | 1 | (in the 3 above) |
+| op-amp in unity gain, schematic against extraction, six runs | | | | | 27 | 27 | 20 | (in the 8 for own checks) |
+| total | 1558 | 1035 | 852 | 821 | 894 | 945 | 759 | 50 |
 
-Inside the signoff stage at 03aefee the sign-off printed 22 s for DRC, 43 s for LVS, 43 s for extraction and 1 s for LEF of the twelve arrays, 486 s for the spec check (the benches) and 165 s for its eight faults. At 886681f, with six more arrays, the three laid-out cells and the offset row on the extraction of the op-amp and the bias line, the whole signoff stage took 651 s. At 85076b1, after the read-through mends, it took 698 s. At 9a2cca6 they took 8, 36, 36 and 1 s, 463 s and 149 s, at 75841e3 the spec check took 655 s and the faults 181 s, and at 2620eac 690 s and 359 s.
+Inside the signoff stage at 03aefee the sign-off printed 22 s for DRC, 43 s for LVS, 43 s for extraction and 1 s for LEF of the twelve arrays, 486 s for the spec check (the benches) and 165 s for its eight faults. At 886681f, with six more arrays, the three laid-out cells and the offset row on the extraction of the op-amp and the bias line, the whole signoff stage took 651 s. At 85076b1, after the read-through mends, it took 698 s. At 0efa7be, with the zero-current bench built in the transient and run to 420 us, it took 531 s, in a run of the same form under `taskset -c 0,1` on a clean clone that exited 0 with SIGNOFF OPEN in 759 s. At 9a2cca6 they took 8, 36, 36 and 1 s, 463 s and 149 s, at 75841e3 the spec check took 655 s and the faults 181 s, and at 2620eac 690 s and 359 s.
 
 What changed between the three commits:
 
