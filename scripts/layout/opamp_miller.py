@@ -1,8 +1,4 @@
 # opamp_miller assembly
-#
-# Two columns of arrays face a channel of vertical met3 trunks, one a net: the pair and the
-# sources on the left, mirrored so that their pins face the channel, and the load and Cc on the
-# right, with Rz beside the load. Pins reach their trunks on met2. The ports leave at the bottom edge.
 
 import sys
 from pathlib import Path
@@ -50,7 +46,8 @@ def build(args):
     if input_offset < TRUNK_PITCH:
         raise AssemblyError(f"opamp_miller_pair: inp and inn pins only {input_offset} nm apart, the input trunks need {TRUNK_PITCH}")
 
-    # Columns
+    # Place the pair and the sources left of the channel, mirrored so that their pins face it,
+    # and the load and Cc right of it, with Rz beside the load
     left_width = max(pair.box.width(), sources.box.width())
     channel_left = left_width
     trunks, channel_width = trunk_positions(channel_left, input_offset)
