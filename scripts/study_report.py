@@ -131,23 +131,9 @@ def bench_rows(rows, bench):
     return list(found.values())
 
 
-def misses(rows, printed, corner):
-    """The rows that the point misses, each with its value, or 'no figure' where the log printed none."""
-    missed = []
-    for row in rows:
-        name = row["figure"].split(".", 1)[1]
-        found = printed.get(name, [])
-        if not found:
-            missed.append(f"{row['name']} (no figure)")
-            continue
-        for text in found:
-            try:
-                value = float(text)
-            except ValueError:
-                fail(f"{corner}: {name} = {text} is not a number")
-            if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
-                missed.append(f"{row['name']} ({text})")
-    return missed
+def unprinted(rows, printed):
+    """The rows whose figure the point's log did not print; the rows' limits are signoff sim's to judge."""
+    return [row["name"] for row in rows if not printed.get(row["figure"].split(".", 1)[1])]
 
 
 def figure_table(bench, corners, figures, columns):
@@ -252,19 +238,20 @@ def main():
                 lines.append(f"These did not, so the bench withheld their figures: {', '.join(stuck)}.")
             lines.append("")
 
-        # Rows missed at each point
+        # Rows whose figure a point did not print, which signoff sim reports only as a count
         rows = bench_rows(config_rows, bench) if args.config else []
         if rows:
-            missed = {corner: misses(rows, printed[corner], corner) for corner in corners}
-            columns.append(("rows missed", {corner: ", ".join(missed[corner]) or "none" for corner in corners}))
-            missing = [corner for corner in corners if missed[corner]]
-            if missing:
-                lines.append(f"Points that missed a row of {', '.join(row['name'] for row in rows)}:")
+            absent = {corner: unprinted(rows, printed[corner]) for corner in corners}
+            columns.append(("row figures not printed", {corner: ", ".join(absent[corner]) or "none" for corner in corners}))
+            without = [corner for corner in corners if absent[corner]]
+            if without:
+                lines.append(f"Points whose log printed no figure for a row of {', '.join(row['name'] for row in rows)}:")
                 lines.append("")
-                for corner in missing:
-                    lines.append(f"- {corner}: {', '.join(missed[corner])}")
+                for corner in without:
+                    lines.append(f"- {corner}: {', '.join(absent[corner])}")
             else:
-                lines.append(f"Every point met {', '.join(row['name'] for row in rows)}.")
+                lines.append(f"Every point printed a figure for {', '.join(row['name'] for row in rows)}.")
+            lines.append("The limits of these rows are judged by signoff sim alone, in its table above.")
             lines.append("")
 
         # Every printed figure by corner

@@ -135,6 +135,11 @@ fn run_with(case: &Case, search_path: std::ffi::OsString, vdd: f64, tolerance: O
     }
     let stand_in = root().join(case.stand_in);
     let text = format!("{title}\n{header}.include \"{}\"\n{body}", stand_in.display());
+    ngspice_in(case.name, folder, &text, search_path)
+}
+
+/// Run `text` as run.sp in `folder`, one ngspice at a time, and keep its log.
+fn ngspice_in(name: &str, folder: PathBuf, text: &str, search_path: std::ffi::OsString) -> Run {
     std::fs::write(folder.join("run.sp"), text).unwrap();
 
     // Keep any user's start-up file out, and read the kit's compatibility mode as signoff does
@@ -155,7 +160,7 @@ fn run_with(case: &Case, search_path: std::ffi::OsString, vdd: f64, tolerance: O
     });
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     std::fs::write(folder.join("run.log"), &log).unwrap();
-    assert!(output.status.success(), "{}: ngspice exited with {}; see {}", case.name, output.status, folder.join("run.log").display());
+    assert!(output.status.success(), "{name}: ngspice exited with {}; see {}", output.status, folder.join("run.log").display());
     Run { folder, log }
 }
 
@@ -1235,17 +1240,7 @@ fn op_failure_run(name: &str, start: &str) -> Run {
     let deck = std::fs::read_to_string(root().join(OP_FAILURE_DECK)).unwrap();
     let (circuit, control) = deck.split_once(".control\n").unwrap_or_else(|| panic!("{OP_FAILURE_DECK} has no control block"));
     let text = format!("{circuit}.param vdd={VDD}\n{start}.control\n{control}");
-    std::fs::write(folder.join("run.sp"), text).unwrap();
-    std::fs::write(folder.join(".spiceinit"), "set num_threads=1\nset ngbehavior=hsa\n").unwrap();
-    let output = {
-        let _one_at_a_time = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
-        Command::new("ngspice").args(["-b", "run.sp"]).current_dir(&folder).env("SPICE_USERINIT_DIR", &folder).output()
-    };
-    let output = output.unwrap_or_else(|error| panic!("ngspice could not be started ({error}); it must be on PATH"));
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(folder.join("run.log"), &log).unwrap();
-    assert!(output.status.success(), "{name}: ngspice exited with {}; see {}", output.status, folder.join("run.log").display());
-    Run { folder, log }
+    ngspice_in(name, folder, &text, std::env::var_os("PATH").unwrap_or_default())
 }
 
 #[test]

@@ -95,29 +95,28 @@ fn missing_garbled_or_contradicting_logs_fail() {
     let _ = std::fs::remove_dir_all(&folder);
 }
 
-// Rows missed by point
+// Row figures not printed by point
 
 #[test]
-fn a_value_just_past_each_bound_is_missed() {
-    println!("study report: settle_us 200.001 against at most 200, level_ratio 0.499 against at least 0.5, a second value past a bound, and a point without figures");
+fn a_point_without_a_row_figure_is_listed_and_limits_are_left_to_signoff() {
+    println!("study report: a point whose log printed no row figure is listed; values past the rows' bounds are not judged here");
     let folder = spec_folder("past", &[("a_started", Some(STARTED)), ("b_withheld", Some(WITHHELD))]);
     edit_log(&folder, "a_started", "settle_us = 58.1398\n", "settle_us = 200.001\n");
     edit_log(&folder, "a_started", "level_ratio = 1.01244\n", "level_ratio = 0.499\n");
     let text = written(&folder, &report(&folder, &["--config", CONFIG]));
     println!("{text}");
-    assert!(text.contains("- a_started: startup_zero_time (200.001), startup_zero_level (0.499)\n"));
-    assert!(text.contains("- b_withheld: startup_zero_time (no figure), startup_zero_level (no figure)\n"));
+    assert!(text.contains("- b_withheld: startup_zero_time, startup_zero_level\n"));
+    assert!(!text.contains("- a_started:"), "a_started printed both figures, so it is not listed");
+    assert!(text.contains("The limits of these rows are judged by signoff sim alone"));
     let _ = std::fs::remove_dir_all(&folder);
 
     let folder = spec_folder("inside", &[("a_started", Some(STARTED))]);
-    edit_log(&folder, "a_started", "settle_us = 58.1398\n", "settle_us = 200\n");
-    edit_log(&folder, "a_started", "level_ratio = 1.01244\n", "level_ratio = 0.5\n");
     let text = written(&folder, &report(&folder, &["--config", CONFIG, "--corner", "a_started"]));
-    assert!(text.contains("Every point met startup_zero_time, startup_zero_level."));
-    assert!(text.contains("| rows missed | none |"));
-    edit_log(&folder, "a_started", "settle_us = 200\n", "settle_us = 200\nsettle_us = 200.001\n");
+    assert!(text.contains("Every point printed a figure for startup_zero_time, startup_zero_level."));
+    assert!(text.contains("| row figures not printed | none |"));
+    edit_log(&folder, "a_started", "level_ratio = 1.01244\n", "");
     let text = written(&folder, &report(&folder, &["--config", CONFIG, "--corner", "a_started"]));
-    assert!(text.contains("- a_started: startup_zero_time (200.001)\n"));
+    assert!(text.contains("- a_started: startup_zero_level\n"));
     let _ = std::fs::remove_dir_all(&folder);
 }
 
