@@ -65,7 +65,7 @@ nil-drift core designs/sensor_core/core.toml
 
 computes the core's parts from its spec file: R1 and R2 with their resistor mix from ngspice .op sweeps of the PTAT and reference branches in both views of res_xhigh_po, the mirror unit for the op-amp's beta range, the bias line, and C_T for the oscillator. It writes `build/core/sensor_core_parts.spice`, which `make cells` copies to `cells/`, a report and the passives file. At f4ead6d it gives R1 = 108.9 kOhm and R2 = 798.4 kOhm, both of res_high_po, a worst predicted residual of 0.029 °C, V_REF = 1.061 V and C_T = 11.79 pF.
 
-The schematic `cells/sensor_core.spice` holds the PTAT loop, its bias line, the reference branch, the start-up and the relaxation oscillator that drives FOUT. The sign-off runs the loop, start-up, zero-current, supply, tempco, PSRR and offset benches of `benches/` on it at tt, ss_cold and ff_hot. In the sign-off inside `.ci/run` at 770148c every binding row but the area is met on the schematic: supply current at most 8.96 uA (limit 12 uA), loop gain at least 76.8 dB, phase margin at least 100.1 deg, settle time at most 90.2 us after the 10 us ramp and 0 us past the 1 ms ramp, FOUT running at every corner, a residual of at most 0.237 °C after the two-point fit (limit 1.5 °C), and the three zero-current rows below. The core's layout is not built yet. The calculator, the schematic, the benches and their figures are described in [the core page](doc/core.md).
+The schematic `cells/sensor_core.spice` holds the PTAT loop, its bias line, the reference branch, the start-up and the relaxation oscillator that drives FOUT. The sign-off runs the loop, start-up, zero-current, supply, tempco, PSRR and offset benches of `benches/` on it at tt, ss_cold and ff_hot. In the sign-off inside `.ci/run` at 770148c every binding row but the area is met on the schematic: supply current at most 8.96 uA (limit 12 uA), loop gain at least 76.8 dB, phase margin at least 100.1 deg, settle time at most 90.2 us after the 10 us ramp and 0 us past the 1 ms ramp, FOUT running at every corner, a residual of at most 0.237 °C after a two-point fit taken at the supply the core runs from (limit 1.5 °C), and the three zero-current rows below. The core's layout is not built yet. The calculator, the schematic, the benches and their figures are described in [the core page](doc/core.md).
 
 The zero-current rows start the core from the stuck state: the mirror gates are held at the supply and the op-amp's second-stage gate x at VSS, each through a switch, while the supply rises from 0 V over 10 us and settles, and both switches open at 20 us, from which the settle time counts. The bench withholds its figures unless the run really started at zero current: V(R1), the gate net and x just before the opening, and the gate hold's current against the pull-down's and M6's (the core page, section Zero-current start). In the sign-off inside `.ci/run` at 0efa7be every corner started at zero current, with the gate hold carrying 0.1 to 0.4 nA more than the pull-down and M6 together.
 

@@ -53,7 +53,7 @@ C_T is charged from 0 V by a copy of I_PTAT. When the ramp passes V_REF, the com
 | One-shot | C_OS, refill unit, pfet detector with a cascoded sink | 0.25 uA each, while active |
 | Reset, flip-flop, buffer | static CMOS gates of minimum size, W 4 um and 2 um devices in the buffer | switching current only |
 
-The comparator and the one-shot see the slow ramps on C_T and C_OS, so each of their stages is starved by a cascoded source of the oscillator's own bias line. A plain inverter on the ramp would conduct tens of microamps while its input crosses mid-rail. Every pfet source has its cascode gate on bpc, which a weak pfet diode holds about a threshold below bp, and every nfet sink has its cascode gate on bnw, set the same way by a weak nfet diode. The bias device of each net sits under its own cascode, so bottom devices and copies see one drain voltage. No switching drain sits on the mirror's gate net or on bias_n, and bp, bpc, bn, bnw and V_REF each carry a MIM bypass (22 um and 32 um squares) that takes the charge the switching stages couple in. The comparator's pair is nfet, because a pfet pair would need its tail above 2.2 V at ss_cold, where a cascoded tail source leaves no room under 3.0 V.
+The comparator and the one-shot see the slow ramps on C_T and C_OS, so each of their stages is starved by a cascoded source of the oscillator's own bias line. A plain inverter on the ramp would conduct tens of microamps while its input crosses mid-rail. Every pfet source has its cascode gate on bpc, which a weak pfet diode holds about a threshold below bp, and every nfet sink has its cascode gate on bnw, set the same way by a weak nfet diode. The diodes that set bp and bn each sit under a cascode, as the pfet and nfet units that copy them do, so those units and their diodes see one drain voltage. The nfet copies of bias_n into bp and bpc have no cascode, so their drains follow VDD. No switching drain sits on the mirror's gate net or on bias_n, and bp, bpc, bn, bnw and V_REF each carry a MIM bypass (22 um and 32 um squares) that takes the charge the switching stages couple in. The comparator's pair is nfet, because a pfet pair would need its tail above 2.2 V at ss_cold, where a cascoded tail source leaves no room under 3.0 V.
 
 The flip-flop is the positive-edge D flip-flop of six NAND gates with D taken from qb through two inverters, which gives it the hold time against its own output. Two inverters sharpen its clock. It has one clock phase, so no two latches are ever open together.
 
@@ -313,7 +313,7 @@ The tempco bench starts the core from a 10 us supply ramp at each temperature an
 | ff_hot, f_OUT (kHz) | 24.724 | 26.972 | 28.776 | 30.586 | 32.403 | 33.770 | |
 | ff_hot, residual (°C) | +0.123 | 0 | -0.032 | 0 | +0.106 | +0.241 | 0.241 |
 
-The limit is 1.5 °C. The core calculator predicts 0.016, 0.029 and 0.015 °C for R1 and V_REF alone with an ideal loop and mirror; the rest comes from the oscillator's delays and from the charge current's path through the bias line. f_OUT at tt and 25 °C is 20.77 kHz against the 20 kHz the calculator sized C_T for, because the charge current runs through the bias line's copies at other drain voltages than the mirror's.
+The limit is 1.5 °C. Each corner is fitted and read at its own supply. f_OUT moves with the supply, because the nfet copies of bias_n into bp and bpc have no cascode, so the fit holds only at the supply at which it was taken. Calibrate the core at the supply it runs from. The core calculator predicts 0.016, 0.029 and 0.015 °C for R1 and V_REF alone with an ideal loop and mirror; the rest comes from the oscillator's delays and from the charge current's path through the bias line. f_OUT at tt and 25 °C is 20.77 kHz against the 20 kHz the calculator sized C_T for, because the charge current runs through the bias line's copies at other drain voltages than the mirror's.
 
 ![f_OUT against temperature](charts/core_fout_temperature.svg)
 
