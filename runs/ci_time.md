@@ -8,21 +8,21 @@ env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY_FOLDER PDK_ROOT=/opt/pdk PDK
 
 It exited 0 with the verdict SIGNOFF OPEN (lock, rebuilt, drc, lvs, pex, lef and faults pass, spec open on listed rows only) in 852 s, or 14.2 minutes. The machine had 8 cores, of which the run was given two. The same kind of run was made at two earlier commits and at 9a2cca6, whose commits after 03aefee change docs only, on the same machine under `taskset -c 0,1`:
 
-| Stage | 2620eac (s) | 75841e3 (s) | 03aefee (s) | 9a2cca6 (s) | 886681f (s) | 85076b1 (s) | 0efa7be (s) | aa987f1 (s) | Budget in the plan (min) |
-| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
-| install (tool checks) | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 6 for install and build |
-| fetch crates | 2 | 1 | 1 | 1 | 1 | 1 | 1 | 3 | |
-| build nil-drift (release; the whole workspace from 72e0c24 on) | 70 | 67 | 69 | 74 | 71 | 70 | 71 | 128 | |
-| arrays, with the gm/ID tables, the sizing and the core calculator they need | 27 | 27 | 29 | 26 | 31 | 27 | 25 | 42 | 3 for tables, sizing, arrays and layout |
-| gm/ID tables, sizing, core calculator, res_xhigh_po model (already built) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
-| unit tests (cargo test, release) | 73 | 62 | 62 | 64 | 70 | 71 | 75 | 133 | 8 for tests and own checks, the card-view residual run included |
-| own checks (check-array on twelve arrays, delta-VBE, table point, sizer, resistor views, core branches against ngspice) | 47 | 40 | 40 | 43 | 40 | 50 | 35 | 70 | |
-| signoff | 1049 | 838 | 651 | 613 | 651 | 698 | 531 | 1081 | 8 for DRC, LVS and extraction, 15 for benches, 10 for faults |
-| loop reading against the sizer check and beta | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
-| card-view residual run | 290 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | (in the 8 above) |
-| layout of startup, bias_line and opamp_miller (KLayout Python; arrays already built) | | | | | 1 | 1 | 1 | 1 | (in the 3 above) |
-| op-amp in unity gain, schematic against extraction, six runs | | | | | 27 | 27 | 20 | 37 | (in the 8 for own checks) |
-| total | 1558 | 1035 | 852 | 821 | 894 | 945 | 759 | 1495 | 50 |
+| Stage | 2620eac (s) | 75841e3 (s) | 03aefee (s) | 9a2cca6 (s) | 886681f (s) | 85076b1 (s) | 0efa7be (s) | aa987f1 (s) | 6157b43 (s) | Budget in the plan (min) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| install (tool checks) | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 6 for install and build |
+| fetch crates | 2 | 1 | 1 | 1 | 1 | 1 | 1 | 3 | 2 | |
+| build nil-drift (release; the whole workspace from 72e0c24 on) | 70 | 67 | 69 | 74 | 71 | 70 | 71 | 128 | 97 | |
+| arrays, with the gm/ID tables, the sizing and the core calculator they need | 27 | 27 | 29 | 26 | 31 | 27 | 25 | 42 | 33 | 3 for tables, sizing, arrays and layout |
+| gm/ID tables, sizing, core calculator, res_xhigh_po model (already built) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
+| unit tests (cargo test, release) | 73 | 62 | 62 | 64 | 70 | 71 | 75 | 133 | 113 | 8 for tests and own checks, the card-view residual run included |
+| own checks (check-array on twelve arrays, delta-VBE, table point, sizer, resistor views, core branches against ngspice) | 47 | 40 | 40 | 43 | 40 | 50 | 35 | 70 | 49 | |
+| signoff | 1049 | 838 | 651 | 613 | 651 | 698 | 531 | 1081 | 1089 | 8 for DRC, LVS and extraction, 15 for benches, 10 for faults |
+| loop reading against the sizer check and beta | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
+| card-view residual run | 290 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | (in the 8 above) |
+| layout of startup, bias_line and opamp_miller (KLayout Python; arrays already built) | | | | | 1 | 1 | 1 | 1 | 1 | (in the 3 above) |
+| op-amp in unity gain, schematic against extraction, six runs | | | | | 27 | 27 | 20 | 37 | 49 | (in the 8 for own checks) |
+| total | 1558 | 1035 | 852 | 821 | 894 | 945 | 759 | 1495 | 1433 | 50 |
 
 Inside the signoff stage at 03aefee the sign-off printed 22 s for DRC, 43 s for LVS, 43 s for extraction and 1 s for LEF of the twelve arrays, 486 s for the spec check (the benches) and 165 s for its eight faults. At 886681f, with six more arrays, the three laid-out cells and the offset row on the extraction of the op-amp and the bias line, the whole signoff stage took 651 s. At 85076b1, after the read-through mends, it took 698 s. At 0efa7be, with the zero-current bench built in the transient and run to 420 us, it took 531 s, in a run of the same form under `taskset -c 0,1` on a clean clone that exited 0 with SIGNOFF OPEN in 759 s. At 9a2cca6 they took 8, 36, 36 and 1 s, 463 s and 149 s, at 75841e3 the spec check took 655 s and the faults 181 s, and at 2620eac 690 s and 359 s.
 
@@ -78,7 +78,7 @@ The zero-current bench took about 6 minutes a corner at 4e6b537, while the loop 
 
 At 4e6b537 a clean clone on a slower 2-core machine took 71.2 minutes, with the build and the unit tests about twice as long as on this one. Doubled, the run at 03aefee would take about 1700 s (28 minutes), which is an estimate and not a run.
 
-At aa987f1, whose change from 367d58a is in the documents only, a run of the same form under `taskset -c 0,1` on a clean clone exited 0 with SIGNOFF OPEN in 1495 s (24.9 minutes), on a machine that again showed 8 cores. Every stage of more than 10 s took 1.7 to 2.0 times as long as at 0efa7be: the build 128 against 71 s, the unit tests 133 against 75 s, and inside the signoff stage 5 s for LEF, 50 s for DRC, 143 s for LVS, 153 s for extraction, 835 s for the spec check and 245 s for the faults. No circuit, bench or test changed between the two, so the machine ran slower. A machine of this speed is the slower case of the forecast below.
+At aa987f1, whose change from 367d58a is in the documents only, a run of the same form under `taskset -c 0,1` on a clean clone exited 0 with SIGNOFF OPEN in 1495 s (24.9 minutes), on a machine that again showed 8 cores. Every stage of more than 10 s took 1.7 to 2.0 times as long as at 0efa7be: the build 128 against 71 s, the unit tests 133 against 75 s, and inside the signoff stage 5 s for LEF, 50 s for DRC, 143 s for LVS, 153 s for extraction, 835 s for the spec check and 245 s for the faults. Between the two commits only documents, run reports, one comment in the op-amp's layout script, the study report script and two test files changed, so the signoff stage ran the same circuits, benches, limits and faults at both, and its doubling comes from the machine. At 6157b43, which adds only this record, a run of the same form took 1433 s, with the signoff stage at 1089 s. A machine of this speed is the slower case of the forecast below.
 
 ## Forecast for the layout steps
 
